@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# Makefile: netlists, decoder, tests and sign-off of KISTRA
+# ---------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+BUILD      := build
+NETLIST    := $(BUILD)/netlist
+LEAVES     := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
+SCHEMATICS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
+DECODER    := $(NETLIST)/kistra_decoder.spice
+CONFIG     := signoff/kistra.toml
+CORNER     ?= tt
+
+.PHONY: all netlist decoder sim test check signoff dtmos clean
+
+all: netlist decoder
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+netlist: $(SCHEMATICS)
+
+$(NETLIST)/%.spice: xschem/%.sch scripts/xschem_netlist.sh
+	scripts/xschem_netlist.sh $< $(NETLIST)
+
+decoder: $(DECODER)
+
+# abc hangs when TMPDIR is long, so synthesis runs with TMPDIR=/tmp.
+$(BUILD)/decoder/kistra_decoder.json: rtl/kistra_decoder.sv synth/kistra_decoder.tcl
+	mkdir -p $(BUILD)/decoder
+	TMPDIR=/tmp yosys -q -l $(BUILD)/decoder/yosys.log -c synth/kistra_decoder.tcl
+
+$(DECODER): $(BUILD)/decoder/kistra_decoder.json scripts/decoder_spice.tcl
+	mkdir -p $(NETLIST)
+	tclsh scripts/decoder_spice.tcl $< $@
+
+# ---------------------------------------------------------------------------
+# Simulation and tests
+# ---------------------------------------------------------------------------
+
+sim: all
+	signoff sim $(CONFIG) transfer --corner $(CORNER)
+
+test:
+	tclsh tests/all.tcl
+	scripts/check_generated.sh
+
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
+
+check: all test signoff
+
+dtmos:
+	for corner in tt_room ss_cold ss_hot ff_hot; do \
+	    signoff sim characterise/dtmos.toml dtmos --corner $$corner || exit 1; \
+	    grep '^half' $(BUILD)/signoff/dtmos.sim.dtmos/spec/dtmos/$$corner/run.log; \
+	done
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,19 @@
+# ---------------------------------------------------------------------------
+# all.tcl: runs every tcltest file of the project
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+runAllTests
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
