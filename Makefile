@@ -11,7 +11,7 @@ DECODER    := $(NETLIST)/kistra_decoder.spice
 CONFIG     := signoff/kistra.toml
 CORNER     ?= tt
 
-.PHONY: all netlist decoder sim test check signoff dtmos clean
+.PHONY: all netlist decoder sim test check signoff dtmos headroom offset-300 clean
 
 all: netlist decoder
 
@@ -58,6 +58,14 @@ dtmos:
 	    signoff sim characterise/dtmos.toml dtmos --corner $$corner || exit 1; \
 	    grep '^half' $(BUILD)/signoff/dtmos.sim.dtmos/spec/dtmos/$$corner/run.log; \
 	done
+
+headroom: netlist
+	signoff sim characterise/hyst.toml hyst_headroom --corner ss_cold
+	grep -E '^(state|diode_node_v)' $(BUILD)/signoff/hyst.sim.hyst_headroom/spec/hyst_headroom/ss_cold/run.log
+
+# 300 samples take too long for CI, so this run stays a make target.
+offset-300: all
+	signoff sim $(CONFIG) offset --corner tt --samples 300 | grep -E '^(offset|row)'
 
 clean:
 	rm -rf $(BUILD) spec

@@ -63,7 +63,7 @@ foreach code 0 8 15
   let far_high  = tap + 0.06
   let near_low  = tap - 0.03
   alter @vsig[pwl] = [ 0 0 20u $&far_low 150u $&far_low 151u $&near_high 200u $&near_high 201u $&far_high 250u $&far_high 251u $&near_low 300u $&near_low ]
-  tran 0.2u 300u 0 1u
+  tran 0.2u 302u 0 1u
 
   meas tran out_set_low   find v(out) at=150u
   meas tran out_high      find v(out) at=200u

@@ -61,7 +61,7 @@ while k <= steps
 end
 alter @vinp[pwl] = [ $points_p ]
 alter @vinn[pwl] = [ $points_n ]
-let stop = t
+let stop = t + 2u
 tran 0.2u $&stop 0 1u
 
 meas tran out_start find v(out) at=$&start

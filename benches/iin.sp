@@ -66,7 +66,7 @@ while k <= steps + 1
 end
 alter @vinp[pwl] = [ $points_p ]
 alter @vinn[pwl] = [ $points_n ]
-let stop = t
+let stop = t + 2u
 tran 0.2u $&stop 0 1u
 
 let t = start

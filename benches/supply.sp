@@ -46,7 +46,7 @@ let high = tap + 0.1
 
 * Output low for 150 us, then high for 150 us; each idle current is the mean of the last 30 us.
 alter @vsig[pwl] = [ 0 0 20u $&low 150u $&low 151u $&high 300u $&high ]
-tran 0.2u 300u
+tran 0.2u 302u
 meas tran idd_low_a  avg i(vdd) from=120u to=150u
 meas tran idd_high_a avg i(vdd) from=270u to=300u
 meas tran out_low    find v(out) at=150u

@@ -5,8 +5,9 @@ KISTRA design review
 1 Findings
 ==========
 
-The plan was reviewed twice before design work. The first review held nine
-findings and the second three more cases. Each row below gives the failing
+The plan was reviewed twice. The first review held nine findings and the
+second three more cases, each found by reading the plan and the
+specification. Each row below gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. A run named here is a bench of ``signoff/kistra.toml`` unless it
 says otherwise, and its state is the one in section 2.
@@ -33,8 +34,9 @@ says otherwise, and its state is the one in section 2.
        the hysteresis stage no headroom.
      - high
      - Every PMOS but the input pair is pfet_01v8_lvt.
-     - ``startup`` at ss_cold; one transient of ``kistra_hyst`` at ss, 0.95 V,
-       0 C printing v(hp) and v(hn) (``characterise/hyst_headroom.sp``).
+     - ``startup`` at ss_cold; ``make headroom``, one transient of the
+       reference and core at ss, 0.95 V, 0 C printing v(hp) and v(hn) in both
+       states, held by its own row to at least 0.1 V.
    * - 3
      - In the decided state the on device carries the whole hot tail, and its
        input current passes 10 nA at ff, 70 C.
@@ -42,15 +44,14 @@ says otherwise, and its state is the one in section 2.
      - The input-current budget takes the whole tail through one device, and
        ``iin`` drives both states and each input at each end of the range.
      - ``iin`` at every corner at 70 C, with inp at 0 V and inn at
-       VDD − 0.55 V and swapped. Run with the corners.
+       VDD − 0.55 V and swapped.
    * - 4
      - The offset budget counted two load devices instead of four and ended
        on the limit.
      - high
      - True 3 sigma plus systematic offset is held under 12 mV with the
        device areas of the plan.
-     - ``offset`` (30 samples at tt) and ``make offset-300`` outside CI. Run
-       when mismatch closes.
+     - ``offset`` (30 samples at tt) and ``make offset-300`` outside CI.
    * - 5
      - The input-range figure passed with wrong decisions at 0 V common mode.
      - medium
@@ -71,8 +72,8 @@ says otherwise, and its state is the one in section 2.
        input A, which LVS hides.
      - medium
      - End dummies get wells of their own, tied to vdd.
-     - Layout review, then ``iin`` and ``decide`` on the extracted core at
-       ff_hot. Not run yet, because the core is not drawn.
+     - ``iin`` and ``decide`` on the extracted core at ff_hot. Not run yet,
+       because the core is not drawn, and listed as pending.
    * - 8
      - A decision that was never made passes when the output already sits at
        the expected level.
@@ -100,13 +101,30 @@ says otherwise, and its state is the one in section 2.
        Vsg, so the gain falls and the hysteresis grows or 30 mV stops
        deciding.
      - high
-     - See section 2.
-     - ``hyst`` and ``icmr`` at ff_hot, both including 0 V.
+     - The loads take their gates from a shift device of their own size,
+       biased from ``vbp``, so the pair drains sit about 50 mV below the load
+       gates and the pair stays saturated with its inputs at 0 V.
+     - ``hyst``, ``icmr`` and ``iin`` at ff_hot, each including 0 V.
    * - 12
      - Mismatch of the hysteresis-stage devices takes the hysteresis of some
        parts below 4 mV, and no bench looked at it.
      - high
      - The hysteresis is centred higher, those devices are enlarged, and the
        ``offset`` bench prints each sample's hysteresis.
-     - Own row ``hysteresis_mismatch`` (every one of the 30 samples within
-       4 to 20 mV).
+     - Own rows ``hysteresis_mismatch`` (every one of the 30 samples at tt
+       within 4 to 20 mV) and ``hysteresis_spread`` (mean and 3 sigma of 30
+       samples within 4 to 20 mV at tt, ss_cold and ff_hot).
+
+2 State of the runs
+===================
+
+The sign-off run ``signoff run signoff/kistra.toml`` simulates every bench
+named above from the schematics at tt, ss_cold and ff_hot, with 30 fixed-seed
+mismatch samples for ``offset``. Every row that it measures on transistors is
+met. The stretch row for a 1.5 uA supply current is missed at 1.60 uA.
+
+The rows of finding 7, and every row that the specification holds on the
+extracted core, are judged on the schematic only, because the core is not
+drawn yet. The model, the decoder's logic bench and its flow are not built,
+so their rows are not measured. Each of these items stands in the pending
+list.

@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------------
+* kistra_core.spice: preamp, hysteresis stage and output stage
+* ---------------------------------------------------------------------------
+
+.subckt kistra_core vdd vss vbp inp inn out
+
+xpreamp  vdd vss vbp inp inn outp outn   kistra_preamp
+xhyst    vdd vss outp outn hp hn         kistra_hyst
+xoutbuf  vdd vss hp hn out               kistra_outbuf
+
+.ends kistra_core

@@ -1,0 +1,76 @@
+# KISTRA
+
+KISTRA is a 1 V threshold comparator IP on SKY130 for the photodetector channel of a wearable near-infrared brain oximeter. It compares its input with one of 16 taps of a 48-segment resistor string across the supply, chosen by a 4-bit code, so the threshold runs from VDD/48 to VDD/3. Its input stage is a DTMOS pair of pfet_01v8 devices, each with its well tied to its own gate, which keeps the input range open from 0 V to VDD − 0.55 V at 0.95 V on slow, cold transistors. A beta-multiplier reference biases the core, a cross-coupled stage sets the hysteresis and a push-pull stage drives the output. The IP runs from 0.95 to 1.1 V over 0 to 70 C.
+
+## 1 Block diagram
+
+The diagram shows the five analog blocks and the decoder.
+
+```
+             vdd ─┬───────────────┬─────────────────────────────────────┐
+                  │               │                                     │
+            ┌─────┴─────┐   ┌─────┴───────┐  vbp   ┌────────────────────┴──────────────┐
+  code[3:0]─┤ decoder   │   │ bias        ├───────►│ core                              │
+            │ sky130_hd │   │ beta mult.  │        │ tail, DTMOS pair, shifted loads   │
+            └─────┬─────┘   └─────────────┘        │ hysteresis stage, push-pull ──────┼──► out
+                  │ sel[15:0]                      │                                   │
+            ┌─────┴──────────────┐  vref (inn)     │                                   │
+            │ ladder 48 x R      ├────────────────►│ inn                               │
+            │ taps 1..16, lvt sw │                 │ inp ◄─────────────────────────────┼─── vin
+            └────────────────────┘                 └───────────────────────────────────┘
+```
+
+The ports of the top cell `kistra` are listed below.
+
+| Port      | Direction | Function |
+|-----------|-----------|----------|
+| vdd       | supply    | 0.95 to 1.1 V |
+| vss       | supply    | ground |
+| vin       | input     | signal, 0 V to VDD − 0.55 V |
+| code[3:0] | input     | threshold tap `code + 1`, CMOS levels from vdd |
+| out       | output    | high when vin is above the selected tap |
+
+## 2 Results
+
+The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C). Every figure comes from `signoff run signoff/kistra.toml` on the schematic netlists. The core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so none is from the model.
+
+| Row | Limit | Figure | Where | Source |
+|-----|-------|--------|-------|--------|
+| Supply current, code 8, 1.0 V, 27 C | at most 3 uA | 1.60 uA | tt | schematic |
+| Supply current (stretch) | at most 1.5 uA | 1.60 uA, missed | tt | schematic |
+| Trip point from ideal tap, all codes | at most 30 mV | 7.0 mV | tt | schematic |
+| Wrong decisions at codes 0, 8, 15, 30 mV beyond the tap | 0 | 0 | every corner, 0.95 and 1.1 V | schematic |
+| VDD less the top of the input range | at most 0.55 V | 0.30 V | every corner, 0.95 V | schematic |
+| VDD less the top of the input range (stretch) | at most 0.45 V | 0.30 V | every corner, 0.95 V | schematic |
+| Propagation delay, 10 mV overdrive | at most 5 us | 4.0 us | ss_cold | schematic |
+| Hysteresis | 4 to 20 mV | 8.1 to 11.5 mV | ff_hot to ss_cold | schematic |
+| Input current per input, 70 C | at most 10 nA | 2.0 nA | ss, 0.95 V, 70 C | schematic |
+| Offset, 3 sigma of 30 samples | within ±15 mV | −11.2 to 12.2 mV | tt | schematic |
+| Reference settling after power-up | at most 50 us | 1.6 us | ss_cold | schematic |
+| Reference peak to peak after a 5 % supply step | at most 1 % | 0 % | every corner | schematic |
+| Model trip point against extracted transistors | at most 3 mV | not measured | | |
+| Decoder logic bench and reset test | 0 failures | not measured | | |
+| Decoder flow, routing and slack | clean, slack ≥ 0 | not measured | | |
+
+Two rows of the project's own guard the hysteresis under mismatch. Over 30 fixed-seed samples at tt every sample lies between 7.0 and 14.9 mV, and the mean ± 3 sigma stays within 4.4 to 16.8 mV at all three corners.
+
+The curves below come from the same run. The trip points sit about 6.6 to 7.0 mV either side of each ideal tap at tt.
+
+![Trip point error](doc/figures/transfer_error.png)
+
+![Hysteresis](doc/figures/hysteresis.png)
+
+Items not met or not built yet are listed in `signoff/pending`, which CI prints. The design and its characterisation runs are described in the KISTRA design notes, and the review cases with their tests in the KISTRA design review, both in doc/.
+
+## 3 Use
+
+The project needs the `signoff` command, which is installed on the build machine and runs every bench at each corner. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stand in the pending list, the last line reads SIGNOFF OPEN.
+
+```
+make sim          # transfer bench at tt, trip point of each code against its ideal tap
+make check        # tests of the measurement scripts, then signoff run on each configuration
+```
+
+`.ci/run` installs what it needs and runs `make check`. `make dtmos`, `make headroom` and `make offset-300` run the characterisation described in section 3 of the KISTRA design notes. `scripts/plot_figures.py` redraws the curves from a sign-off run and needs matplotlib from PyPI, which CI does not install.
+
+The tools used are ngspice 45, xschem, Yosys with read_slang, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`.
