@@ -140,3 +140,7 @@ Each note gives a failure met on the way, its cause and its fix.
    and fails on any cell pin tied to one.
 10. Synthesis hung in abc with a long TMPDIR, so the Makefile runs Yosys
     with TMPDIR=/tmp.
+11. In the headroom run a measure named ``out`` shadowed the node of the
+    same name, so ``v(out)`` in the second pass of the loop read a one-point
+    vector and the measure fell out of its interval. Measures in that deck
+    now carry a ``_v`` suffix that no node uses.
