@@ -3,9 +3,11 @@
 # ---------------------------------------------------------------------------
 
 namespace eval figures {
-    variable high_share 0.8
-    variable low_share  0.2
-    variable words      {edge step}
+    variable high_share    0.8
+    variable low_share     0.2
+    variable rate_shift_mv 0.2
+    variable icmr_step     0.01
+    variable words         {edge step sweep}
 }
 
 # ---------------------------------------------------------------------------
@@ -77,16 +79,8 @@ proc figures::edge_pairs {records key} {
         if {$edge ni {rise fall}} {
             error "run.log line [dict get $record line]: edge '$edge' is neither rise nor fall"
         }
-        set vdd    [field $record vdd]
-        set before [level [field $record before] $vdd]
-        set wanted [expr {$edge eq "rise" ? 0 : 1}]
-        if {$before ne $wanted} {
-            error "$key $group $edge: the output was not at the opposite level before the input moved, so no decision was measured"
-        }
-        set value [field $record value]
-        if {abs($value) > 1e3} {
-            error "$key $group $edge: no output crossing was found"
-        }
+        opposite_before $record $key $group $edge before
+        found $record $key $group $edge value
         if {[dict exists $pairs $group $edge]} {
             error "$key $group $edge: reported twice"
         }
@@ -102,8 +96,47 @@ proc figures::edge_pairs {records key} {
     return $pairs
 }
 
+proc figures::opposite_before {record key group edge name} {
+    set before [level [field $record $name] [field $record vdd]]
+    set wanted [expr {$edge eq "rise" ? 0 : 1}]
+    if {$before ne $wanted} {
+        error "$key $group $edge: the output was not at the opposite level before the input moved, so no decision was measured"
+    }
+}
+
+# A measure that finds nothing leaves its 1e9 mark.
+proc figures::found {record key group edge name} {
+    set value [field $record $name]
+    if {abs($value) > 1e3} {
+        error "$key $group $edge: no output crossing was found"
+    }
+    return $value
+}
+
+# Static trip points: each approach is repeated at half the rate, and the two
+# trip points may differ by no more than rate_shift_mv. The half-rate one is
+# the static trip point and replaces value in the records returned.
+proc figures::static_pairs {records key} {
+    variable rate_shift_mv
+    set pairs [edge_pairs $records $key]
+    dict for {group edges} $pairs {
+        dict for {edge record} $edges {
+            opposite_before $record $key $group $edge before_half
+            set full [field $record value]
+            set half [found $record $key $group $edge value_half]
+            set shift [expr {1e3 * abs($half - $full)}]
+            if {$shift > $rate_shift_mv} {
+                error [format "%s %s %s: the trip point moved %.3f mV when the rate was halved, more than %g mV, so the ramp is not slow enough" \
+                    $key $group $edge $shift $rate_shift_mv]
+            }
+            dict set pairs $group $edge value $half
+        }
+    }
+    return $pairs
+}
+
 proc figures::transfer {records} {
-    set pairs [edge_pairs $records code]
+    set pairs [static_pairs $records code]
     set codes [lsort -integer [dict keys $pairs]]
     if {$codes ne {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} {
         error "codes reported are '$codes', not 0 to 15"
@@ -126,7 +159,7 @@ proc figures::transfer {records} {
 }
 
 proc figures::hysteresis {records} {
-    set pairs [edge_pairs $records cm]
+    set pairs [static_pairs $records cm]
     set lines {}
     foreach cm [lsort -real [dict keys $pairs]] {
         set rise [field [dict get $pairs $cm rise] value]
@@ -140,7 +173,7 @@ proc figures::hysteresis {records} {
 }
 
 proc figures::offset {records} {
-    set pairs [edge_pairs $records cm]
+    set pairs [static_pairs $records cm]
     if {[dict size $pairs] != 1} {
         error "offset needs one common mode, run.log has [dict size $pairs]"
     }
@@ -152,10 +185,25 @@ proc figures::offset {records} {
         "hyst_mv = [format_value [expr {1e3 * ($rise - $fall)}]]"]
 }
 
-proc figures::delay {records} {
-    set pairs [edge_pairs $records cm]
+# The delay steps are set from the bench's own static trip points, so those
+# must pass the half-rate proof at every common mode that has a delay.
+proc figures::delay {trips delays} {
+    set static [static_pairs $trips cm]
+    set pairs  [edge_pairs $delays cm]
+    foreach cm [dict keys $static] {
+        if {![dict exists $pairs $cm]} {
+            error "cm $cm: static trip points but no delay"
+        }
+    }
     set lines {}
     foreach cm [lsort -real [dict keys $pairs]] {
+        if {![dict exists $static $cm]} {
+            error "cm $cm: no static trip points"
+        }
+        set rise [field [dict get $static $cm rise] value]
+        set fall [field [dict get $static $cm fall] value]
+        lappend lines [format "cm %.3f V  static rise %+.3f mV  fall %+.3f mV" $cm \
+            [expr {1e3 * ($rise - $cm)}] [expr {1e3 * ($fall - $cm)}]]
         foreach edge {rise fall} {
             set value [field [dict get $pairs $cm $edge] value]
             if {$value <= 0} {
@@ -199,40 +247,92 @@ proc figures::decide {records} {
     return $lines
 }
 
-# headroom_v is VDD less the highest common mode up to which every step from
-# the lowest one decides correctly; it is VDD when the lowest step fails.
-proc figures::input_range {records} {
+# Decisions of one icmr sweep by step, nearest 0 V first. Each step holds one
+# decision to each level, and the 0 V step also the set that precedes them.
+proc figures::sweep_steps {records sweep} {
+    variable icmr_step
     set steps [dict create]
-    set vdd {}
     foreach record $records {
-        set cm [field $record cm]
-        set vdd [field $record vdd]
-        dict lappend steps $cm [wrong $record]
+        if {[field $record sweep] ne $sweep} {
+            continue
+        }
+        set cm   [field $record cm]
+        set step [field $record step]
+        if {$step ni {set decide}} {
+            error "run.log line [dict get $record line]: step '$step' is neither set nor decide"
+        }
+        dict lappend steps [format %.4f [expr {$cm + 0.0}]] [list $step [field $record expect] [wrong $record]]
     }
-    set lowest {}
-    foreach cm [lsort -real [dict keys $steps]] {
-        if {[lsearch [dict get $steps $cm] 1] < 0} {
-            set lowest $cm
-            break
+    if {[dict size $steps] < 2} {
+        error "the $sweep sweep has [dict size $steps] steps"
+    }
+    set order [expr {$sweep eq "up" ? "-increasing" : "-decreasing"}]
+    set levels [lsort -real $order [dict keys $steps]]
+    if {[lindex $levels 0] != 0} {
+        error "the $sweep sweep starts at [lindex $levels 0] V, not at 0 V"
+    }
+    set result {}
+    set previous {}
+    foreach cm $levels {
+        if {$previous ne {} && abs(abs($cm - $previous) - $icmr_step) > 1e-6} {
+            error "the $sweep sweep has no step between $previous and $cm V"
+        }
+        set previous $cm
+        set kinds {}
+        set failed 0
+        foreach decision [dict get $steps $cm] {
+            lassign $decision step expect wrong
+            lappend kinds "$step [expr {int($expect)}]"
+            set failed [expr {$failed || $wrong}]
+        }
+        set wanted {{decide 0} {decide 1}}
+        if {$cm == 0} {
+            set wanted {{decide 0} {decide 1} {set 0}}
+        }
+        if {[lsort $kinds] ne $wanted} {
+            error "the $sweep sweep at $cm V holds '[join [lsort $kinds] {, }]', not '[join $wanted {, }]'"
+        }
+        lappend result $cm $failed
+    }
+    return $result
+}
+
+# Each sweep starts at 0 V and goes out until decisions fail. An edge is the
+# last common mode up to which every step from 0 V decides, and both figures
+# read VDD when 0 V fails in either sweep. A sweep that decides at every step
+# out to its far end has found no edge and fails.
+proc figures::input_range {records} {
+    foreach record $records {
+        if {[field $record sweep] ni {up down}} {
+            error "run.log line [dict get $record line]: sweep '[field $record sweep]' is neither up nor down"
         }
     }
+    set vdd [field [lindex $records 0] vdd]
     set lines {}
-    set contiguous {}
-    foreach cm [lsort -real [dict keys $steps]] {
-        if {[lsearch [dict get $steps $cm] 1] >= 0} {
-            break
+    set zero_fails 0
+    foreach sweep {up down} {
+        set steps [sweep_steps $records $sweep]
+        set zero_fails [expr {$zero_fails || [lindex $steps 1]}]
+        set edge($sweep) {}
+        set failure {}
+        foreach {cm failed} $steps {
+            if {$failed} {
+                set failure $cm
+                break
+            }
+            set edge($sweep) $cm
         }
-        set contiguous $cm
+        if {$failure eq {}} {
+            error "the $sweep sweep decides at every step from 0 to [format %.3f [lindex $steps end-1]] V, its far end, so it found no edge"
+        }
+        lappend lines [format "%-4s sweep  first failure at %.3f V" $sweep $failure]
     }
-    if {$contiguous eq {}} {
+    if {$zero_fails} {
         lappend lines "headroom_v = [format_value $vdd]"
+        lappend lines "low_edge_v = [format_value $vdd]"
     } else {
-        lappend lines "headroom_v = [format_value [expr {$vdd - $contiguous}]]"
-    }
-    if {$lowest ne {}} {
-        lappend lines "low_edge_v = [format_value $lowest]"
-    } else {
-        lappend lines "no common mode decided both ways"
+        lappend lines "headroom_v = [format_value [expr {$vdd - $edge(up)}]]"
+        lappend lines "low_edge_v = [format_value $edge(down)]"
     }
     return $lines
 }
@@ -263,16 +363,22 @@ proc figures::input_current {records} {
 # ---------------------------------------------------------------------------
 
 proc figures::compute {bench text} {
-    switch -- $bench {
-        transfer { return [transfer      [records $text trip]] }
-        hyst     { return [hysteresis    [records $text trip]] }
-        offset   { return [offset        [records $text trip]] }
-        delay    { return [delay         [records $text delay]] }
-        decide   { return [decide        [records $text decision]] }
-        icmr     { return [input_range   [records $text decision]] }
-        iin      { return [input_current [records $text current]] }
+    if {$bench ni {transfer hyst offset delay decide icmr iin}} {
+        error "unknown bench '$bench'"
     }
-    error "unknown bench '$bench'"
+    try {
+        switch -- $bench {
+            transfer { return [transfer      [records $text trip]] }
+            hyst     { return [hysteresis    [records $text trip]] }
+            offset   { return [offset        [records $text trip]] }
+            delay    { return [delay         [records $text trip] [records $text delay]] }
+            decide   { return [decide        [records $text decision]] }
+            icmr     { return [input_range   [records $text decision]] }
+            iin      { return [input_current [records $text current]] }
+        }
+    } on error {message} {
+        error "$bench: $message"
+    }
 }
 
 proc figures::main {arguments} {
