@@ -227,10 +227,13 @@ test icmr-top-edge {an undecided output ends the range} {
     list [figure $lines headroom_v] [figure $lines low_edge_v]
 } {0.93 0}
 
-test icmr-zero-fails {a failing 0 V step gives VDD for both edges} {
-    set lines [figures::compute icmr [case icmr_fails_at_zero.log]]
-    list [figure $lines headroom_v] [figure $lines low_edge_v]
-} {0.95 0.95}
+test icmr-zero-fails {a failing 0 V step gives VDD} {
+    figure [figures::compute icmr [case icmr_fails_at_zero.log]] headroom_v
+} 0.95
+
+test icmr-zero-fails-low-edge {a failing 0 V step gives VDD for the low edge too, although steps below decide} {
+    figure [figures::compute icmr [case icmr_fails_at_zero.log]] low_edge_v
+} 0.95
 
 test icmr-zero-fails-down {a 0 V step that fails in the down sweep alone gives VDD too} {
     set text [string map {"sweep=down cm=0 step=decide expect=1 out=0.948" "sweep=down cm=0 step=decide expect=1 out=0.002"} [case icmr_two_edges.log]]
@@ -247,6 +250,10 @@ test icmr-decides-from-20mv {failing at 0 and 10 mV but deciding from 20 mV up s
     set lines [figures::compute icmr [case icmr_decides_from_20mv.log]]
     list [figure $lines headroom_v] [figure $lines low_edge_v]
 } {0.95 0.95}
+
+test icmr-all-good {an up sweep good at every step has found no edge and fails} -body {
+    figures::compute icmr [string map {out=0.500 out=0.948} [case icmr_top_edge.log]]
+} -returnCodes error -result {icmr: the up sweep decides at every step from 0 to 0.040 V, its far end, so it found no edge}
 
 test icmr-no-top-failure {an up sweep that decides out to its top fails} -body {
     figures::compute icmr [string map {out=0.012 out=0.948 out=0.003 out=0.948} [case icmr_two_edges.log]]
