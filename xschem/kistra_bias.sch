@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {---------------------------------------------------------------------------
-kistra_bias.sch: beta-multiplier reference, typed out by scripts/bias_sch.py
+kistra_bias.sch: beta-multiplier current reference
 ---------------------------------------------------------------------------} -200 -820 0 0 0.4 0.4 {}
 C {iopin.sym} -160 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -160 -660 0 0 {name=p2 lab=vss}
