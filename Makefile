@@ -11,7 +11,7 @@ DECODER    := $(NETLIST)/kistra_decoder.spice
 CONFIG     := signoff/kistra.toml
 CORNER     ?= tt
 
-.PHONY: all netlist decoder sim test check signoff dtmos headroom offset-300 clean
+.PHONY: all netlist decoder sim test check signoff dtmos headroom bias-crossings offset-300 clean
 
 all: netlist decoder
 
@@ -62,6 +62,12 @@ dtmos:
 headroom: netlist
 	signoff sim characterise/hyst.toml hyst_headroom --corner ss_cold
 	grep -E '^(state|diode_node_v)' $(BUILD)/signoff/hyst.sim.hyst_headroom/spec/hyst_headroom/ss_cold/run.log
+
+bias-crossings: netlist
+	for corner in ss_hot_low ff_cold_low ff_hot_low sf_hot_low fs_hot_low \
+	              sf_cold_high fs_cold_high ss_cold_passives_low ff_hot_passives_high; do \
+	    signoff sim characterise/bias.toml startup --corner $$corner || exit 1; \
+	done
 
 # 300 samples take too long for CI, so this run stays a make target.
 offset-300: all
