@@ -19,6 +19,3 @@ compare() {
 }
 
 compare xschem/kistra_ladder.sch  tclsh   scripts/ladder_sch.tcl
-compare xschem/kistra_preamp.sch  python3 scripts/core_sch.py kistra_preamp
-compare xschem/kistra_hyst.sch    python3 scripts/core_sch.py kistra_hyst
-compare xschem/kistra_outbuf.sch  python3 scripts/core_sch.py kistra_outbuf

@@ -5,7 +5,7 @@
 .subckt kistra_core vdd vss vbp inp inn out
 
 xpreamp  vdd vss vbp inp inn outp outn   kistra_preamp
-xhyst    vdd vss outp outn hp hn         kistra_hyst
+xhyst    vdd vss vbp outp outn hp hn     kistra_hyst
 xoutbuf  vdd vss hp hn out               kistra_outbuf
 
 .ends kistra_core

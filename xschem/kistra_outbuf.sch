@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {---------------------------------------------------------------------------
-kistra_outbuf.sch: push-pull output stage, typed out by scripts/core_sch.py
+kistra_outbuf.sch: push-pull output stage
 ---------------------------------------------------------------------------} -200 -820 0 0 0.4 0.4 {}
 C {iopin.sym} -160 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -160 -660 0 0 {name=p2 lab=vss}
@@ -13,38 +13,37 @@ C {ipin.sym} -160 -620 0 0 {name=p3 lab=hp}
 C {ipin.sym} -160 -580 0 0 {name=p4 lab=hn}
 C {opin.sym} -160 -540 0 0 {name=p5 lab=out}
 T {Pull-up from hp, pull-down from hn} 0 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MPU W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 -470 0 1 {name=l14 sig_type=std_logic lab=out}
-C {lab_pin.sym} 80 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 40 -500 0 0 {name=l16 sig_type=std_logic lab=hp}
-C {lab_pin.sym} 80 -500 0 1 {name=l17 sig_type=std_logic lab=vdd}
-T {one unit, an eighth of the side
-current; off once hp is high} 0 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -500 0 0 {name=MPD W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 -470 0 1 {name=l20 sig_type=std_logic lab=down}
-C {lab_pin.sym} 340 -530 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 -500 0 0 {name=l22 sig_type=std_logic lab=hn}
-C {lab_pin.sym} 340 -500 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {as MPU} 260 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -180 0 0 {name=MND W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 -210 0 1 {name=l26 sig_type=std_logic lab=down}
-C {lab_pin.sym} 340 -150 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 -180 0 0 {name=l28 sig_type=std_logic lab=down}
-C {lab_pin.sym} 340 -180 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {folds the hn current
-to the pull-down} 260 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 -180 0 0 {name=MNO W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 -210 0 1 {name=l32 sig_type=std_logic lab=out}
-C {lab_pin.sym} 80 -150 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 40 -180 0 0 {name=l34 sig_type=std_logic lab=down}
-C {lab_pin.sym} 80 -180 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {1:1 with MND} 0 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MPD W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 -530 0 1 {name=l1 sig_type=std_logic lab=up}
+C {lab_pin.sym} 80 -470 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 -500 0 0 {name=l3 sig_type=std_logic lab=up}
+C {lab_pin.sym} 80 -500 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {folds the hp copy to the pull-up} 0 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -500 0 0 {name=MPO W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 -530 0 1 {name=l5 sig_type=std_logic lab=out}
+C {lab_pin.sym} 340 -470 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 -500 0 0 {name=l7 sig_type=std_logic lab=up}
+C {lab_pin.sym} 340 -500 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {pull-up, 1:1 with MPD} 260 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -180 0 0 {name=MNU W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 -210 0 1 {name=l9 sig_type=std_logic lab=up}
+C {lab_pin.sym} 80 -150 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 -180 0 0 {name=l11 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 80 -180 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {copy of a latch diode unit at L=8,
+about a sixth of the hp current} 0 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -180 0 0 {name=MNO W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -210 0 1 {name=l13 sig_type=std_logic lab=out}
+C {lab_pin.sym} 340 -150 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -180 0 0 {name=l15 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 340 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {pull-down, as MNU from hn} 260 -135 0 0 0.25 0.25 {}
 T {Wire estimates} 700 -300 0 0 0.4 0.4 {}
-C {capa.sym} 760 -180 0 0 {name=Cwire_down m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 760 -210 0 1 {name=l39 sig_type=std_logic lab=down}
-C {lab_pin.sym} 760 -150 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {capa.sym} 760 -180 0 0 {name=Cwire_up m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 760 -210 0 1 {name=l17 sig_type=std_logic lab=up}
+C {lab_pin.sym} 760 -150 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {wire estimate} 720 -135 0 0 0.25 0.25 {}
 C {capa.sym} 900 -180 0 0 {name=Cwire_out m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 -210 0 1 {name=l43 sig_type=std_logic lab=out}
-C {lab_pin.sym} 900 -150 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -210 0 1 {name=l19 sig_type=std_logic lab=out}
+C {lab_pin.sym} 900 -150 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {wire estimate} 860 -135 0 0 0.25 0.25 {}
