@@ -32,8 +32,10 @@ cwire_vbp  vbp  0  20f
 * ---------------------------------------------------------------------------
 
 * Two sweeps each start fresh at 0 V with inp 30 mV below inn, which sets the
-* output low. The up sweep climbs in 10 mV steps to VDD and the down sweep
-* falls in 10 mV steps to 0.5 V below ground. At each step the core decides
+* output low. The up sweep climbs in 10 mV steps to 0.3 V above VDD and the
+* down sweep falls in 10 mV steps to 0.5 V below ground. The up sweep passes
+* the supply because the pair still decides with both inputs at VDD on fast,
+* hot transistors. At each step the core decides
 * +30 mV, then -30 mV, each held 12 us, so every decision reverses the one
 * before it.
 .control
@@ -44,6 +46,7 @@ let edge            = 1u
 let start           = 100u
 let spacing         = 0.01
 let depth           = 0.5
+let reach           = 0.3
 let half_difference = 0.015
 
 * Vectors made here live in the constant plot, so every later run sees them.
@@ -55,7 +58,7 @@ let k         = 0
 foreach sign 1 -1
   let direction = $sign
   set sweep = up
-  let steps = floor(supply/spacing + 0.5)
+  let steps = floor((supply + reach)/spacing + 0.5)
   if direction < 0
     set sweep = down
     let steps = floor(depth/spacing + 0.5)
