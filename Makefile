@@ -11,7 +11,7 @@ DECODER    := $(NETLIST)/kistra_decoder.spice
 CONFIG     := signoff/kistra.toml
 CORNER     ?= tt
 
-.PHONY: all netlist decoder sim test check signoff dtmos headroom bias-crossings offset-300 clean
+.PHONY: all netlist decoder sim test check signoff dtmos headroom preamp latch crossings offset-300 clean
 
 all: netlist decoder
 
@@ -61,13 +61,22 @@ dtmos:
 
 headroom: netlist
 	signoff sim characterise/hyst.toml hyst_headroom --corner ss_cold
-	grep -E '^(state|diode_node_v)' $(BUILD)/signoff/hyst.sim.hyst_headroom/spec/hyst_headroom/ss_cold/run.log
+	grep -E '^(state|copy_room_v|source_room_v)' $(BUILD)/signoff/hyst.sim.hyst_headroom/spec/hyst_headroom/ss_cold/run.log
 
-bias-crossings: netlist
-	for corner in ss_hot_low ff_cold_low ff_hot_low sf_hot_low fs_hot_low \
-	              sf_cold_high fs_cold_high ss_cold_passives_low ff_hot_passives_high; do \
-	    signoff sim characterise/bias.toml startup --corner $$corner || exit 1; \
+preamp: netlist
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim characterise/preamp.toml preamp --corner $$corner || exit 1; \
+	    grep -E '^(cm|gain)' $(BUILD)/signoff/preamp.sim.preamp/spec/preamp/$$corner/run.log; \
 	done
+
+latch:
+	for corner in tt ss_cold ff_hot fs_hot_low; do \
+	    signoff sim characterise/latch.toml latch --corner $$corner || exit 1; \
+	done
+
+# The crossings of the ranges run once outside CI; their figures are in the design notes.
+crossings: all
+	signoff run characterise/crossings.toml
 
 # 300 samples take too long for CI, so this run stays a make target.
 offset-300: all

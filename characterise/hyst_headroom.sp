@@ -1,6 +1,6 @@
 KISTRA hysteresis stage headroom run
 * ---------------------------------------------------------------------------
-* hyst_headroom.sp: hp and hn of the hysteresis stage, both states
+* hyst_headroom.sp: fold and latch nodes of the hysteresis stage
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/kistra_core.spice
@@ -32,27 +32,28 @@ cwire_vbp  vbp  0  20f
 * ---------------------------------------------------------------------------
 
 * The inputs sit 30 mV apart about 0.2 V, low until 150 us and high after.
-* Each node is read at the end of each state. The lower of hp and hn is the
-* drain of the mirror output that carries the current, so the lowest of the
-* four readings is the room left to that mirror.
+* Each node is read at the end of each state. The fold nodes are the drains
+* of the nfet_01v8_lvt copies, so the lower one is the room left to them. The
+* latch node that conducts is the drain of the pfet_01v8_lvt copies, so VDD
+* less the higher one is the room left to those.
 .control
 set num_threads=1
-save v(out) v(xcore.hp) v(xcore.hn)
+save v(out) v(xcore.hp) v(xcore.hn) v(xcore.xhyst.fold_p) v(xcore.xhyst.fold_n)
 tran 0.2u 300u 0 1u
-let lowest = {supply}
+let copy_room   = {supply}
+let source_room = {supply}
 foreach at 140u 290u
-  meas tran hp_v  find v(xcore.hp) at=$at
-  meas tran hn_v  find v(xcore.hn) at=$at
-  meas tran out_v find v(out)      at=$at
-  echo "state at=$at hp=$&hp_v hn=$&hn_v out=$&out_v vdd=$&supply"
-  if hp_v < lowest
-    let lowest = hp_v
-  end
-  if hn_v < lowest
-    let lowest = hn_v
-  end
+  meas tran hp_v     find v(xcore.hp)          at=$at
+  meas tran hn_v     find v(xcore.hn)          at=$at
+  meas tran fold_p_v find v(xcore.xhyst.fold_p) at=$at
+  meas tran fold_n_v find v(xcore.xhyst.fold_n) at=$at
+  meas tran out_v    find v(out)               at=$at
+  echo "state at=$at fold_p=$&fold_p_v fold_n=$&fold_n_v hp=$&hp_v hn=$&hn_v out=$&out_v vdd=$&supply"
+  let copy_room   = min(copy_room, min(fold_p_v, fold_n_v))
+  let source_room = min(source_room, supply - max(hp_v, hn_v))
 end
-echo "diode_node_v = $&lowest"
+echo "copy_room_v = $&copy_room"
+echo "source_room_v = $&source_room"
 .endc
 
 .end
