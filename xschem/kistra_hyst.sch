@@ -43,8 +43,8 @@ C {lab_pin.sym} 780 -470 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -500 0 0 {name=l15 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 780 -500 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {fold diode unit; L=8 for matching,
-Vsg 0.6 V at ss 0 C leaves the
-copy 0.3 V} 700 -455 0 0 0.25 0.25 {}
+Vsg near 0.65 V at ss 0 C leaves
+the copy 0.27 V} 700 -455 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -500 0 0 {name=MFP2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -530 0 1 {name=l17 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 980 -470 0 1 {name=l18 sig_type=std_logic lab=vdd}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 640 -200 0 0 {name=l51 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 680 -200 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {diode unit; standard Vt keeps the
 off side off at 70 C; L=10 holds
-the ratio sigma near 1 %} 600 -155 0 0 0.25 0.25 {}
+the ratio sigma near 1.5 %} 600 -155 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -200 0 0 {name=MDP2 W=0.5 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -230 0 1 {name=l53 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 880 -170 0 1 {name=l54 sig_type=std_logic lab=vss}
