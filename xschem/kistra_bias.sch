@@ -11,40 +11,41 @@ C {iopin.sym} -160 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -160 -660 0 0 {name=p2 lab=vss}
 C {opin.sym} -160 -620 0 0 {name=p3 lab=vbp}
 T {PMOS mirror} 0 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MP1a W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MP1a W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -470 0 1 {name=l12 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 80 -530 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 -500 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 80 -500 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {vbn side, 1/3 of 150 nA;
-unit W=2 L=1 as the consumers} 0 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -500 0 0 {name=MP2a W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {vbn side, a third of the branch;
+unit W=4 L=2 as the consumers} 0 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -500 0 0 {name=MP2a W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -470 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 780 -530 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -500 0 0 {name=l20 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 780 -500 0 1 {name=l21 sig_type=std_logic lab=vdd}
-T {vbp diode, 1/3 of 150 nA;
-W=2 units, narrow-width effect
-makes W=6 differ} 700 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -500 0 0 {name=MP1b W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {vbp diode, a third of the branch;
+8 um2 units keep the copies within
+about 4 %; larger ones coupled the
+supply step into vbn} 700 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -500 0 0 {name=MP1b W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -470 0 1 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 -530 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -500 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -500 0 1 {name=l27 sig_type=std_logic lab=vdd}
 T {as MP1a} 200 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -500 0 0 {name=MP2b W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -500 0 0 {name=MP2b W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -470 0 1 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 980 -530 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -500 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 980 -500 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {as MP2a} 900 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=MP1c W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=MP1c W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -470 0 1 {name=l36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 480 -530 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 -500 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 -500 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {as MP1a} 400 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -500 0 0 {name=MP2c W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -500 0 0 {name=MP2c W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -470 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1180 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 -500 0 0 {name=l44 sig_type=std_logic lab=vbp}
