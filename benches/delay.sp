@@ -40,10 +40,14 @@ cwire_vbp  vbp  0  20f
 * 0.3 mV plus half the coarse to medium shift, which exceeds the lag left at
 * the medium rate, and is repeated from a fresh reset at half the rate.
 *
-* A last run then steps inp from 30 mV below the static falling trip point to
+* A near run then steps inp from 30 mV below the static falling trip point to
 * 10 mV above the static rising one at 150 us, and to 10 mV below the static
-* falling one at 200 us, each with a 1 us edge. The delay runs from the edge
-* midpoint to out crossing VDD/2.
+* falling one at 200 us, each with a 1 us edge. A far run takes the same two
+* steps from the ends of the input range instead: from 0 V, or 30 mV below the
+* falling trip point where that is lower, and from VDD - 0.55 V, or 30 mV
+* above the rising trip point where that is higher. The off side of the pair
+* then starts from nearly no current, which the near run never sees. The
+* delay runs from the edge midpoint to out crossing VDD/2.
 .control
 set num_threads=1
 save v(out) v(sp)
@@ -199,30 +203,48 @@ foreach cm 0 $&mid $&top
   echo "trip cm=$cm edge=rise before=$&rise_before value=$&rise_trip before_half=$&rise_before_half value_half=$&rise_trip_half vdd=$&supply"
   echo "trip cm=$cm edge=fall before=$&fall_before value=$&fall_trip before_half=$&fall_before_half value_half=$&fall_trip_half vdd=$&supply"
 
-  * steps from the static trip points
+  * steps from the static trip points, near and far
+  * Each run makes a new plot, so the trip points pass to the steps as strings.
   let lost = (abs(rise_trip_half) gt 1e3) + (abs(fall_trip_half) gt 1e3)
-  if lost = 0
-    let set_low   = fall_trip_half - 0.03
-    let step_high = rise_trip_half + 0.01
-    let step_low  = fall_trip_half - 0.01
-    alter @vinp[pwl] = [ 0 0 20u $&set_low 150u $&set_low 151u $&step_high 200u $&step_high 201u $&step_low 250u $&step_low ]
-    tran 0.1u 250u 0 0.5u
+  set rise_static = "$&rise_trip_half"
+  set fall_static = "$&fall_trip_half"
+  foreach far 0 1
+    set start = near
+    if $far = 1
+      set start = far
+    end
+    let rise_steady = 1e9
+    let rise_delay  = 1e9
+    let fall_steady = 1e9
+    let fall_delay  = 1e9
+    if lost = 0
+      let set_low   = $fall_static - 0.03
+      let set_high  = $rise_static + 0.01
+      let step_high = $rise_static + 0.01
+      let step_low  = $fall_static - 0.01
+      if $far = 1
+        let set_low  = min(0, set_low)
+        let set_high = max(top, $rise_static + 0.03)
+      end
+      alter @vinp[pwl] = [ 0 0 20u $&set_low 150u $&set_low 151u $&step_high 200u $&step_high 201u $&set_high 250u $&set_high 251u $&step_low 300u $&step_low ]
+      tran 0.1u 300u 0 0.5u
 
-    let found_before = 1e9
-    let found_cross  = 1e9
-    meas tran found_before find v(out) at=150u
-    meas tran found_cross  when v(out)=$&half rise=1 from=150u to=200u
-    let rise_steady = found_before
-    let rise_delay  = found_cross - 150.5u
-    let found_before = 1e9
-    let found_cross  = 1e9
-    meas tran found_before find v(out) at=200u
-    meas tran found_cross  when v(out)=$&half fall=1 from=200u to=250u
-    let fall_steady = found_before
-    let fall_delay  = found_cross - 200.5u
+      let found_before = 1e9
+      let found_cross  = 1e9
+      meas tran found_before find v(out) at=150u
+      meas tran found_cross  when v(out)=$&half rise=1 from=150u to=200u
+      let rise_steady = found_before
+      let rise_delay  = found_cross - 150.5u
+      let found_before = 1e9
+      let found_cross  = 1e9
+      meas tran found_before find v(out) at=250u
+      meas tran found_cross  when v(out)=$&half fall=1 from=250u to=300u
+      let fall_steady = found_before
+      let fall_delay  = found_cross - 250.5u
+    end
+    echo "delay cm=$cm start=$start edge=rise before=$&rise_steady value=$&rise_delay vdd=$&supply"
+    echo "delay cm=$cm start=$start edge=fall before=$&fall_steady value=$&fall_delay vdd=$&supply"
   end
-  echo "delay cm=$cm edge=rise before=$&rise_steady value=$&rise_delay vdd=$&supply"
-  echo "delay cm=$cm edge=fall before=$&fall_steady value=$&fall_delay vdd=$&supply"
 end
 .endc
 

@@ -7,7 +7,7 @@ namespace eval figures {
     variable low_share     0.2
     variable rate_shift_mv 0.2
     variable icmr_step     0.01
-    variable words         {edge step sweep}
+    variable words         {edge step sweep start}
 }
 
 # ---------------------------------------------------------------------------
@@ -189,14 +189,31 @@ proc figures::offset {records} {
 # must pass the half-rate proof at every common mode that has a delay.
 proc figures::delay {trips delays} {
     set static [static_pairs $trips cm]
-    set pairs  [edge_pairs $delays cm]
-    foreach cm [dict keys $static] {
-        if {![dict exists $pairs $cm]} {
-            error "cm $cm: static trip points but no delay"
+    set runs [dict create]
+    foreach record $delays {
+        set start [field $record start]
+        if {$start ni {near far}} {
+            error "run.log line [dict get $record line]: start '$start' is neither near nor far"
+        }
+        dict lappend runs $start $record
+    }
+    foreach start {near far} {
+        if {![dict exists $runs $start]} {
+            error "no $start delay record"
+        }
+        try {
+            set pairs($start) [edge_pairs [dict get $runs $start] cm]
+        } on error {message} {
+            error "$start $message"
+        }
+        foreach cm [dict keys $static] {
+            if {![dict exists $pairs($start) $cm]} {
+                error "cm $cm: static trip points but no $start delay"
+            }
         }
     }
     set lines {}
-    foreach cm [lsort -real [dict keys $pairs]] {
+    foreach cm [lsort -real [dict keys $pairs(near)]] {
         if {![dict exists $static $cm]} {
             error "cm $cm: no static trip points"
         }
@@ -204,13 +221,18 @@ proc figures::delay {trips delays} {
         set fall [field [dict get $static $cm fall] value]
         lappend lines [format "cm %.3f V  static rise %+.3f mV  fall %+.3f mV" $cm \
             [expr {1e3 * ($rise - $cm)}] [expr {1e3 * ($fall - $cm)}]]
-        foreach edge {rise fall} {
-            set value [field [dict get $pairs $cm $edge] value]
-            if {$value <= 0} {
-                error "cm $cm $edge: the output crossed before the input edge"
+        foreach start {near far} {
+            if {![dict exists $pairs($start) $cm]} {
+                error "cm $cm: no $start delay"
             }
-            lappend lines [format "cm %.3f V  %-4s" $cm $edge]
-            lappend lines "tpd_us = [format_value [expr {1e6 * $value}]]"
+            foreach edge {rise fall} {
+                set value [field [dict get $pairs($start) $cm $edge] value]
+                if {$value <= 0} {
+                    error "cm $cm $start $edge: the output crossed before the input edge"
+                }
+                lappend lines [format "cm %.3f V  %-4s %-4s" $cm $start $edge]
+                lappend lines "tpd_us = [format_value [expr {1e6 * $value}]]"
+            }
         }
     }
     return $lines

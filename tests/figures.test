@@ -156,29 +156,47 @@ test offset-two-modes {offset with two common modes fails} -body {
     figures::compute offset [case hyst_three.log]
 } -returnCodes error -match glob -result {offset: offset needs one common mode*}
 
-test delay-known {delays in us, each edge its own figure} {
+test delay-known {delays in us, near then far, each edge its own figure} {
     figure [figures::compute delay [case delay_two.log]] tpd_us
-} {1.5 3.25}
+} {1.5 3.25 2.75 4.5}
+
+test delay-far-first {far records before near ones give the same figures} {
+    set lines [split [string trim [case delay_two.log]] \n]
+    set text [join [concat [lrange $lines 0 2] [lrange $lines 5 6] [lrange $lines 3 4]] \n]
+    figure [figures::compute delay $text] tpd_us
+} {1.5 3.25 2.75 4.5}
 
 test delay-static-points {the static trip points are printed from the half-rate records} {
     lindex [figures::compute delay [case delay_two.log]] 0
 } {cm 0.000 V  static rise +2.780 mV  fall -2.780 mV}
 
-test delay-missing-edge {a missing fall fails} -body {
-    figures::compute delay [join [lrange [split [case delay_two.log] \n] 0 3] \n]
-} -returnCodes error -match glob -result {delay: cm 0: no fall record}
+test delay-missing-edge {a missing near fall fails} -body {
+    figures::compute delay [join [lreplace [split [case delay_two.log] \n] 4 4] \n]
+} -returnCodes error -match glob -result {delay: near cm 0: no fall record}
+
+test delay-missing-far {a run without far steps fails} -body {
+    figures::compute delay [join [lrange [split [case delay_two.log] \n] 0 4] \n]
+} -returnCodes error -result {delay: no far delay record}
+
+test delay-far-not-set {a far rise whose output was already high fails} -body {
+    figures::compute delay [string map {"start=far edge=rise before=0.0002" "start=far edge=rise before=0.9498"} [case delay_two.log]]
+} -returnCodes error -match glob -result {delay: far cm 0 rise: the output was not at the opposite level*}
+
+test delay-start-garbled {a start that is neither near nor far fails} -body {
+    figures::compute delay [string map {start=far start=mid} [case delay_two.log]]
+} -returnCodes error -match glob -result {delay: run.log line 6: start 'mid' is neither near nor far}
 
 test delay-rate-shift {a static trip point that moves 0.3 mV at half the rate fails} -body {
     figures::compute delay [shift_full [case delay_two.log] cm=0 rise 0.3]
 } -returnCodes error -match glob -result {delay: cm 0 rise: the trip point moved 0.300 mV*}
 
 test delay-no-trip {delays without static trip points fail} -body {
-    figures::compute delay [join [lrange [split [case delay_two.log] \n] 3 4] \n]
+    figures::compute delay [join [lrange [split [case delay_two.log] \n] 3 6] \n]
 } -returnCodes error -result {delay: run.log holds no 'trip' line}
 
 test delay-other-mode {delays at a common mode without static trip points fail} -body {
     figures::compute delay [string map {"delay cm=0 " "delay cm=0.2 "} [case delay_two.log]]
-} -returnCodes error -match glob -result {delay: cm 0: static trip points but no delay}
+} -returnCodes error -match glob -result {delay: cm 0: static trip points but no near delay}
 
 # ---------------------------------------------------------------------------
 # Decisions
