@@ -7,26 +7,70 @@ KISTRA design notes
 
 KISTRA compares ``vin`` with tap ``code + 1`` of a 48-segment res_high_po
 string across the supply and drives a CMOS output that is high when ``vin``
-is above the tap. Every block is a first cut at transistor level, simulated
-from its schematic. No block is drawn yet.
+is above the tap. Every block is at transistor level and is simulated from
+its schematic. No block is drawn yet.
+
+1.1 Reference
+-------------
 
 The reference is a beta multiplier with a 1:4 nfet_01v8_lvt core, eight
 res_high_po segments of 0.35 by 46 um as degeneration, and a pfet_01v8_lvt
-mirror of three W = 2, L = 1 units a branch. It sets about 50 nA in each
-unit mirror at tt. A weak pfet_01v8 pull-up and an nfet_01v8_lvt mirror of
+mirror of three W = 4, L = 2 units a branch. It sets about 44 nA in each
+unit mirror at tt. The preamp tail is built of the same unit, and every
+other current source of the core is a copy from the same ``vbp``. A weak pfet_01v8 pull-up and an nfet_01v8_lvt mirror of
 ``vbn`` form the start-up, which pulls ``vbp`` down until the core conducts.
+A MIM capacitor of 32 by 32 um (2.07 pF) from ``vbp`` to ``vdd`` holds the
+Vsg of every mirror through a supply step, so that the core's current sources
+do not jump with ``vdd``.
 
-The preamp tail is four reference units (200 nA at tt). The DTMOS pair is
-pfet_01v8 at L = 0.15 um, each side two halves of W = 40 um, and each half
-is its own instance with its well tied to its own gate. The nfet_01v8_lvt
-loads (W = 16, L = 2) take their gates from a shift device of the same size,
-biased by about 25 nA from ``vbp``, so that the pair drains sit near 50 mV
-below the load gates.
+1.2 Preamp
+----------
 
-The hysteresis stage mirrors each load 1:2 into a pfet_01v8_lvt diode of
-eight W = 2, L = 4 units, cross-coupled to nine units on the other side
-(alpha = 1.125). The output stage takes one unit from each side, folds the
-``hn`` side through an nfet_01v8_lvt mirror, and drives ``out`` push-pull.
+The preamp tail is six reference units (267 nA at tt). The DTMOS pair is
+pfet_01v8 at L = 0.15 um, each side two halves of W = 40 um, and each half is
+its own instance with its well tied to its own gate. The nfet_01v8_lvt loads
+(W = 16, L = 2) take their gates from a shift device of the same size,
+biased by about 18 nA from a pfet_01v8_lvt of W = 8, L = 6.
+
+The loads run in triode. In weak inversion the drain of a load settles where
+e^(Vd/Ut) = 1 + (I_L/I_b)(W_S/W_L), which puts it near 2.5 Ut, 59 to 76 mV
+over the corners and common modes (section 3.3), about 0.3 V below the load
+gates. A copy of a load at its own size and gate then carries the pair
+current plus a fixed share of the shift current, I_b (1 + W_L/W_S), so the
+copy is linear in the pair current and the triode adds an offset current
+only. Holding the drains this low keeps the pair out of deep triode and its
+drain junctions off with its inputs at 0 V.
+
+1.3 Hysteresis stage
+--------------------
+
+Each load is copied 1:1 by an nfet_01v8_lvt of its own size into a fold
+node. Two pfet_01v8_lvt of the shift bias's size add back the shift current
+that the copy carries, so the fold diode (two pfet_01v8_lvt units W = 2,
+L = 8) carries the pair current alone. Eight units copy four times the fold
+current into the latch node.
+
+The latch is nfet_01v8 of standard threshold: seven diode units and eight
+cross-coupled units a side, W = 0.5, L = 8. It trips when the currents into
+its two nodes reach the ratio 8/7, so the hysteresis is about 2 K ln(8/7),
+where K is the input voltage that moves the pair currents by a factor e
+(about 45 mV at tt, which is n Ut with n near 1.7 for a DTMOS device at
+L = 0.15 um). An nfet_01v8 latch was chosen because its threshold stays
+above 0.46 V at every corner, so the off side is off while the
+cross-coupled device holds the four thermal voltages that it needs, and its
+mismatch slope is the kit's lowest (section 3.2).
+
+1.4 Output stage
+----------------
+
+The output stage copies one latch diode unit of each side. The ``hp`` copy
+drives a pfet_01v8_lvt mirror (W = 1, L = 1, small so that its gate node
+swings fast) that pulls ``out`` up, and the ``hn`` copy pulls ``out`` down. One
+side of the latch is off once it has decided, so only the pull-up branch
+draws current, and only while ``out`` is high.
+
+1.5 Decoder
+-----------
 
 The decoder is ``rtl/kistra_decoder.sv``, synthesised by Yosys to
 sky130_fd_sc_hd cells and netlisted with every power and body pin on the IP's
@@ -35,23 +79,36 @@ own ``vdd`` and ``vss``.
 2 Departures from the plan
 ==========================
 
-Each line below gives a place where the first cut differs from the plan, and
+Each line below gives a place where the design differs from the plan, and
 why.
 
 - The preamp loads have shifted gates, because plain diode loads put the pair
-  into triode with its inputs at 0 V (section 4, note 1).
-- The hysteresis stage runs at twice the pair current through a 1:2 mirror,
-  because at 1:1 the delay at ss_cold was over 5 us (section 4, note 3).
-- The supply current at tt is 1.60 uA against the planned 1.16 uA. By their
-  sizes the 1:2 hysteresis mirror adds about 200 nA and the shift-device bias
-  about 50 nA. The stretch row of 1.5 uA is missed and listed as pending.
-- The hysteresis centre is about 11 mV at tt, above the planned 9 mV, so that
-  3 sigma of mismatch stays above 4 mV at ff_hot.
-- The reference mirror is built from W = 2 units instead of single W = 6
-  devices, because the narrow-width effect made the two sizes disagree.
+  into triode with its inputs at 0 V (section 5, note 1).
+- The second stage is an nfet_01v8 latch fed through a PMOS fold, where the
+  plan had nfet_01v8_lvt mirrors into a pfet_01v8_lvt latch. The mirrors
+  copied with a ratio that moved with the state, and the pfet_01v8_lvt latch
+  lost most of its ratio on fast PMOS at 70 C (section 5, notes 13 and 14).
+  The change was reviewed as findings 24 on in the KISTRA design review.
+- The supply current at tt is 2.42 uA against the planned 1.16 uA. Section 4
+  gives what it buys. The stretch row of 1.5 uA is missed and listed as
+  pending.
+- The ladder is 5 MOhm (0.2 uA) instead of 2.5 MOhm, which pays for part of
+  the core's current and keeps mean + 3 sigma of the supply current under
+  3 uA (section 4).
+- The hysteresis centre is about 11.6 mV at tt, above the planned 9 mV, so
+  that 3 sigma of mismatch stays above 4 mV at ss_cold, where the hysteresis
+  is lowest.
+- The reference mirror and the tail are built from W = 4, L = 2 units, and
+  ``vbp`` is decoupled to ``vdd`` (section 5, notes 19 and 24).
+- The input range reaches above VDD on fast, hot transistors, so the input
+  range bench sweeps to 0.3 V above the supply (section 5, note 22).
 
 3 Characterisation runs
 =======================
+
+Every figure in this section comes from the make target named with it, run
+on the schematics of this revision, or from the sign-off run
+``signoff run signoff/kistra.toml`` where it says so.
 
 3.1 Pair device
 ---------------
@@ -73,65 +130,212 @@ The junction carries under 1 % of the channel current at every corner, so the
 short pair keeps its junction current far below the 10 nA input-current
 limit.
 
-3.2 Hysteresis stage headroom
+3.2 Latch ratio
+---------------
+
+``make latch`` drives two bare latches with one fixed and one slowly ramped
+current and reads the ratio at which each trips. The pfet_01v8_lvt latch is
+the first cut's (eight diode and nine cross-coupled units of W = 2, L = 4,
+designed ratio 1.125). The nfet_01v8 latch is the present one (seven diode
+and eight cross-coupled units of W = 0.5, L = 8, designed ratio 8/7 =
+1.143). The table gives the trip ratios.
+
+======================  ================  ================
+Corner                  pfet_01v8_lvt     nfet_01v8
+======================  ================  ================
+tt, 1.0 V, 27 C         1.102             1.140
+ss, 0.95 V, 0 C         1.112             1.140
+ff, 1.1 V, 70 C         1.049             1.140
+fs, 0.95 V, 70 C        1.012             1.140
+======================  ================  ================
+
+The pfet_01v8_lvt threshold falls to about 0.19 V at fs, 70 C. The
+cross-coupled device needs about four thermal voltages of Vsd at the trip,
+and the off-side devices then see that much Vsg and conduct, so the latch
+trips early. The nfet_01v8 latch holds its ratio within 0.02 % over the
+four corners.
+
+3.3 Preamp gain and load drains
+-------------------------------
+
+``make preamp`` holds ``inp`` 2 mV above and then 2 mV below ``inn`` at three
+common modes, with the reference and the whole core, and reads the change of
+``outp`` less ``outn`` and the load drains. The table gives its output. The
+drains are those of the first state, and the two sides differ by about 1 mV.
+
+========  ==========  ===========  ==============  =========
+Corner    CM (V)      Gain         Drains (mV)     Tail (V)
+========  ==========  ===========  ==============  =========
+tt        0           0.634        66.7 to 67.7    0.273
+tt        0.225       0.627        65.7 to 66.8    0.477
+tt        0.45        0.617        64.6 to 65.6    0.681
+ss_cold   0           0.670        61.3 to 62.5    0.364
+ss_cold   0.2         0.663        60.4 to 61.6    0.551
+ss_cold   0.4         0.654        59.2 to 60.3    0.738
+ff_hot    0           0.568        74.8 to 75.8    0.145
+ff_hot    0.275       0.596        73.8 to 74.8    0.380
+ff_hot    0.55        0.585        73.0 to 74.0    0.619
+========  ==========  ===========  ==============  =========
+
+The differential gain into the load gates is 0.57 to 0.67 at every corner
+and common mode. The gain to the latch is set by the current ratio, not by this
+voltage gain: the load gates move by n Ut per factor e of current, so the
+voltage gain is the load's slope over the pair's.
+
+3.4 Hysteresis stage headroom
 -----------------------------
 
 ``make headroom`` runs the reference and the core at ss, 0.95 V, 0 C with the
-inputs 30 mV apart about 0.2 V, once in each state, and prints v(hp) and
-v(hn). The lower node, the drain of the mirror that carries the current,
-sits at 0.377 V in both states and the other at 0.908 V. The mirror output
-therefore keeps about 0.28 V more than the four thermal voltages that it
-needs.
+inputs 30 mV apart about 0.2 V, once in each state. The lower fold node, the
+drain of an nfet_01v8_lvt copy, sits at 0.267 V, and the conducting latch
+node at 0.691 V, which leaves 0.259 V to the pfet_01v8_lvt copies that feed
+it. Both copies keep more than twice the four thermal voltages that they
+need.
 
-3.3 Mismatch
+3.5 Mismatch
 ------------
 
-The ``offset`` bench was run with 30 fixed-seed samples at each corner by
-``signoff sim signoff/kistra.toml offset --corner CORNER``. The table gives the
-spread of the hysteresis over the samples, with its mean and 3 sigma bounds.
+The sign-off run simulates the ``offset`` bench with 30 fixed-seed samples at
+tt, ss_cold and ff_hot. The table gives the spread of the offset and of the
+hysteresis over the samples.
 
-=========  ============  ===========  =============  ===============
-Corner     Mean (mV)     Sigma (mV)   Least (mV)     Mean − 3 sigma
-=========  ============  ===========  =============  ===============
-tt         11.14         1.80         7.03           5.73
-ss_cold    11.17         1.86         6.97           5.60
-ff_hot     8.22          1.28         5.33           4.36
-=========  ============  ===========  =============  ===============
+=========  ===============  ===============  ===============  ===============
+Corner     Offset sigma     Offset 3 sigma   Hysteresis       Hysteresis
+           (mV)             (mV)             range (mV)       3 sigma (mV)
+=========  ===============  ===============  ===============  ===============
+tt         3.53             −10.56 to 10.59  10.33 to 13.96   8.86 to 15.20
+ss_cold    3.39             −10.17 to 10.19  8.37 to 11.85    6.97 to 13.01
+ff_hot     3.64             −10.90 to 10.92  13.04 to 16.69   11.53 to 17.96
+=========  ===============  ===============  ===============  ===============
 
-The own row ``hysteresis_spread`` holds these bounds to 4 and 20 mV at the
-three corners in every sign-off run.
+``make offset-300`` runs 300 samples at tt outside CI. It gave an offset
+sigma of 3.62 mV (3 sigma −10.77 to 10.96 mV) and a hysteresis of 7.93 to
+15.12 mV over the samples, 7.58 to 15.50 mV at 3 sigma.
 
-``make offset-300`` runs 300 samples at tt outside CI. It gave an offset of
-−11.99 to 11.55 mV at 3 sigma (sigma 3.92 mV) and a hysteresis of 6.27 to
-16.67 mV over the samples, 5.30 to 17.19 mV at 3 sigma. The 30-sample row
-reads an offset sigma of 3.9 mV as well.
+The same run takes 30 samples of the ``delay`` bench at ss_cold and of the
+``supply`` bench at tt, for the own rows ``delay_mismatch`` and
+``supply_spread``. The delay of the slowest sample is 4.26 us (mean
+3.58 us, sigma 0.25 us), and the supply current spreads with a sigma of
+0.18 uA about 2.37 uA, so mean + 3 sigma is 2.91 uA. Both spread mostly with
+the reference and its copies, since every current of the core is copied from
+``vbp``.
 
-4 Design failures
+The hysteresis of a part rests on its own latch: a mismatch that scales one
+side's current, in the pair, the loads, their copies or the fold, moves both
+trip points together and so adds to the offset only. The offset is shared by
+the pair, the loads against their copies, and the fold.
+
+3.6 Reference
+-------------
+
+The sign-off run's ``startup`` bench loads the reference with the core and
+reads its own current at its ground pin. The table gives its figures.
+
+=========  ==============  ===============  =================  ==============
+Corner     Current (nA)    Settling (us)    Step p-p (%)       Line shift (%)
+=========  ==============  ===============  =================  ==============
+tt         264.4           6.13             0.56               1.83
+ss_cold    209.1           9.18             0.68               2.11
+ff_hot     359.8           4.33             0.60               2.08
+=========  ==============  ===============  =================  ==============
+
+The line shift is the lasting change of the current after a 5 % supply step,
+which the channel-length modulation of the mirror sets. It gates
+nothing. Most of the shift happens within the step's edge, because the
+decoupling capacitor carries the step to the mirror gates, and what follows
+in the 40 us after the edge stays under 1 % peak to peak.
+
+3.7 Crossings
+-------------
+
+``make crossings`` runs ``startup``, ``decide``, ``hyst``, ``delay``,
+``icmr`` (at the 0.95 V crossings) and ``iin`` (at the 70 C crossings) at the
+crossings of the specification's ranges, with the specification's limits as
+rows. It ended SIGNOFF PASS. The table gives the worst figure of each bench
+at each crossing.
+
+=======================  =====  =======  ========  ========  =========  ======
+Crossing                 Dec.   Hyst.    Delay     Headroom  Low edge   Iin
+                                (mV)     (us)      (V)       (V)        (nA)
+=======================  =====  =======  ========  ========  =========  ======
+ss, 0.95 V, 70 C         0      10.19    3.01      0.07      −0.22      3.30
+ss, 1.1 V, 0 C           0      10.19    2.79
+ff, 0.95 V, 0 C          0      12.16    3.25      0.06      −0.32
+ff, 0.95 V, 70 C         0      13.51    3.33      −0.14     −0.12      0.42
+sf, 0.95 V, 70 C         0      11.18    3.11      0.04      −0.23      3.27
+sf, 1.1 V, 0 C           0      10.76    3.08
+fs, 0.95 V, 70 C         0      11.81    3.15      −0.07     −0.13      0.44
+fs, 1.1 V, 0 C           0      11.91    2.91
+ss, res and cap low      0      9.67     2.83      0.23      −0.39
+ff, res and cap high     0      13.96    3.88                           0.38
+=======================  =====  =======  ========  ========  =========  ======
+
+The hysteresis column gives the least of the three common modes, and the
+largest (15.44 mV) at ff with high passives. The delay is the worst of the
+near and far steps. The reference settled within 5.4 to 7.3 us and moved
+0.50 to 0.67 % after the step at every crossing.
+Every block works at every crossing and meets its rows, so no crossing was
+added to ``signoff/kistra.toml``.
+
+4 Supply current
+================
+
+The sign-off run reads 2.42 uA at tt, 1.0 V, code 8. An operating point of
+the reference and the core at tt, with the input 30 mV above the threshold,
+splits it as the table gives. The ladder and the decoder take the rest.
+
+==========================  ===========
+Branch                      Current
+==========================  ===========
+Reference                   264 nA
+Preamp tail                 267 nA
+Shift bias                  35 nA
+Load copies into the fold   360 nA
+Latch                       1161 nA
+Output pull-up branch       106 nA
+Ladder and decoder          about 230 nA
+==========================  ===========
+
+The current buys speed. The delay 10 mV beyond the static trip points is
+3.44 us at ss_cold with the step from the end of the input range, and
+2.52 us from 30 mV beyond the other trip point, against the 5 us limit,
+where the first cut took 5.12 us on the near step. The latch's off node must
+climb about 0.6 V on the excess current before the latch regenerates, so its
+speed scales with the latch current over its node capacitance, and the latch
+devices cannot shrink without raising the hysteresis spread under mismatch.
+Exploratory runs with 20 fF added to each of the eleven nodes of the core
+raised the far-step delay at ss_cold by about 0.45 us, which is the margin
+that the drawn core needs.
+
+5 Design failures
 =================
 
-Each note gives a failure met on the way, its cause and its fix.
+Each note gives a failure met on the way, its cause and its fix. The figures
+in notes 13 to 18 and 25 come from exploratory runs of candidate netlists,
+static DC sweeps and steps like those of the benches, which are not kept in
+the project.
 
 1. With plain diode loads the hysteresis read 34 mV at tt and 65 mV at
    ff_hot with both inputs at 0 V, and the input current failed at 70 C with
    the inputs at 0 V. The load Vgs exceeded the pair's Vsg, so the pair ran
    in triode, lost its gain and forward-biased its drain junctions. The loads
-   now take their gates from a shift device, so the pair drains sit about
-   50 mV lower.
+   now take their gates from a shift device, so the pair drains sit near
+   2.5 Ut.
 2. The first shift device (W = 5) left the drains only about 15 mV lower, and
    its mismatch raised the offset sigma to 7 mV. It is now W = 16, L = 2 like
-   the loads, and the sigma is 3.9 mV.
+   the loads.
 3. Hysteresis units of pfet_01v8_lvt at L = 2 gave 4.7 mV of hysteresis at
    ff_hot, because drain-induced barrier lowering shifted the current ratio
-   of the diode and cross-coupled devices. The units are now L = 4.
+   of the diode and cross-coupled devices. The units became L = 4.
 4. Units of W = 4, L = 4 gave a delay of 7.6 us at ss_cold, because the
-   stage's nodes moved slowly on the pair current. The units are now W = 2,
-   L = 4 and the mirror is 1:2, which gives 4.0 us.
+   stage's nodes moved slowly on the pair current. The units became W = 2,
+   L = 4 with a 1:2 mirror.
 5. A ``meas ... at=`` at the last time point of a transient found nothing.
-   Every bench now runs 2 us past its last reading.
+   Every bench runs 2 us past its last reading.
 6. The start-up pull-up as pfet_01v8 W = 0.42, L = 20 fell in a model bin
    that gave a wrong slow-corner current. It is now L = 8.
 7. The start-up bench showed ringing on the meter current after the kick
-   with trapezoidal integration. It now uses gear integration.
+   with trapezoidal integration. It uses gear integration.
 8. The start-up kick was slow at the fast, cold crossing. The pull-down
    (MS1) is now lvt, so a low start level already conducts, and the vbn
    mirror (MS3) is L = 4, so it stays weak while vbn floats.
@@ -143,4 +347,72 @@ Each note gives a failure met on the way, its cause and its fix.
 11. In the headroom run a measure named ``out`` shadowed the node of the
     same name, so ``v(out)`` in the second pass of the loop read a one-point
     vector and the measure fell out of its interval. Measures in that deck
-    now carry a ``_v`` suffix that no node uses.
+    carry a ``_v`` suffix that no node uses.
+12. The benches read trip points on ramps of 0.25 to 0.5 mV/us, which put
+    each trip point 2 to 3 mV outside the static one, so the first cut's
+    hysteresis read 8.1 to 11.5 mV while the static one fell to 1.6 mV at
+    fs, 0.95 V, 70 C. Every trip-point bench now ends on a 5 uV/us approach
+    and repeats it at half the rate.
+13. The first cut's 1:2 nfet_01v8_lvt copies into the pfet_01v8_lvt latch sat
+    near 0.45 V on the conducting side and near VDD on the other, and an
+    nfet_01v8_lvt of W = 16, L = 2 carries 10 % more at 0.85 V than at
+    0.5 V, which ate most of the 1.125 ratio. The copies now feed a fold
+    whose node stands still.
+14. The pfet_01v8_lvt latch alone, driven by ideal sinks, still tripped at
+    1.08 at fs, 0.95 V, 70 C, and cascoded copies left the whole stage at
+    1.3 mV of hysteresis there, because the pfet_01v8_lvt threshold falls to
+    0.19 V. The latch is now nfet_01v8.
+15. The first nfet_01v8 latch (four diode and five cross-coupled units)
+    gave 20 to 29 mV of hysteresis, because K is about 45 mV rather than
+    the 26 mV of an ideal DTMOS pair. The ratio is now 8/7.
+16. With units of W = 1, L = 8 and the latch at 220 nA a side the delay at
+    ss_cold was 7.8 us, because the off node climbs about 0.6 V on the
+    excess current alone. The latch runs at 3.5 times the pair current.
+17. A W = 4, L = 16 shift bias carried about 1 nA where a W = 2, L = 4
+    device of the same W/L carries 6 nA, because the long pfet_01v8_lvt has a
+    higher threshold, and the drains rose to 0.11 V. The shift bias is a
+    W = 8 device whose length sets its current, L = 6 with the present
+    reference.
+18. With a shift bias of W = 2, L = 4 (6 nA) the rising delay from 200 mV
+    below the trip point was 5.6 us at ss_cold, because the load gate on the
+    side that had been off charges on the shift current alone. The shift
+    bias was raised to about 18 nA, and the delay bench now also steps from
+    the ends of the input range (note 25).
+19. The stability window opened at the end of the supply step showed 1.1 to
+    1.95 % with the core as load. Decoupling ``vbp`` to ``vdd`` with 3.5 pF
+    left the slow line shift in the window and 0.45 pF let the wire load
+    pull Vsg, so the capacitor is 2.07 pF. A cascoded mirror cut the line
+    shift but coupled the step into ``vbn``, and two-finger core devices
+    shifted the current through the narrow-width effect, so neither was
+    kept. The bench reads the reference's ground pin, because its supply pin
+    carries the charge that the capacitor passes on to the core's gates in
+    the window's first point.
+20. A DC sweep through a latch lost its branch where ngspice fell back to
+    gmin stepping, and the latch run read a trip ratio below one. The latch
+    run ramps its current in a transient instead.
+21. The stability bench read 0.52 % at ss_cold with the 20 fF wire estimate
+    on ``vbp`` and the first reference, and 0.85 % at ff_hot with 40 fF, so
+    the figure must be read again when ``vbp`` is drawn.
+22. The core still decides with both inputs at VDD on fast, hot transistors,
+    so an icmr sweep that stopped at VDD found no upper edge. The sweep goes
+    0.3 V above VDD, where it fails 0.12 V above the supply at ff_hot.
+23. The first revision of the rebuilt schematics had every PMOS with its
+    drain and source labels swapped, because the labels were placed as for
+    the NMOS symbol, whose drain is at the top. The devices are symmetric and
+    their junction areas equal, so the figures did not move, but the
+    netlist read wrong. The labels now follow each symbol's pins.
+24. The reference mirror of W = 2, L = 1 units spread the supply current
+    with a sigma of 0.28 uA over mismatch, and units of W = 8, L = 4 cut
+    that to 0.11 uA but coupled the supply step into ``vbn`` through their
+    larger drain and gate-drain capacitance, so ``bias_stability`` read
+    0.91 % at ss_cold, and 0.75 % with a 2 pF capacitor from ``vbn`` to
+    ground. Units of W = 4, L = 2 read 0.68 % with a spread of 0.18 uA, and
+    the ladder was raised to 5 MOhm so that mean + 3 sigma of the supply
+    current stays under 3 uA.
+25. The review of the rebuilt stage found the delay from an input held at
+    the end of the range 0.6 to 0.8 us longer than from 30 mV beyond the
+    trip point, so that 5 of 30 samples at ss_cold passed 5 us. The tail and
+    reference units were made larger against mismatch, the latch copy raised
+    to four times the fold, the output mirror shrunk to W = 1, L = 1 and the
+    latch units shortened to L = 8, and the delay bench and its own row over
+    30 samples at ss_cold now take steps from the ends of the range.

@@ -5,12 +5,16 @@ KISTRA design review
 1 Findings
 ==========
 
-The plan was reviewed twice. The first review held nine findings and the
-second three more cases, each found by reading the plan and the
-specification. Each row below gives the failing
-case, its severity, the fix or the reason for none, and the test or run that
-covers it. A run named here is a bench of ``signoff/kistra.toml`` unless it
-says otherwise, and its state is the one in section 2.
+The plan was reviewed twice before the first landing, with nine findings and
+then three more cases. The first landing was then read again as netlists,
+benches and waveforms, which gave findings 13 to 18, and the plan for the next
+steps gave findings 19 to 23. Findings 21 to 23 concern the drawn core, the
+model and its bench, and are entered with those parts. The change of the
+hysteresis stage was reviewed by one reviewer who had no part in it, which
+gave the findings from 24 on. Each row below gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A run named here is a bench of ``signoff/kistra.toml`` unless it says
+otherwise, and its state is the one in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +106,9 @@ says otherwise, and its state is the one in section 2.
        deciding.
      - high
      - The loads take their gates from a shift device of their own size,
-       biased from ``vbp``, so the pair drains sit about 50 mV below the load
-       gates and the pair stays saturated with its inputs at 0 V.
+       biased from ``vbp``, so the pair drains sit 55 to 78 mV above ground,
+       about 0.3 V below the load gates, and the pair stays out of deep
+       triode with its inputs at 0 V.
      - ``hyst``, ``icmr`` and ``iin`` at ff_hot, each including 0 V.
    * - 12
      - Mismatch of the hysteresis-stage devices takes the hysteresis of some
@@ -111,17 +116,127 @@ says otherwise, and its state is the one in section 2.
      - high
      - The hysteresis is centred higher, those devices are enlarged, and the
        ``offset`` bench prints each sample's hysteresis.
-     - Own rows ``hysteresis_mismatch`` (every one of the 30 samples at tt
-       within 4 to 20 mV) and ``hysteresis_spread`` (mean and 3 sigma of 30
-       samples within 4 to 20 mV at tt, ss_cold and ff_hot).
+     - Own rows ``hysteresis_mismatch`` (every one of the 30 samples within
+       4 to 20 mV) and ``hysteresis_spread`` (mean and 3 sigma of 30 samples
+       within 4 to 20 mV), both at tt, ss_cold and ff_hot.
+   * - 13
+     - Trip points read on ramps of 0.25 mV/us land 2 to 3 mV outside the
+       static ones, so the hysteresis read 8.1 to 11.5 mV while the static
+       one was 1.6 mV at fs, 0.95 V, 70 C and under 4 mV in 8 of 30 samples
+       at ff_hot.
+     - high
+     - Every trip-point bench reads static trip points, and the hysteresis
+       stage was rebuilt (finding 15).
+     - ``hyst``, ``offset``, ``transfer`` and ``delay`` at every corner, the
+       own rows ``hysteresis_mismatch`` and ``hysteresis_spread`` at tt,
+       ss_cold and ff_hot, and ``make crossings``.
+   * - 14
+     - The delay bench stepped 10 mV beyond trip points found on 0.5 mV/us
+       ramps, about 14.5 mV beyond the static ones. Stepped from the static
+       trip points the first cut took 5.03 us at ss_cold.
+     - high
+     - ``delay`` finds its own static trip points first. The core runs at
+       more current and its second stage was rebuilt.
+     - ``delay`` at every corner and ``make crossings``.
+   * - 15
+     - The preamp loads run with their drains near 2 Ut and the 1:2 copies
+       into the pfet_01v8_lvt latch sat near 0.45 V on one side and near VDD
+       on the other, so the copy ratio moved with the state by as much as the
+       latch ratio, and the pfet_01v8_lvt latch itself lost most of its
+       ratio on fast PMOS at 70 C.
+     - high
+     - The loads keep their low drains, which 0 V common mode needs, and are
+       copied 1:1 at their own size and gate. The shift current that the
+       triode loads add to each copy is added back, and a PMOS fold feeds an
+       nfet_01v8 latch, whose ratio holds within 0.2 % over the corners.
+     - ``make preamp`` (gain and load drains at three common modes),
+       ``make latch`` (trip ratio of both latches), ``make headroom``, and
+       the hysteresis rows.
+   * - 16
+     - The bias_stability window opened 10 us after the supply step and the
+       reference drove stand-in mirrors, so the figure read 0 % while the
+       reference moved 1.1 to 1.95 % from the end of the edge.
+     - medium
+     - The window opens at the end of the edge and runs 40 us, the core is
+       the load, the lasting line shift is printed as its own figure, and a
+       2.07 pF MIM capacitor from ``vbp`` to ``vdd`` holds the mirrors
+       through the step.
+     - ``startup`` at every corner and ``make crossings``.
+   * - 17
+     - The icmr sweep stopped at VDD − 0.3 V with every step deciding, so
+       ``headroom_v`` reported the end of the sweep.
+     - medium
+     - The sweep climbs from 0 V to 0.3 V above VDD and falls from 0 V to
+       0.5 V below ground, and a sweep that finds no failure fails its
+       figure.
+     - Known-answer tests ``icmr-edges``, ``icmr-no-top-failure`` and
+       ``icmr-no-bottom-failure``, and ``icmr`` at every corner.
+   * - 18
+     - Four irregular schematics were typed out by Python scripts, so a
+       designer edited a script rather than the schematic.
+     - low
+     - The reference, preamp, hysteresis and output schematics are the
+       maintained sources and their scripts are gone. The ladder keeps its
+       Tcl generator.
+     - ``scripts/check_generated.sh`` compares the ladder alone.
+   * - 19
+     - A sweep that starts below ground can miss a failure at 0 V and 10 mV
+       and still report an edge.
+     - high
+     - Each sweep starts fresh at 0 V. ``headroom_v`` and ``low_edge_v``
+       read VDD when the 0 V step fails, and the own row ``low_edge`` holds
+       the lower edge at or below 0 V.
+     - Known-answer test ``icmr-decides-from-20mv``, and ``icmr`` at every
+       corner.
+   * - 20
+     - A ramp rate proven once on the nominal core can read the sample with
+       the least hysteresis high, where regeneration is slowest.
+     - medium
+     - Every trip-point bench repeats its final approach at half the rate in
+       each run, and the figure fails when the two trip points differ by more
+       than 0.2 mV.
+     - That repeat in every run of ``hyst``, ``offset``, ``transfer`` and
+       ``delay``, and the known-answer tests ``hyst-rate-shift-large`` and
+       ``delay-rate-shift``.
+   * - 24
+     - The delay from an input held at an end of the input range, 0 V under
+       a 0.40 V common mode at ss_cold, was 4.31 us against 3.55 us from
+       30 mV beyond the trip point, and 5 of 30 mismatch samples passed
+       5 us, worst 5.55 us. The sf crossing read 4.50 us, and 20 fF more on
+       each core node added about 0.45 us.
+     - high
+     - Larger reference and tail units against the spread of every copied
+       current, a latch copy of four times the fold, a W = 1, L = 1 output
+       mirror and latch units of L = 8. The delay bench also steps from the
+       ends of the input range.
+     - ``delay`` with near and far steps at every corner, the own row
+       ``delay_mismatch`` over 30 samples at ss_cold, and ``make crossings``.
+       The wiring case was run only as an exploratory run and stands until
+       the core is extracted.
+   * - 25
+     - The supply current at tt spread with a sigma of 0.275 uA over 60
+       mismatch samples, so about 7 % of parts drew more than 3 uA.
+     - medium
+     - Reference and tail units of W = 4, L = 2, and a 5 MOhm ladder.
+     - Own row ``supply_spread``: mean + 3 sigma of 30 samples at tt at most
+       3 uA.
+   * - 26
+     - The netlist given to the review carried the first reference, without
+       the ``vbp`` decoupling, and read 1.19 to 1.77 % on ``bias_stability``.
+     - medium
+     - The rebuilt stage runs on the decoupled reference.
+     - ``startup`` at every corner and ``make crossings``.
 
 2 State of the runs
 ===================
 
 The sign-off run ``signoff run signoff/kistra.toml`` simulates every bench
 named above from the schematics at tt, ss_cold and ff_hot, with 30 fixed-seed
-mismatch samples for ``offset``. Every row that it measures on transistors is
-met. The stretch row for a 1.5 uA supply current is missed at 1.60 uA.
+mismatch samples for ``offset`` at the three corners, for ``delay`` at
+ss_cold and for ``supply`` at tt. Every row that it measures on transistors
+is met, the project's own rows too. The stretch row for a 1.5 uA supply
+current is missed at 2.42 uA. ``make crossings`` ended SIGNOFF PASS at the
+ten crossings of the ranges.
 
 The rows of finding 7, and every row that the specification holds on the
 extracted core, are judged on the schematic only, because the core is not

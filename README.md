@@ -32,29 +32,29 @@ The ports of the top cell `kistra` are listed below.
 
 ## 2 Results
 
-The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C). Every figure comes from `signoff run signoff/kistra.toml` on the schematic netlists. The core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so none is from the model.
+The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C). Every figure comes from `signoff run signoff/kistra.toml` of this revision, on the schematic netlists. The core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so none is from the model. Every trip point behind a figure is static: each bench repeats its last approach at half the rate and fails when the two differ by more than 0.2 mV.
 
 | Row | Limit | Figure | Where | Source |
 |-----|-------|--------|-------|--------|
-| Supply current, code 8, 1.0 V, 27 C | at most 3 uA | 1.60 uA | tt | schematic |
-| Supply current (stretch) | at most 1.5 uA | 1.60 uA, missed | tt | schematic |
-| Trip point from ideal tap, all codes | at most 30 mV | 7.0 mV | tt | schematic |
+| Supply current, code 8, 1.0 V, 27 C | at most 3 uA | 2.42 uA | tt | schematic |
+| Supply current (stretch) | at most 1.5 uA | 2.42 uA, missed | tt | schematic |
+| Trip point from ideal tap, all codes | at most 30 mV | 5.9 mV | tt | schematic |
 | Wrong decisions at codes 0, 8, 15, 30 mV beyond the tap | 0 | 0 | every corner, 0.95 and 1.1 V | schematic |
-| VDD less the top of the input range | at most 0.55 V | 0.30 V | every corner, 0.95 V | schematic |
-| VDD less the top of the input range (stretch) | at most 0.45 V | 0.30 V | every corner, 0.95 V | schematic |
-| Propagation delay, 10 mV overdrive | at most 5 us | 4.0 us | ss_cold | schematic |
-| Hysteresis | 4 to 20 mV | 8.1 to 11.5 mV | ff_hot to ss_cold | schematic |
-| Input current per input, 70 C | at most 10 nA | 2.0 nA | ss, 0.95 V, 70 C | schematic |
-| Offset, 3 sigma of 30 samples | within ±15 mV | −11.2 to 12.2 mV | tt | schematic |
-| Reference settling after power-up | at most 50 us | 1.6 us | ss_cold | schematic |
-| Reference peak to peak after a 5 % supply step | at most 1 % | 0 % | every corner | schematic |
+| VDD less the top of the input range | at most 0.55 V | 0.23 V | ss_cold, 0.95 V | schematic |
+| VDD less the top of the input range (stretch) | at most 0.45 V | 0.23 V | ss_cold, 0.95 V | schematic |
+| Propagation delay, 10 mV beyond the static trip points | at most 5 us | 3.44 us | ss_cold | schematic |
+| Hysteresis | 4 to 20 mV | 9.58 to 15.13 mV | ss_cold to ff_hot | schematic |
+| Input current per input, 70 C | at most 10 nA | 2.86 nA | ss_cold at 70 C | schematic |
+| Offset, 3 sigma of 30 samples | within ±15 mV | −10.56 to 10.59 mV | tt | schematic |
+| Reference settling after power-up | at most 50 us | 9.2 us | ss_cold | schematic |
+| Reference peak to peak after a 5 % supply step | at most 1 % | 0.68 % | ss_cold | schematic |
 | Model trip point against extracted transistors | at most 3 mV | not measured | | |
 | Decoder logic bench and reset test | 0 failures | not measured | | |
 | Decoder flow, routing and slack | clean, slack ≥ 0 | not measured | | |
 
-Two rows of the project's own guard the hysteresis under mismatch. Over 30 fixed-seed samples at tt every sample lies between 7.0 and 14.9 mV, and the mean ± 3 sigma stays within 4.4 to 16.8 mV at all three corners.
+The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. Five rows of the project's own are met in the same run. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each of tt, ss_cold and ff_hot every sample's hysteresis lies between 8.37 and 16.69 mV, and the mean ± 3 sigma within 6.97 to 17.96 mV. Over 30 samples at ss_cold the slowest delay is 4.26 us, and over 30 samples at tt the supply current's mean + 3 sigma is 2.91 uA. On fast, hot transistors the input range reaches 0.14 V above VDD, so the headroom figure reads −0.14 V at ff_hot.
 
-The curves below come from the same run. The trip points sit about 6.6 to 7.0 mV either side of each ideal tap at tt.
+The curves below come from the same run. The trip points sit about 5.8 mV either side of each ideal tap at tt.
 
 ![Trip point error](doc/figures/transfer_error.png)
 
@@ -71,6 +71,6 @@ make sim          # transfer bench at tt, trip point of each code against its id
 make check        # tests of the measurement scripts, then signoff run on each configuration
 ```
 
-`.ci/run` installs what it needs and runs `make check`. `make dtmos`, `make headroom` and `make offset-300` run the characterisation described in section 3 of the KISTRA design notes. `scripts/plot_figures.py` redraws the curves from a sign-off run and needs matplotlib from PyPI, which CI does not install.
+`.ci/run` installs what it needs and runs `make check`. `make dtmos`, `make latch`, `make preamp`, `make headroom`, `make offset-300` and `make crossings` run the characterisation described in section 3 of the KISTRA design notes, outside CI. `scripts/plot_figures.py` redraws the curves from a sign-off run and needs matplotlib from PyPI, which CI does not install.
 
 The tools used are ngspice 45, xschem, Yosys with read_slang, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`.
