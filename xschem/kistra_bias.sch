@@ -90,7 +90,7 @@ C {lab_pin.sym} 60 110 0 1 {name=l80 sig_type=std_logic lab=res_top}
 C {lab_pin.sym} 60 170 0 1 {name=l81 sig_type=std_logic lab=res1}
 C {lab_pin.sym} 40 140 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {8 x 46 um, about 375 kOhm, sets
-50 nA in the unit mirror at tt} 0 185 0 0 0.25 0.25 {}
+44 nA in each mirror unit at tt} 0 185 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 220 140 0 0 {name=R2 W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 110 0 1 {name=l85 sig_type=std_logic lab=res1}
 C {lab_pin.sym} 220 170 0 1 {name=l86 sig_type=std_logic lab=res2}

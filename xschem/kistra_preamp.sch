@@ -92,15 +92,15 @@ C {lab_pin.sym} 340 110 0 1 {name=l45 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 340 170 0 1 {name=l46 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 300 140 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 340 140 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {gate shift; at 21 nA it holds the
+T {gate shift; at 18 nA it holds the
 pair drain near 2.5 Ut, so the pair
-stays saturated with its inputs at 0 V} 260 185 0 0 0.25 0.25 {}
+stays out of deep triode at 0 V} 260 185 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -50 0 0 {name=MBN W=8 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 -80 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 -20 0 1 {name=l50 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 560 -50 0 0 {name=l51 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 600 -50 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {about 21 nA from vbp for the shift;
+T {about 18 nA from vbp for the shift;
 L=6 keeps it small beside the pair} 520 -5 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 140 0 0 {name=MLP W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 110 0 1 {name=l53 sig_type=std_logic lab=drain_p}
