@@ -37,10 +37,12 @@ otherwise, and its state is the one in section 2.
      - pfet_01v8 diodes need 0.90 V at ss, 0 C and leave the reference and
        the hysteresis stage no headroom.
      - high
-     - Every PMOS but the input pair is pfet_01v8_lvt.
+     - Every PMOS but the input pair is pfet_01v8_lvt, and the latch of the
+       hysteresis stage is nfet_01v8 (finding 15).
      - ``startup`` at ss_cold; ``make headroom``, one transient of the
-       reference and core at ss, 0.95 V, 0 C printing v(hp) and v(hn) in both
-       states, held by its own row to at least 0.1 V.
+       reference and core at ss, 0.95 V, 0 C printing the fold and latch
+       nodes in both states, whose own rows hold the drain room of both
+       copies to at least 0.1 V.
    * - 3
      - In the decided state the on device carries the whole hot tail, and its
        input current passes 10 nA at ff, 70 C.
