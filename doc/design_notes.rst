@@ -280,9 +280,10 @@ added to ``signoff/kistra.toml``.
 4 Supply current
 ================
 
-The sign-off run reads 2.42 uA at tt, 1.0 V, code 8. An operating point of
-the reference and the core at tt, with the input 30 mV above the threshold,
-splits it as the table gives. The ladder and the decoder take the rest.
+The sign-off run reads 2.42 uA at tt, 1.0 V, code 8. An exploratory
+operating point of the reference and the core at tt, with the input 30 mV
+above the threshold, which is not kept in the project, splits it as the
+table gives. The ladder and the decoder take the rest.
 
 ==========================  ===========
 Branch                      Current
@@ -303,9 +304,9 @@ where the first cut took 5.12 us on the near step. The latch's off node must
 climb about 0.6 V on the excess current before the latch regenerates, so its
 speed scales with the latch current over its node capacitance, and the latch
 devices cannot shrink without raising the hysteresis spread under mismatch.
-Exploratory runs with 20 fF added to each of the eleven nodes of the core
-raised the far-step delay at ss_cold by about 0.45 us, which is the margin
-that the drawn core needs.
+Exploratory runs, not kept in the project, with 20 fF added to each of the
+eleven nodes of the core raised the far-step delay at ss_cold by about
+0.45 us, which is the margin that the drawn core needs.
 
 5 Design failures
 =================
