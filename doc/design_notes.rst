@@ -17,8 +17,9 @@ The reference is a beta multiplier with a 1:4 nfet_01v8_lvt core, eight
 res_high_po segments of 0.35 by 46 um as degeneration, and a pfet_01v8_lvt
 mirror of three W = 4, L = 2 units a branch. It sets about 44 nA in each
 unit mirror at tt. The preamp tail is built of the same unit, and every
-other current source of the core is a copy from the same ``vbp``. A weak pfet_01v8 pull-up and an nfet_01v8_lvt mirror of
-``vbn`` form the start-up, which pulls ``vbp`` down until the core conducts.
+other current source of the core is a copy from the same ``vbp``. A weak
+pfet_01v8 pull-up and an nfet_01v8_lvt mirror of ``vbn`` form the start-up,
+which pulls ``vbp`` down until the core conducts.
 A MIM capacitor of 32 by 32 um (2.07 pF) from ``vbp`` to ``vdd`` holds the
 Vsg of every mirror through a supply step, so that the core's current sources
 do not jump with ``vdd``.
@@ -58,7 +59,8 @@ where K is the input voltage that moves the pair currents by a factor e
 L = 0.15 um). An nfet_01v8 latch was chosen because its threshold stays
 above 0.46 V at every corner, so the off side is off while the
 cross-coupled device holds the four thermal voltages that it needs, and its
-mismatch slope is the kit's lowest (section 3.2).
+mismatch slope is the lowest of the kit's 1.8 V devices. Section 3.2 gives
+the trip ratios of both kinds of latch.
 
 1.4 Output stage
 ----------------
