@@ -51,7 +51,7 @@ that the copy carries, so the fold diode (two pfet_01v8_lvt units W = 2,
 L = 8) carries the pair current alone. Eight units copy four times the fold
 current into the latch node.
 
-The latch is nfet_01v8 of standard threshold: seven diode units and eight
+The latch is nfet_01v8 of standard threshold, with seven diode units and eight
 cross-coupled units a side, W = 0.5, L = 8. It trips when the currents into
 its two nodes reach the ratio 8/7, so the hysteresis is about 2 K ln(8/7),
 where K is the input voltage that moves the pair currents by a factor e
@@ -180,9 +180,9 @@ ff_hot    0.55        0.585        73.0 to 74.0    0.619
 ========  ==========  ===========  ==============  =========
 
 The differential gain into the load gates is 0.57 to 0.67 at every corner
-and common mode. The gain to the latch is set by the current ratio, not by this
-voltage gain: the load gates move by n Ut per factor e of current, so the
-voltage gain is the load's slope over the pair's.
+and common mode. The latch sees the ratio of the load currents, not this
+voltage gain. The load gates move by n Ut per factor e of current, so the
+voltage gain is only the ratio of the load's slope to the pair's.
 
 3.4 Hysteresis stage headroom
 -----------------------------
@@ -214,15 +214,15 @@ ff_hot     3.64             −10.90 to 10.92  13.04 to 16.69   11.53 to 17.96
 sigma of 3.62 mV (3 sigma −10.77 to 10.96 mV) and a hysteresis of 7.93 to
 15.12 mV over the samples, 7.58 to 15.50 mV at 3 sigma.
 
-The same run takes 30 samples of the ``delay`` bench at ss_cold and of the
-``supply`` bench at tt, for the own rows ``delay_mismatch`` and
+The sign-off run also takes 30 samples of the ``delay`` bench at ss_cold and
+of the ``supply`` bench at tt, for the own rows ``delay_mismatch`` and
 ``supply_spread``. The delay of the slowest sample is 4.26 us (mean
 3.58 us, sigma 0.25 us), and the supply current spreads with a sigma of
 0.18 uA about 2.37 uA, so mean + 3 sigma is 2.91 uA. Both spread mostly with
 the reference and its copies, since every current of the core is copied from
 ``vbp``.
 
-The hysteresis of a part rests on its own latch: a mismatch that scales one
+The hysteresis of a part rests on its own latch. A mismatch that scales one
 side's current, in the pair, the loads, their copies or the fold, moves both
 trip points together and so adds to the offset only. The offset is shared by
 the pair, the loads against their copies, and the fold.
