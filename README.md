@@ -32,7 +32,7 @@ The ports of the top cell `kistra` are listed below.
 
 ## 2 Results
 
-The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C). Every figure comes from `signoff run signoff/kistra.toml` of this revision, on the schematic netlists. The core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so none is from the model. Every trip point behind a figure is static: each bench repeats its last approach at half the rate and fails when the two differ by more than 0.2 mV.
+The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C). Every figure comes from `signoff run signoff/kistra.toml` of this revision, on the schematic netlists. The core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so none is from the model. Every trip point behind a figure is static. Each bench repeats its last approach at half the rate and fails when the two differ by more than 0.2 mV.
 
 | Row | Limit | Figure | Where | Source |
 |-----|-------|--------|-------|--------|
