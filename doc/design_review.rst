@@ -220,8 +220,8 @@ otherwise, and its state is the one in section 2.
        mismatch samples, so about 7 % of parts drew more than 3 uA.
      - medium
      - Reference and tail units of W = 4, L = 2, and a 5 MOhm ladder.
-     - Own row ``supply_spread``, which holds mean + 3 sigma of 30 samples at tt to at most
-       3 uA.
+     - Own row ``supply_spread``, which holds mean + 3 sigma of 30 samples
+       at tt to at most 3 uA.
    * - 26
      - The netlist given to the review carried the first reference, without
        the ``vbp`` decoupling, and read 1.19 to 1.77 % on ``bias_stability``.
