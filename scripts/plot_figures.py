@@ -23,6 +23,17 @@ def read(path):
     return path.read_text()
 
 
+def finish(figure, axes, limits, title, name):
+    for limit in limits:
+        axes.axhline(limit, color='grey', linestyle='--')
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.text(0.01, 0.01, SOURCE, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+
+
 # ---------------------------------------------------------------------------
 # Trip point against code
 # ---------------------------------------------------------------------------
@@ -42,16 +53,9 @@ def transfer():
     for edge, marker in (('rise', 'o'), ('fall', 's')):
         codes = sorted(errors[edge])
         axes.plot(codes, [errors[edge][c] for c in codes], marker=marker, label='%s trip' % edge)
-    axes.axhline(30, color='grey', linestyle='--')
-    axes.axhline(-30, color='grey', linestyle='--')
     axes.set_xlabel('code')
     axes.set_ylabel('trip point less ideal tap (mV)')
-    axes.set_title('Trip point error, tt, 1.0 V, 27 C', fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, SOURCE, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(OUT / 'transfer_error.png')
+    finish(figure, axes, (-30, 30), 'Trip point error, tt, 1.0 V, 27 C', 'transfer_error.png')
 
 
 # ---------------------------------------------------------------------------
@@ -70,17 +74,10 @@ def hysteresis():
         if not points:
             sys.exit('plot_figures: no hysteresis points at %s' % corner)
         axes.plot([p[0] for p in points], [p[1] for p in points], marker='o', label=corner)
-    axes.axhline(4, color='grey', linestyle='--')
-    axes.axhline(20, color='grey', linestyle='--')
     axes.set_xlabel('common mode (V)')
     axes.set_ylabel('hysteresis (mV)')
     axes.set_ylim(0, 22)
-    axes.set_title('Hysteresis over the input range', fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, SOURCE, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(OUT / 'hysteresis.png')
+    finish(figure, axes, (4, 20), 'Hysteresis over the input range', 'hysteresis.png')
 
 
 OUT.mkdir(parents=True, exist_ok=True)
