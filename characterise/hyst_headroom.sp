@@ -43,6 +43,13 @@ tran 0.2u 300u 0 1u
 let copy_room   = {supply}
 let source_room = {supply}
 foreach at 140u 290u
+  * A measure that finds nothing keeps its last value, so each starts from a
+  * mark that fails both rows.
+  let hp_v     = 1e9
+  let hn_v     = 1e9
+  let fold_p_v = -1e9
+  let fold_n_v = -1e9
+  let out_v    = 1e9
   meas tran hp_v     find v(xcore.hp)          at=$at
   meas tran hn_v     find v(xcore.hn)          at=$at
   meas tran fold_p_v find v(xcore.xhyst.fold_p) at=$at

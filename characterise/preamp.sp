@@ -46,6 +46,15 @@ foreach cm 0 $&mid $&top
   alter @vinn[pwl] = [ 0 0 20u $cm ]
   alter @vinp[pwl] = [ 0 0 20u $&above 150u $&above 151u $&below 300u $&below ]
   tran 0.2u 302u 0 1u
+  * A measure that finds nothing keeps its last value, so each starts from a
+  * mark that fails the drain row.
+  let outp_a    = 1e9
+  let outn_a    = 1e9
+  let outp_b    = 1e9
+  let outn_b    = 1e9
+  let drain_p_v = 1e9
+  let drain_n_v = 1e9
+  let tail_v    = 1e9
   meas tran outp_a    find v(xcore.outp)            at=150u
   meas tran outn_a    find v(xcore.outn)            at=150u
   meas tran outp_b    find v(xcore.outp)            at=300u
