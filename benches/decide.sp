@@ -65,6 +65,12 @@ foreach code 0 8 15
   alter @vsig[pwl] = [ 0 0 20u $&far_low 150u $&far_low 151u $&near_high 200u $&near_high 201u $&far_high 250u $&far_high 251u $&near_low 300u $&near_low ]
   tran 0.2u 302u 0 1u
 
+  * A measure that finds nothing keeps its last value, so each output starts
+  * from an undecided mark, which counts as an error.
+  let out_set_low  = supply/2
+  let out_high     = supply/2
+  let out_set_high = supply/2
+  let out_low      = supply/2
   meas tran out_set_low   find v(out) at=150u
   meas tran out_high      find v(out) at=200u
   meas tran out_set_high  find v(out) at=250u

@@ -80,6 +80,14 @@ while k <= steps + 1
   let td  = tb + hold
   let tb0 = tb - 2u
   let td0 = td - 2u
+  * A measure that finds nothing keeps its last value, so each starts from a
+  * mark that fails: an undecided output and a current far over the limit.
+  let inp_high = 1
+  let inn_high = 1
+  let out_high = supply/2
+  let inp_low  = 1
+  let inn_low  = 1
+  let out_low  = supply/2
   meas tran inp_high avg i(vinp) from=$&tb0 to=$&tb
   meas tran inn_high avg i(vinn) from=$&tb0 to=$&tb
   meas tran out_high find v(out) at=$&tb
