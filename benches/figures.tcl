@@ -49,9 +49,14 @@ proc figures::field {record key} {
     return [dict get $record $key]
 }
 
+# The benches mark an output that no measure found with 1e9, which must not
+# read as a high level.
 proc figures::level {out vdd} {
     variable high_share
     variable low_share
+    if {abs($out) > 1e3} {
+        error "an output level was never measured (mark $out)"
+    }
     if {$out >= $high_share * $vdd} {
         return 1
     }

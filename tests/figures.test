@@ -305,6 +305,14 @@ test icmr-garbled-out {an output that is not a number fails} -body {
     figures::compute icmr [string map {out=0.611 out=0.6.11} [case icmr_two_edges.log]]
 } -returnCodes error -match glob -result {icmr: run.log line 33: 'out' is not a number*}
 
+test icmr-unmeasured {a decision whose output was never measured fails} -body {
+    figures::compute icmr [regsub {(step=decide expect=1 out=)\S+} [case icmr_two_edges.log] {\11e+09}]
+} -returnCodes error -match glob -result {icmr: an output level was never measured*}
+
+test decide-unmeasured {a decision whose output was never measured fails} -body {
+    figures::compute decide [regsub {(step=decide expect=1 out=)\S+} [case decide_never_set.log] {\11e+09}]
+} -returnCodes error -match glob -result {decide: an output level was never measured*}
+
 test icmr-none {no decision line fails} -body {
     figures::compute icmr "Circuit: * run\n"
 } -returnCodes error -result {icmr: run.log holds no 'decision' line}
