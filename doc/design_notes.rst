@@ -419,3 +419,9 @@ the project.
     to four times the fold, the output mirror shrunk to W = 1, L = 1 and the
     latch units shortened to L = 8, and the delay bench and its own row over
     30 samples at ss_cold now take steps from the ends of the range.
+26. The measures inside the loops of ``iin``, ``decide``, the headroom run
+    and the preamp run had no mark, so a measure that found nothing would
+    have kept the previous step's value, and ``icmr`` marked a missing output
+    with 1e9, which read as a high level. Every such measure now starts from
+    a mark that fails, and the figure scripts reject an output level that
+    was never measured.
