@@ -8,21 +8,43 @@ NETLIST    := $(BUILD)/netlist
 LEAVES     := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
 SCHEMATICS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 DECODER    := $(NETLIST)/kistra_decoder.spice
+CORE       := kistra_preamp kistra_hyst kistra_outbuf
+LAYOUT     := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG     := signoff/kistra.toml
 CORNER     ?= tt
 
-.PHONY: all netlist decoder sim test check signoff dtmos headroom preamp latch crossings offset-300 clean
+.PHONY: all netlist decoder layout sim test check signoff dtmos headroom preamp latch crossings offset-300 clean
 
-all: netlist decoder
+all: netlist decoder layout
 
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
 
-netlist: $(SCHEMATICS)
+netlist: $(SCHEMATICS) $(NETLIST)/kistra_core.spice
 
 $(NETLIST)/%.spice: xschem/%.sch scripts/xschem_netlist.sh
 	scripts/xschem_netlist.sh $< $(NETLIST)
+
+# The drawn core is matched against its three leaves and the core's own SPICE.
+$(NETLIST)/kistra_core.spice: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CORE))) spice/kistra_core.spice
+	cat $^ > $@
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUT)/kistra_core.gds
+
+$(LAYOUT)/%.mag: layout/%.tcl
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	test -s $@
+
+$(LAYOUT)/kistra_core.gds: layout/kistra_core.tcl $(addprefix $(LAYOUT)/,$(addsuffix .mag,$(CORE)))
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > kistra_core.log 2>&1
+	test -s $(LAYOUT)/kistra_core.mag && test -s $@
 
 decoder: $(DECODER)
 

@@ -366,20 +366,3 @@ C {lab_pin.sym} 3520 830 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 800 0 0 {name=l223 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3520 800 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {as MXN1} 3440 845 0 0 0.25 0.25 {}
-T {Wire estimates} 3900 20 0 0 0.4 0.4 {}
-C {capa.sym} 3960 140 0 0 {name=Cwire_fold_p m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3960 110 0 1 {name=l225 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 3960 170 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {wire estimate} 3920 185 0 0 0.25 0.25 {}
-C {capa.sym} 4100 140 0 0 {name=Cwire_fold_n m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4100 110 0 1 {name=l227 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} 4100 170 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {wire estimate} 4060 185 0 0 0.25 0.25 {}
-C {capa.sym} 4240 140 0 0 {name=Cwire_hp m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4240 110 0 1 {name=l229 sig_type=std_logic lab=hp}
-C {lab_pin.sym} 4240 170 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {wire estimate} 4200 185 0 0 0.25 0.25 {}
-C {capa.sym} 4380 140 0 0 {name=Cwire_hn m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4380 110 0 1 {name=l231 sig_type=std_logic lab=hn}
-C {lab_pin.sym} 4380 170 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {wire estimate} 4340 185 0 0 0.25 0.25 {}

@@ -39,12 +39,3 @@ C {lab_pin.sym} 340 -150 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -180 0 0 {name=l15 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 340 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {pull-down, as MNU from hn} 260 -135 0 0 0.25 0.25 {}
-T {Wire estimates} 700 -300 0 0 0.4 0.4 {}
-C {capa.sym} 760 -180 0 0 {name=Cwire_up m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 760 -210 0 1 {name=l17 sig_type=std_logic lab=up}
-C {lab_pin.sym} 760 -150 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {wire estimate} 720 -135 0 0 0.25 0.25 {}
-C {capa.sym} 900 -180 0 0 {name=Cwire_out m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 -210 0 1 {name=l19 sig_type=std_logic lab=out}
-C {lab_pin.sym} 900 -150 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {wire estimate} 860 -135 0 0 0.25 0.25 {}

@@ -120,24 +120,3 @@ C {lab_pin.sym} 1380 -20 0 1 {name=l62 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1340 -50 0 0 {name=l63 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1380 -50 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {as MBN} 1300 -5 0 0 0.25 0.25 {}
-T {Wire estimates} 1700 20 0 0 0.4 0.4 {}
-C {capa.sym} 1760 140 0 0 {name=Cwire_tail m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1760 110 0 1 {name=l65 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1760 170 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {wire estimate} 1720 185 0 0 0.25 0.25 {}
-C {capa.sym} 1900 140 0 0 {name=Cwire_drain_p m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1900 110 0 1 {name=l67 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 1900 170 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {wire estimate} 1860 185 0 0 0.25 0.25 {}
-C {capa.sym} 2040 140 0 0 {name=Cwire_drain_n m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2040 110 0 1 {name=l69 sig_type=std_logic lab=drain_n}
-C {lab_pin.sym} 2040 170 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {wire estimate} 2000 185 0 0 0.25 0.25 {}
-C {capa.sym} 2180 140 0 0 {name=Cwire_outp m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2180 110 0 1 {name=l71 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2180 170 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {wire estimate} 2140 185 0 0 0.25 0.25 {}
-C {capa.sym} 2320 140 0 0 {name=Cwire_outn m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2320 110 0 1 {name=l73 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2320 170 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {wire estimate} 2280 185 0 0 0.25 0.25 {}
