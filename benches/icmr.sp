@@ -4,6 +4,10 @@ KISTRA icmr bench
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/kistra_core.spice
+
+* The core's own configuration lists the core alone, so the deck brings the
+* reference's netlist. Where the reference is a listed cell, signoff drops this.
+.include $ROOT/build/netlist/kistra_bias.spice
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------
