@@ -11,7 +11,11 @@ cellname create kistra_hyst
 load kistra_hyst
 
 proc rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    set xa [expr {min($x0, $x1)}]
+    set xb [expr {max($x0, $x1)}]
+    set ya [expr {min($y0, $y1)}]
+    set yb [expr {max($y0, $y1)}]
+    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
     paint $layer
 }
 
@@ -21,16 +25,71 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# met1 stub from x0 to a via on the track at x1
+proc stub {net x0 x1 y} {
+    global reach
+    rect m1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    via1 $x1 $y
+    lappend reach($net,$x1) $y
+}
+
+# Tap line on a centre line, with met1 over it where metal is 1
+proc tap_line {x0 y0 x1 y1 tap contact metal} {
+    set horizontal [expr {$y0 == $y1}]
+    rect li   [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect $tap [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    if {$horizontal} {
+        set inner [list [expr {$x0 + 0.3}] [expr {$y0 - 0.085}] [expr {$x1 - 0.3}] [expr {$y1 + 0.085}]]
+    } else {
+        set inner [list [expr {$x0 - 0.085}] [expr {$y0 + 0.3}] [expr {$x1 + 0.085}] [expr {$y1 - 0.3}]]
+    }
+    rect $contact {*}$inner
+    if {$metal} {
+        rect m1   [expr {$x0 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y1 + 0.15}]
+        rect mcon {*}$inner
+    }
+}
+
+# Tap ring on a centre line, bare local interconnect on the sides listed
+proc ring {x0 y0 x1 y1 tap contact bare} {
+    foreach {side a b c d} [list s $x0 $y0 $x1 $y0  n $x0 $y1 $x1 $y1  w $x0 $y0 $x0 $y1  e $x1 $y0 $x1 $y1] {
+        tap_line $a $b $c $d $tap $contact [expr {$side ni $bare}]
+    }
+}
+
 # ---------------------------------------------------------------------------
-# Floor plan
+# Units
 # ---------------------------------------------------------------------------
 
-# Offsets from the device origin, as the kit's generator draws them
-#                 device                       w    l   half   bottom  channel         gate strip
-set unit(copy)   {sky130_fd_pr__nfet_01v8_lvt  4    2   1.29   -2.285  -2.155  1.845   2.005  2.235}
-set unit(source) {sky130_fd_pr__pfet_01v8_lvt  8    6   3.47   -4.490  -4.180  3.820   4.025  4.255}
-set unit(fold)   {sky130_fd_pr__pfet_01v8_lvt  2    8   4.47   -1.490  -1.180  0.820   1.025  1.255}
-set unit(latch)  {sky130_fd_pr__nfet_01v8      0.5  8   4.29   -0.535  -0.405  0.095   0.255  0.485}
+# Every unit is drawn without the kit's gate contact strip, which runs the
+# whole gate length and carries more capacitance than the gate itself. Each
+# gate gets a small contact of its own at one end of the gate instead.
+
+set latch_length 8
+
+# Offsets from the device origin, as the kit's generator draws them with no
+# gate contact: half the width and half the height of the bounding box
+#                 device                        w    l    half   height
+set unit(source) {sky130_fd_pr__pfet_01v8_lvt   8    6    3.47   4.31}
+set unit(fold)   {sky130_fd_pr__pfet_01v8_lvt   2    8    4.47   1.31}
+set unit(copy)   {sky130_fd_pr__nfet_01v8_lvt   4    2    1.29   2.13}
+set latch(8)     {sky130_fd_pr__nfet_01v8       0.5  8    4.29   0.38}
+set latch(4)     {sky130_fd_pr__nfet_01v8       0.5  4    2.29   0.38}
+set unit(latch)  $latch($latch_length)
+
+# Source and drain contacts lie from 0.03 to 0.26 beyond the gate ends, and
+# a track lies at least a via landing and a metal gap beyond a contact.
+set contact_inner 0.03
+set contact_outer 0.26
+set track_reach   0.32
+set stub_height   0.13
+
+# Gate contact above the channel end, 0.235 clear of the diffusion
+set pad_poly      {0.08 0.485}
+set pad_cut       {0.235 0.405}
+set pad_metal     {0.205 0.435}
+set pad_length    0.5
+set gate_rise     0.32
 
 #               base  drain   gate
 array set role {
@@ -48,98 +107,107 @@ array set role {
     XN         {MXN   hn      hp}
 }
 
-set cell_bottom  1.3
-set ring_bottom  0.4
-set ring_top     56.1
-set ring_margin  0.9
-set column_gap   0.6
-set rail_margin  0.7
-set well_gap     2.0
-set ring_gap     1.2
-set rail_gap     0.45
-set rail_width   0.4
-set track_width  0.3
-
-set bus_pitch    0.8
-set bus_first    [expr {$ring_top + 1.2}]
-set bus_order    {vss fold_p fold_n hp hn vbp outp outn}
-foreach net $bus_order {
-    set bus($net) [expr {$bus_first + [lsearch $bus_order $net] * $bus_pitch}]
+# Gate contact at the gate end on side (-1 west, 1 east)
+proc pad {x y hl hw side} {
+    global pad_poly pad_cut pad_metal pad_length
+    set end [expr {$x + $side * $hl}]
+    set in  [expr {-$side}]
+    rect poly $end [expr {$y + $hw + [lindex $pad_poly 0]}] \
+        [expr {$end + $in * $pad_length}] [expr {$y + $hw + [lindex $pad_poly 1]}]
+    set y0 [expr {$y + $hw + [lindex $pad_cut 0]}]
+    set y1 [expr {$y + $hw + [lindex $pad_cut 1]}]
+    rect polycont [expr {$end + $in * 0.08}] $y0 [expr {$end + $in * 0.25}] $y1
+    rect mcon     [expr {$end + $in * 0.08}] $y0 [expr {$end + $in * 0.25}] $y1
+    rect li       $end $y0 [expr {$end + $in * 0.33}] $y1
+    rect m1 [expr {$end + $in * 0.02}] [expr {$y + $hw + [lindex $pad_metal 0]}] \
+        [expr {$end + $in * 0.31}] [expr {$y + $hw + [lindex $pad_metal 1]}]
 }
-set pad_y        [expr {$bus(outn) + 1.6}]
-set top          [expr {$pad_y + 1.0}]
-set ports        {vdd vss vbp outp outn hp hn}
-set pad_x        {1.2 8.8 16.4 24.0 31.6 39.2 46.8}
+
+# Gate contact joined to the source or drain contact on the same side
+proc jumper {x y hl hw side} {
+    global pad_metal contact_inner contact_outer
+    set y1 [expr {$y + $hw + [lindex $pad_metal 1]}]
+    rect m1 [expr {$x + $side * ($hl - 0.31)}] [expr {$y + $hw + [lindex $pad_metal 0]}] \
+        [expr {$x + $side * ($hl + $contact_outer)}] $y1
+    rect m1 [expr {$x + $side * ($hl + $contact_inner)}] [expr {$y + $hw - 0.1}] \
+        [expr {$x + $side * ($hl + $contact_outer)}] $y1
+}
+
+# Source or drain contact on side tied to a rail at x: metal strap, or local
+# interconnect where the strap passes under tracks
+proc tie {x y hl side kind rail} {
+    if {$kind eq "metal"} {
+        rect m1 [expr {$x + $side * ($hl + 0.03)}] [expr {$y - 0.13}] $rail [expr {$y + 0.13}]
+    } else {
+        rect li [expr {$x + $side * ($hl + 0.06)}] [expr {$y - 0.085}] $rail [expr {$y + 0.085}]
+    }
+}
 
 # ---------------------------------------------------------------------------
-# Unit columns
+# Columns
 # ---------------------------------------------------------------------------
 
-# Column from its left edge, returns the right edge of its rail
-proc column {name type left pitch slots tracks} {
-    global unit role count cell_bottom ring_bottom ring_top rail_gap rail_width track_width bus reach
-    lassign $unit($type) device w l half bottom c0 c1 g0 g1
-    set xc   [expr {$left + $half}]
-    set pad  [expr {$l / 2.0 + 0.26}]
-    set rail [expr {$xc + $l / 2.0 + $rail_gap}]
+# Column of units from slot 0 at y0 upwards. Each net has its track on the
+# west (-1) or east (1) side. A drain faces the track of its net, or the side
+# that the column fixes for all drains; the source ties to the rail on the
+# other side, and a dummy ties both contacts to the rails.
+#   drain_side  side of every drain, or 0 for the side of each drain's net
+#   drain_y     height of the drain stub above the unit centre
+#   tracks      side and x of each net's track
+#   rails       kind and x of the rail on each side
+proc column {name type x y0 pitch slots drain_side drain_y tracks rails} {
+    global unit role count contact_inner gate_rise
+    lassign $unit($type) device w l half height
+    set hl [expr {$l / 2.0}]
+    set hw [expr {$w / 2.0}]
     set i 0
     foreach code $slots {
-        set y  [expr {$cell_bottom - $bottom + $i * $pitch}]
-        set yc [expr {$y + ($c0 + $c1) / 2}]
-        set yg [expr {$y + ($g0 + $g1) / 2}]
+        set y [expr {$y0 + $i * $pitch}]
+        incr i
         if {$code eq "D"} {
             set instance dummy_${name}_[incr count(dummy_$name)]
         } else {
             lassign $role($code) base drain gate
             set instance $base[incr count($code)]
         }
-        set x0 [format %.3fum $left]
-        set y0 [format %.3fum [expr {$y + $bottom}]]
-        box $x0 $y0 $x0 $y0
-        magic::gencell sky130::$device $instance w $w l $l nf 1 guard 0 botc 0
-        rect m1 [expr {$xc + $l / 2.0 + 0.03}] [expr {$y + $c0}] $rail [expr {$y + $c1}]
+        box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $height}]] \
+            [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $height}]]
+        magic::gencell sky130::$device $instance w $w l $l nf 1 guard 0 topc 0 botc 0
         if {$code eq "D"} {
-            rect m1 [expr {$xc - $pad}] [expr {$yc - 0.13}] $rail [expr {$yc + 0.13}]
-            rect m1 [expr {$xc + $l / 2.0 - 0.05}] [expr {$y + $g0}] $rail [expr {$y + $g1}]
-        } else {
-            set xd [expr {$xc + [dict get $tracks $drain]}]
-            set xg [expr {$xc + [dict get $tracks $gate]}]
-            rect m1 [expr {$xc - $pad}] [expr {$yc - 0.13}] [expr {$xd + 0.18}] [expr {$yc + 0.13}]
-            via1 $xd $yc
-            via1 $xg $yg
+            foreach side {-1 1} {
+                tie $x $y $hl $side {*}[dict get $rails $side]
+            }
+            pad $x $y $hl $hw -1
+            jumper $x $y $hl $hw -1
+            continue
         }
-        incr i
-    }
-    rect m1 $rail $ring_bottom [expr {$rail + $rail_width}] $ring_top
-    dict for {net dx} $tracks {
-        set x [expr {$xc + $dx}]
-        rect m2 [expr {$x - $track_width / 2}] $cell_bottom \
-            [expr {$x + $track_width / 2}] [expr {$bus($net) + 0.18}]
-        via1 $x $bus($net)
-        lappend reach($net) $x
-    }
-    return [expr {$rail + $rail_width}]
-}
-
-# Tap ring on a centre line
-proc ring {x0 y0 x1 y1 tap contact} {
-    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        set horizontal [expr {$b == $d}]
-        rect li  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect m1  [expr {$a - 0.15}]  [expr {$b - 0.15}]  [expr {$c + 0.15}]  [expr {$d + 0.15}]
-        if {$horizontal} {
-            set inner [list [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]]
-        } else {
-            set inner [list [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]]
+        lassign [dict get $tracks $drain] ds drain_x
+        lassign [dict get $tracks $gate] gs gate_x
+        if {$drain_side != 0} {
+            set ds $drain_side
         }
-        rect $contact {*}$inner
-        rect mcon {*}$inner
-        rect $tap [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        tie $x $y $hl [expr {-$ds}] {*}[dict get $rails [expr {-$ds}]]
+        pad $x $y $hl $hw $gs
+        # A diode whose gate contact faces the other side joins its drain
+        # through a second gate contact.
+        if {$gate eq $drain && $gs != $ds} {
+            pad $x $y $hl $hw $ds
+            jumper $x $y $hl $hw $ds
+        } else {
+            set edge [expr {$x + $ds * ($hl + $contact_inner)}]
+            stub $drain $edge $drain_x [expr {$y + $drain_y}]
+        }
+        if {$gate eq $drain && $gs == $ds} {
+            jumper $x $y $hl $hw $gs
+        } else {
+            set edge [expr {$x + $gs * ($hl - 0.31)}]
+            stub $gate $edge $gate_x [expr {$y + $hw + $gate_rise}]
+        }
     }
 }
 
 # ---------------------------------------------------------------------------
-# Rows and rings
+# Floor plan
 # ---------------------------------------------------------------------------
 
 set source_row {D KP KN KN KP D}
@@ -152,48 +220,209 @@ set fold_right {D QN QP QN QP FN FP QP QN QP QN D}
 set latch_row  {D  DN XP XN DP XP XN DP DN DP XN XP DN XN XP DN  D
                    DP XN XP DP XN XP DN DP DN XP XN DN XP XN DP  D}
 
-set left [expr {$ring_bottom + $ring_margin}]
-set x [column source source $left 9.0 $source_row {fold_p -2 fold_n 0 vbp 2}]
-set x [column fold1 fold [expr {$x + $column_gap}] 4.5 $fold_left  {fold_p -3 fold_n -1 hp 1 hn 3}]
-set x [column fold2 fold [expr {$x + $column_gap}] 4.5 $fold_right {fold_p -3 fold_n -1 hp 1 hn 3}]
-set nwell_ring [expr {$x + $rail_margin}]
-ring $ring_bottom $ring_bottom $nwell_ring $ring_top nsd nsc
-rect nwell 0 0 [expr {$nwell_ring + 0.4}] [expr {$ring_top + 0.4}]
+# From west to east: the source column, a channel for its drains and the
+# left fold column's gates, the two fold columns about the channel of the hp
+# and hn drains, a channel that the right fold column's gates share with the
+# copy column, the copy column, the latch channel and the latch column. A tap
+# strip under a grounded met2 shield splits each channel between the two nets
+# of a pair.
+set width        47.99
+set ring_left    0.4
+set ring_bottom  0.4
+set ring_top     54.6
+set tap_half     0.085
+set diff_gap     0.27
+set well_margin  0.265
+set well_gap     0.215
+set track_width  0.2
 
-set copy_ring [expr {$nwell_ring + $well_gap}]
-set x [column copy copy [expr {$copy_ring + $ring_margin}] 5.4 $copy_row \
-    {fold_p -0.75 fold_n -0.25 outp 0.25 outn 0.75}]
-set copy_end [expr {$x + $rail_margin}]
-ring $copy_ring $ring_bottom $copy_end $ring_top psd psc
+#                   pitch
+set channel(source) 1.0
+set channel(fold)   1.3
+set channel(copy)   1.0
+set channel(latch)  0.845
 
-set latch_ring [expr {$copy_end + $ring_gap}]
-set x [column latch latch [expr {$latch_ring + $ring_margin}] 1.64 $latch_row {hp -1.5 hn 1.5}]
-set latch_end [expr {$x + $rail_margin}]
-ring $latch_ring $ring_bottom $latch_end $ring_top psd psc
-
-# ---------------------------------------------------------------------------
-# Channel and pads
-# ---------------------------------------------------------------------------
-
-# vss straps from the tap rings
-foreach x [list $copy_ring $latch_ring] {
-    rect m1 [expr {$x - 0.2}] $ring_top [expr {$x + 0.2}] $bus(vss)
-    lappend reach(vss) $x
+proc half_length {type} {
+    global unit
+    expr {[lindex $unit($type) 2] / 2.0}
 }
 
-# Run each pad feed up to the top edge, which lies 1 um above the pad centres.
+set vbp_x        [expr {$ring_left + 0.15 + $track_reach}]
+set source_x     [expr {$ring_left + $tap_half + $diff_gap + [half_length source] + 0.29}]
+
+set x [expr {$source_x + [half_length source] + $contact_outer + $track_reach}]
+foreach net {fold_n source_strip fold_p} {
+    set track($net,source) $x
+    set x [expr {$x + $channel(source)}]
+}
+set fold_left_x [expr {$track(fold_p,source) + $track_reach + $contact_outer + [half_length fold]}]
+
+set x [expr {$fold_left_x + [half_length fold] + $contact_outer + $track_reach}]
+foreach net {hp fold_strip hn} {
+    set track($net,fold) $x
+    set x [expr {$x + $channel(fold)}]
+}
+set fold_right_x [expr {$track(hn,fold) + $track_reach + $contact_outer + [half_length fold]}]
+
+set well_ring    [expr {$fold_right_x + [half_length fold] + 0.29 + $diff_gap + $tap_half}]
+set well_right   [expr {$well_ring + $well_margin}]
+set copy_ring    [expr {$well_right + $well_gap}]
+
+set x [expr {$fold_right_x + [half_length fold] + $contact_outer + $track_reach}]
+foreach net {fold_p copy_strip fold_n} {
+    set track($net,copy) $x
+    set x [expr {$x + $channel(copy)}]
+}
+set copy_x       [expr {$track(fold_n,copy) + $track_reach + $contact_outer + [half_length copy]}]
+
+set track(outn,latch) [expr {$copy_x + [half_length copy] + $contact_outer + $track_reach}]
+set track(outp,latch) [expr {$track(outn,latch) + $channel(latch)}]
+set latch_ring   [expr {$width - 0.15}]
+set latch_x      [expr {$latch_ring - [half_length latch] - 0.29 - $diff_gap - $tap_half}]
+set track(hp,latch)   [expr {$latch_x - [half_length latch] - $contact_outer - $track_reach}]
+set track(hn,latch)   [expr {$latch_x + [half_length latch] + $contact_outer + $track_reach}]
+set track(wall,latch) [expr {($track(outp,latch) + $track(hp,latch)) / 2}]
+
+# Heights. The fold columns' gate stubs cross the channels that they share
+# with the source and copy columns, so those columns' stubs sit half a
+# micron between them; the source pitch is a multiple of the fold pitch and
+# the copy pitch a quarter more.
+#                y0     pitch  drain stub
+set rows(source) {4.8    9.0   -0.18}
+set rows(fold)   {8.8    4.0    0.87}
+set rows(copy)   {5.3    5.0   -1.68}
+set rows(latch)  {1.05   1.64  -0.12}
+
+# Links of fold_p and fold_n between the channels, fold_p between the bottom
+# two rows of the fold columns and fold_n between their top two rows, each
+# where its tracks end
+set link(fold_p) 11.0
+set link(fold_n) 51.0
+
+# ---------------------------------------------------------------------------
+# Rows and rings
+# ---------------------------------------------------------------------------
+
+lassign $rows(source) y0 pitch drain_y
+column source source $source_x $y0 $pitch $source_row 1 $drain_y \
+    [dict create fold_p [list 1 $track(fold_p,source)] fold_n [list 1 $track(fold_n,source)] \
+        vbp [list -1 $vbp_x]] \
+    [dict create -1 [list metal $ring_left] 1 [list local $track(source_strip,source)]]
+
+# The left fold column's drains face east and its gates west, the right
+# column's the other way, so that every fold group has as many units in
+# each direction.
+lassign $rows(fold) y0 pitch drain_y
+column fold1 fold $fold_left_x $y0 $pitch $fold_left 1 [expr {-$drain_y}] \
+    [dict create hp [list 1 $track(hp,fold)] hn [list 1 $track(hn,fold)] \
+        fold_p [list -1 $track(fold_p,source)] fold_n [list -1 $track(fold_n,source)]] \
+    [dict create -1 [list local $track(source_strip,source)] 1 [list local $track(fold_strip,fold)]]
+column fold2 fold $fold_right_x $y0 $pitch $fold_right -1 $drain_y \
+    [dict create hp [list -1 $track(hp,fold)] hn [list -1 $track(hn,fold)] \
+        fold_p [list 1 $track(fold_p,copy)] fold_n [list 1 $track(fold_n,copy)]] \
+    [dict create -1 [list local $track(fold_strip,fold)] 1 [list local $well_ring]]
+
+lassign $rows(copy) y0 pitch drain_y
+column copy copy $copy_x $y0 $pitch $copy_row -1 $drain_y \
+    [dict create fold_p [list -1 $track(fold_p,copy)] fold_n [list -1 $track(fold_n,copy)] \
+        outp [list 1 $track(outp,latch)] outn [list 1 $track(outn,latch)]] \
+    [dict create -1 [list local $track(copy_strip,copy)] 1 [list local $track(wall,latch)]]
+
+# The latch has hp to the west and hn to the east, so that no wire of one
+# crosses the other's track. Its hn units are the mirror image of its hp
+# units, drains east and sources west.
+lassign $rows(latch) y0 pitch drain_y
+column latch latch $latch_x $y0 $pitch $latch_row 0 $drain_y \
+    [dict create hp [list -1 $track(hp,latch)] hn [list 1 $track(hn,latch)]] \
+    [dict create -1 [list local $track(wall,latch)] 1 [list local $latch_ring]]
+
+ring $ring_left $ring_bottom $well_ring $ring_top nsd nsc {e}
+rect nwell 0 0 $well_right [expr {$ring_top + $well_margin}]
+ring $copy_ring $ring_bottom $latch_ring $ring_top psd psc {w e}
+
+foreach {x tap contact} [list $track(source_strip,source) nsd nsc $track(fold_strip,fold) nsd nsc \
+        $track(copy_strip,copy) psd psc $track(wall,latch) psd psc] {
+    tap_line $x $ring_bottom $x $ring_top $tap $contact 0
+}
+
+# Links across the fold columns
+foreach net {fold_n fold_p} {
+    set x0 $track($net,source)
+    set x1 $track($net,copy)
+    rect m1 $x0 [expr {$link($net) - 0.15}] $x1 [expr {$link($net) + 0.15}]
+    via1 $x0 $link($net)
+    via1 $x1 $link($net)
+    lappend reach($net,$x0) $link($net)
+    lappend reach($net,$x1) $link($net)
+}
+
+# ---------------------------------------------------------------------------
+# Channel tracks and pads
+# ---------------------------------------------------------------------------
+
+set ports  {vdd vss vbp outp outn hp hn}
+set pad_x  {1.2 8.8 16.4 24.0 31.6 39.2 46.8}
+set pad_y  64.5
+set top    [expr {$pad_y + 1.0}]
+
+# Lines over the rings, from the channels to the pads
+#               y
+set line(hn)    56.0
+set line(vss)   57.3
+set line(hp)    58.6
+set line(outn)  59.9
+set line(outp)  60.7
+set line(vbp)   61.5
+
+# Shields between fold_p and fold_n, joined to the rings at the top
+foreach x [list $track(source_strip,source) $track(copy_strip,copy)] {
+    rect m2 [expr {$x - $track_width / 2}] $ring_bottom [expr {$x + $track_width / 2}] $ring_top
+    via1 $x $ring_top
+}
+
+# vss line down to the ring over the wall
+set x $track(wall,latch)
+rect m2 [expr {$x - $track_width / 2}] $ring_top [expr {$x + $track_width / 2}] $line(vss)
+via1 $x $ring_top
+via1 $x $line(vss)
+lappend ends(vss) $x [expr {[lindex $pad_x [lsearch $ports hp]] + 0.3}]
+
+# Tracks run from their lowest via to their highest, or up to their line.
+foreach key [array names reach] {
+    lassign [split $key ,] net x
+    set ys [lsort -real $reach($key)]
+    set y0 [lindex $ys 0]
+    set y1 [lindex $ys end]
+    if {[info exists line($net)] && $y1 < $ring_top} {
+        set y1 $line($net)
+        via1 $x $y1
+        lappend ends($net) $x
+    }
+    rect m2 [expr {$x - $track_width / 2}] [expr {$y0 - 0.18}] [expr {$x + $track_width / 2}] [expr {$y1 + 0.18}]
+}
+
+# Pad feeds run down from the top edge, which lies 1 um above the pad centres.
+# The vdd feed steps east of the vbp track before it lands on the ring.
 foreach net $ports x $pad_x {
-    set feed [expr {$net eq "vdd" ? $ring_top : $bus($net)}]
-    rect m2 [expr {$x - 0.2}] [expr {$feed - 0.2}] [expr {$x + 0.2}] $top
-    via1 $x $feed
-    if {$net ne "vdd"} {lappend reach($net) $x}
+    rect m2 [expr {$x - 0.2}] [expr {$pad_y - 0.2}] [expr {$x + 0.2}] $top
+    switch $net {
+        vdd {
+            set x [expr {$x + 0.11}]
+            rect m2 [expr {$x - 0.15}] $ring_top [expr {$x + 0.15}] [expr {$pad_y - 0.2}]
+            via1 $x $ring_top
+        }
+        default {
+            rect m2 [expr {$x - 0.15}] $line($net) [expr {$x + 0.15}] [expr {$pad_y - 0.2}]
+            via1 $x $line($net)
+            lappend ends($net) $x
+        }
+    }
 }
 
-# Channel buses
-foreach net $bus_order {
-    set xs [lsort -real $reach($net)]
-    rect m1 [expr {[lindex $xs 0] - 0.2}] [expr {$bus($net) - 0.15}] \
-        [expr {[lindex $xs end] + 0.2}] [expr {$bus($net) + 0.15}]
+foreach net [array names ends] {
+    set xs [lsort -real $ends($net)]
+    rect m1 [expr {[lindex $xs 0] - 0.18}] [expr {$line($net) - 0.15}] \
+        [expr {[lindex $xs end] + 0.18}] [expr {$line($net) + 0.15}]
 }
 
 # Port pads
