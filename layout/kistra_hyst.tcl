@@ -25,7 +25,7 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# met1 stub from x0 to a via on the track at x1
+# met1 stub to a track
 proc stub {net x0 x1 y} {
     global reach
     rect m1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
@@ -33,7 +33,7 @@ proc stub {net x0 x1 y} {
     lappend reach($net,$x1) $y
 }
 
-# Tap line on a centre line, with met1 over it where metal is 1
+# Tap line on a centre line
 proc tap_line {x0 y0 x1 y1 tap contact metal} {
     set horizontal [expr {$y0 == $y1}]
     rect li   [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
@@ -50,7 +50,7 @@ proc tap_line {x0 y0 x1 y1 tap contact metal} {
     }
 }
 
-# Tap ring on a centre line, bare local interconnect on the sides listed
+# Tap ring on a centre line
 proc ring {x0 y0 x1 y1 tap contact bare} {
     foreach {side a b c d} [list s $x0 $y0 $x1 $y0  n $x0 $y1 $x1 $y1  w $x0 $y0 $x0 $y1  e $x1 $y0 $x1 $y1] {
         tap_line $a $b $c $d $tap $contact [expr {$side ni $bare}]
@@ -61,15 +61,15 @@ proc ring {x0 y0 x1 y1 tap contact bare} {
 # Units
 # ---------------------------------------------------------------------------
 
-# Every unit is drawn without the kit's gate contact strip, which runs the
-# whole gate length and carries more capacitance than the gate itself. Each
-# gate gets a small contact of its own at one end of the gate instead.
+# Draw every unit without the kit's gate contact strip and give each gate a
+# small contact at one end, since the strip along the whole gate carries more
+# capacitance than the gate itself.
 
+# Latch unit length, 8 or 4
 set latch_length 8
 
-# Offsets from the device origin, as the kit's generator draws them with no
-# gate contact: half the width and half the height of the bounding box
-#                 device                        w    l    half   height
+# Half bounding box, no gate contact
+#                 device                        w    l    width  height
 set unit(source) {sky130_fd_pr__pfet_01v8_lvt   8    6    3.47   4.31}
 set unit(fold)   {sky130_fd_pr__pfet_01v8_lvt   2    8    4.47   1.31}
 set unit(copy)   {sky130_fd_pr__nfet_01v8_lvt   4    2    1.29   2.13}
@@ -77,18 +77,20 @@ set latch(8)     {sky130_fd_pr__nfet_01v8       0.5  8    4.29   0.38}
 set latch(4)     {sky130_fd_pr__nfet_01v8       0.5  4    2.29   0.38}
 set unit(latch)  $latch($latch_length)
 
-# Source and drain contacts lie from 0.03 to 0.26 beyond the gate ends, and
-# a track lies at least a via landing and a metal gap beyond a contact.
+# Offsets beyond a gate end
 set contact_inner 0.03
+set contact_li    0.06
 set contact_outer 0.26
+set diff_end      0.29
 set track_reach   0.32
-set stub_height   0.13
 
-# Gate contact above the channel end, 0.235 clear of the diffusion
-set pad_poly      {0.08 0.485}
-set pad_cut       {0.235 0.405}
-set pad_metal     {0.205 0.435}
-set pad_length    0.5
+# Gate contact, inward from the gate end and up from the channel edge. The
+# cut keeps 0.235 from the diffusion, the p-implant spacing of a pfet.
+#                  inward       up
+set pad(poly)     {{0    0.5}   {0.08  0.485}}
+set pad(cut)      {{0.08 0.25}  {0.235 0.405}}
+set pad(li)       {{0    0.33}  {0.235 0.405}}
+set pad(metal)    {{0.02 0.31}  {0.205 0.435}}
 set gate_rise     0.32
 
 #               base  drain   gate
@@ -107,39 +109,39 @@ array set role {
     XN         {MXN   hn      hp}
 }
 
-# Gate contact at the gate end on side (-1 west, 1 east)
-proc pad {x y hl hw side} {
-    global pad_poly pad_cut pad_metal pad_length
-    set end [expr {$x + $side * $hl}]
-    set in  [expr {-$side}]
-    rect poly $end [expr {$y + $hw + [lindex $pad_poly 0]}] \
-        [expr {$end + $in * $pad_length}] [expr {$y + $hw + [lindex $pad_poly 1]}]
-    set y0 [expr {$y + $hw + [lindex $pad_cut 0]}]
-    set y1 [expr {$y + $hw + [lindex $pad_cut 1]}]
-    rect polycont [expr {$end + $in * 0.08}] $y0 [expr {$end + $in * 0.25}] $y1
-    rect mcon     [expr {$end + $in * 0.08}] $y0 [expr {$end + $in * 0.25}] $y1
-    rect li       $end $y0 [expr {$end + $in * 0.33}] $y1
-    rect m1 [expr {$end + $in * 0.02}] [expr {$y + $hw + [lindex $pad_metal 0]}] \
-        [expr {$end + $in * 0.31}] [expr {$y + $hw + [lindex $pad_metal 1]}]
+# Gate contact at one gate end
+proc pad {x y gate_end channel_edge side} {
+    global pad
+    set end  [expr {$x + $side * $gate_end}]
+    set edge [expr {$y + $channel_edge}]
+    foreach {layers part} {poly poly {polycont mcon} cut li li m1 metal} {
+        lassign $pad($part) inward up
+        foreach layer $layers {
+            rect $layer [expr {$end - $side * [lindex $inward 0]}] [expr {$edge + [lindex $up 0]}] \
+                [expr {$end - $side * [lindex $inward 1]}] [expr {$edge + [lindex $up 1]}]
+        }
+    }
 }
 
-# Gate contact joined to the source or drain contact on the same side
-proc jumper {x y hl hw side} {
-    global pad_metal contact_inner contact_outer
-    set y1 [expr {$y + $hw + [lindex $pad_metal 1]}]
-    rect m1 [expr {$x + $side * ($hl - 0.31)}] [expr {$y + $hw + [lindex $pad_metal 0]}] \
-        [expr {$x + $side * ($hl + $contact_outer)}] $y1
-    rect m1 [expr {$x + $side * ($hl + $contact_inner)}] [expr {$y + $hw - 0.1}] \
-        [expr {$x + $side * ($hl + $contact_outer)}] $y1
+# Gate contact joined to a contact
+proc jumper {x y gate_end channel_edge side} {
+    global pad contact_inner contact_outer
+    lassign $pad(metal) inward up
+    set edge  [expr {$y + $channel_edge}]
+    set outer [expr {$x + $side * ($gate_end + $contact_outer)}]
+    rect m1 [expr {$x + $side * ($gate_end - [lindex $inward 1])}] [expr {$edge + [lindex $up 0]}] \
+        $outer [expr {$edge + [lindex $up 1]}]
+    rect m1 [expr {$x + $side * ($gate_end + $contact_inner)}] [expr {$edge - 0.1}] \
+        $outer [expr {$edge + [lindex $up 1]}]
 }
 
-# Source or drain contact on side tied to a rail at x: metal strap, or local
-# interconnect where the strap passes under tracks
-proc tie {x y hl side kind rail} {
+# Contact tied to a rail
+proc tie {x y gate_end side kind rail} {
+    global contact_inner contact_li
     if {$kind eq "metal"} {
-        rect m1 [expr {$x + $side * ($hl + 0.03)}] [expr {$y - 0.13}] $rail [expr {$y + 0.13}]
+        rect m1 [expr {$x + $side * ($gate_end + $contact_inner)}] [expr {$y - 0.13}] $rail [expr {$y + 0.13}]
     } else {
-        rect li [expr {$x + $side * ($hl + 0.06)}] [expr {$y - 0.085}] $rail [expr {$y + 0.085}]
+        rect li [expr {$x + $side * ($gate_end + $contact_li)}] [expr {$y - 0.085}] $rail [expr {$y + 0.085}]
     }
 }
 
@@ -156,10 +158,10 @@ proc tie {x y hl side kind rail} {
 #   tracks      side and x of each net's track
 #   rails       kind and x of the rail on each side
 proc column {name type x y0 pitch slots drain_side drain_y tracks rails} {
-    global unit role count contact_inner gate_rise
-    lassign $unit($type) device w l half height
-    set hl [expr {$l / 2.0}]
-    set hw [expr {$w / 2.0}]
+    global unit role count pad contact_inner gate_rise
+    lassign $unit($type) device w l width height
+    set gate_end [expr {$l / 2.0}]
+    set channel_edge [expr {$w / 2.0}]
     set i 0
     foreach code $slots {
         set y [expr {$y0 + $i * $pitch}]
@@ -170,38 +172,38 @@ proc column {name type x y0 pitch slots drain_side drain_y tracks rails} {
             lassign $role($code) base drain gate
             set instance $base[incr count($code)]
         }
-        box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $height}]] \
-            [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $height}]]
+        box [format %.3fum [expr {$x - $width}]] [format %.3fum [expr {$y - $height}]] \
+            [format %.3fum [expr {$x - $width}]] [format %.3fum [expr {$y - $height}]]
         magic::gencell sky130::$device $instance w $w l $l nf 1 guard 0 topc 0 botc 0
         if {$code eq "D"} {
             foreach side {-1 1} {
-                tie $x $y $hl $side {*}[dict get $rails $side]
+                tie $x $y $gate_end $side {*}[dict get $rails $side]
             }
-            pad $x $y $hl $hw -1
-            jumper $x $y $hl $hw -1
+            pad $x $y $gate_end $channel_edge -1
+            jumper $x $y $gate_end $channel_edge -1
             continue
         }
-        lassign [dict get $tracks $drain] ds drain_x
-        lassign [dict get $tracks $gate] gs gate_x
+        lassign [dict get $tracks $drain] drain_at drain_x
+        lassign [dict get $tracks $gate] gate_at gate_x
         if {$drain_side != 0} {
-            set ds $drain_side
+            set drain_at $drain_side
         }
-        tie $x $y $hl [expr {-$ds}] {*}[dict get $rails [expr {-$ds}]]
-        pad $x $y $hl $hw $gs
+        tie $x $y $gate_end [expr {-$drain_at}] {*}[dict get $rails [expr {-$drain_at}]]
+        pad $x $y $gate_end $channel_edge $gate_at
         # A diode whose gate contact faces the other side joins its drain
         # through a second gate contact.
-        if {$gate eq $drain && $gs != $ds} {
-            pad $x $y $hl $hw $ds
-            jumper $x $y $hl $hw $ds
+        if {$gate eq $drain && $gate_at != $drain_at} {
+            pad $x $y $gate_end $channel_edge $drain_at
+            jumper $x $y $gate_end $channel_edge $drain_at
         } else {
-            set edge [expr {$x + $ds * ($hl + $contact_inner)}]
+            set edge [expr {$x + $drain_at * ($gate_end + $contact_inner)}]
             stub $drain $edge $drain_x [expr {$y + $drain_y}]
         }
-        if {$gate eq $drain && $gs == $ds} {
-            jumper $x $y $hl $hw $gs
+        if {$gate eq $drain && $gate_at == $drain_at} {
+            jumper $x $y $gate_end $channel_edge $gate_at
         } else {
-            set edge [expr {$x + $gs * ($hl - 0.31)}]
-            stub $gate $edge $gate_x [expr {$y + $hw + $gate_rise}]
+            set edge [expr {$x + $gate_at * ($gate_end - [lindex $pad(metal) 0 1])}]
+            stub $gate $edge $gate_x [expr {$y + $channel_edge + $gate_rise}]
         }
     }
 }
@@ -220,12 +222,12 @@ set fold_right {D QN QP QN QP FN FP QP QN QP QN D}
 set latch_row  {D  DN XP XN DP XP XN DP DN DP XN XP DN XN XP DN  D
                    DP XN XP DP XN XP DN DP DN XP XN DN XP XN DP  D}
 
-# From west to east: the source column, a channel for its drains and the
-# left fold column's gates, the two fold columns about the channel of the hp
-# and hn drains, a channel that the right fold column's gates share with the
-# copy column, the copy column, the latch channel and the latch column. A tap
-# strip under a grounded met2 shield splits each channel between the two nets
-# of a pair.
+# West to east: the source column, the channel of its drains and the left
+# fold column's gates, the fold columns about the hp and hn channel, the
+# channel of the right fold column's gates and the copy column's drains, the
+# copy column, outn, outp, the wall, hp, the latch column and hn. A tap strip
+# lies in the middle of every channel, under a met2 shield between fold_p and
+# fold_n.
 set width        47.99
 set ring_left    0.4
 set ring_bottom  0.4
@@ -234,7 +236,7 @@ set tap_half     0.085
 set diff_gap     0.27
 set well_margin  0.265
 set well_gap     0.215
-set track_width  0.2
+set track_width  0.14
 
 #                   pitch
 set channel(source) 1.0
@@ -248,14 +250,14 @@ proc half_length {type} {
 }
 
 set vbp_x        [expr {$ring_left + 0.15 + $track_reach}]
-set source_x     [expr {$ring_left + $tap_half + $diff_gap + [half_length source] + 0.29}]
+set source_x     [expr {$ring_left + $tap_half + $diff_gap + [half_length source] + $diff_end}]
 
 set x [expr {$source_x + [half_length source] + $contact_outer + $track_reach}]
 foreach net {fold_n source_strip fold_p} {
     set track($net,source) $x
     set x [expr {$x + $channel(source)}]
 }
-set fold_left_x [expr {$track(fold_p,source) + $track_reach + $contact_outer + [half_length fold]}]
+set fold_left_x  [expr {$track(fold_p,source) + $track_reach + $contact_outer + [half_length fold]}]
 
 set x [expr {$fold_left_x + [half_length fold] + $contact_outer + $track_reach}]
 foreach net {hp fold_strip hn} {
@@ -264,7 +266,7 @@ foreach net {hp fold_strip hn} {
 }
 set fold_right_x [expr {$track(hn,fold) + $track_reach + $contact_outer + [half_length fold]}]
 
-set well_ring    [expr {$fold_right_x + [half_length fold] + 0.29 + $diff_gap + $tap_half}]
+set well_ring    [expr {$fold_right_x + [half_length fold] + $diff_end + $diff_gap + $tap_half}]
 set well_right   [expr {$well_ring + $well_margin}]
 set copy_ring    [expr {$well_right + $well_gap}]
 
@@ -275,27 +277,26 @@ foreach net {fold_p copy_strip fold_n} {
 }
 set copy_x       [expr {$track(fold_n,copy) + $track_reach + $contact_outer + [half_length copy]}]
 
+# Latch against the east ring
 set track(outn,latch) [expr {$copy_x + [half_length copy] + $contact_outer + $track_reach}]
 set track(outp,latch) [expr {$track(outn,latch) + $channel(latch)}]
-set latch_ring   [expr {$width - 0.15}]
-set latch_x      [expr {$latch_ring - [half_length latch] - 0.29 - $diff_gap - $tap_half}]
+set latch_ring        [expr {$width - 0.15}]
+set track(hn,latch)   [expr {$latch_ring - $tap_half - 0.2}]
+set latch_x           [expr {$track(hn,latch) - $track_reach - $contact_outer - [half_length latch]}]
 set track(hp,latch)   [expr {$latch_x - [half_length latch] - $contact_outer - $track_reach}]
-set track(hn,latch)   [expr {$latch_x + [half_length latch] + $contact_outer + $track_reach}]
 set track(wall,latch) [expr {($track(outp,latch) + $track(hp,latch)) / 2}]
 
-# Heights. The fold columns' gate stubs cross the channels that they share
-# with the source and copy columns, so those columns' stubs sit half a
-# micron between them; the source pitch is a multiple of the fold pitch and
-# the copy pitch a quarter more.
+# Set the source and copy stubs half a micron off the fold gate stubs, since
+# both cross the channels that those columns share. The source and copy
+# pitches exceed multiples of the fold pitch by 1 um, so the offset holds on
+# every row.
 #                y0     pitch  drain stub
 set rows(source) {4.8    9.0   -0.18}
 set rows(fold)   {8.8    4.0    0.87}
 set rows(copy)   {5.3    5.0   -1.68}
 set rows(latch)  {1.05   1.64  -0.12}
 
-# Links of fold_p and fold_n between the channels, fold_p between the bottom
-# two rows of the fold columns and fold_n between their top two rows, each
-# where its tracks end
+# Links where the tracks end, between fold rows
 set link(fold_p) 11.0
 set link(fold_n) 51.0
 
@@ -309,9 +310,10 @@ column source source $source_x $y0 $pitch $source_row 1 $drain_y \
         vbp [list -1 $vbp_x]] \
     [dict create -1 [list metal $ring_left] 1 [list local $track(source_strip,source)]]
 
-# The left fold column's drains face east and its gates west, the right
-# column's the other way, so that every fold group has as many units in
-# each direction.
+# Face the left fold column's drains east and the right column's west, so
+# that every fold group has as many units in each direction. Their drain
+# stubs leave from opposite ends of the contacts, since they meet in the
+# channel between the columns.
 lassign $rows(fold) y0 pitch drain_y
 column fold1 fold $fold_left_x $y0 $pitch $fold_left 1 [expr {-$drain_y}] \
     [dict create hp [list 1 $track(hp,fold)] hn [list 1 $track(hn,fold)] \
@@ -328,9 +330,8 @@ column copy copy $copy_x $y0 $pitch $copy_row -1 $drain_y \
         outp [list 1 $track(outp,latch)] outn [list 1 $track(outn,latch)]] \
     [dict create -1 [list local $track(copy_strip,copy)] 1 [list local $track(wall,latch)]]
 
-# The latch has hp to the west and hn to the east, so that no wire of one
-# crosses the other's track. Its hn units are the mirror image of its hp
-# units, drains east and sources west.
+# Mirror the latch's hn units, drains east and sources west, so that hp wires
+# stay west and hn wires east and none crosses the other net's track.
 lassign $rows(latch) y0 pitch drain_y
 column latch latch $latch_x $y0 $pitch $latch_row 0 $drain_y \
     [dict create hp [list -1 $track(hp,latch)] hn [list 1 $track(hn,latch)]] \
@@ -365,7 +366,7 @@ set pad_x  {1.2 8.8 16.4 24.0 31.6 39.2 46.8}
 set pad_y  64.5
 set top    [expr {$pad_y + 1.0}]
 
-# Lines over the rings, from the channels to the pads
+# Buses over the rings
 #               y
 set line(hn)    56.0
 set line(vss)   57.3
@@ -374,20 +375,20 @@ set line(outn)  59.9
 set line(outp)  60.7
 set line(vbp)   61.5
 
-# Shields between fold_p and fold_n, joined to the rings at the top
+# fold_p and fold_n shields
 foreach x [list $track(source_strip,source) $track(copy_strip,copy)] {
     rect m2 [expr {$x - $track_width / 2}] $ring_bottom [expr {$x + $track_width / 2}] $ring_top
     via1 $x $ring_top
 }
 
-# vss line down to the ring over the wall
+# vss bus down to the ring
 set x $track(wall,latch)
 rect m2 [expr {$x - $track_width / 2}] $ring_top [expr {$x + $track_width / 2}] $line(vss)
 via1 $x $ring_top
 via1 $x $line(vss)
 lappend ends(vss) $x [expr {[lindex $pad_x [lsearch $ports hp]] + 0.3}]
 
-# Tracks run from their lowest via to their highest, or up to their line.
+# Channel tracks, up to their buses
 foreach key [array names reach] {
     lassign [split $key ,] net x
     set ys [lsort -real $reach($key)]
@@ -398,11 +399,12 @@ foreach key [array names reach] {
         via1 $x $y1
         lappend ends($net) $x
     }
-    rect m2 [expr {$x - $track_width / 2}] [expr {$y0 - 0.18}] [expr {$x + $track_width / 2}] [expr {$y1 + 0.18}]
+    rect m2 [expr {$x - $track_width / 2}] [expr {$y0 - 0.18}] \
+        [expr {$x + $track_width / 2}] [expr {$y1 + 0.18}]
 }
 
-# Pad feeds run down from the top edge, which lies 1 um above the pad centres.
-# The vdd feed steps east of the vbp track before it lands on the ring.
+# Run each pad feed up to the top edge, which lies 1 um above the pad
+# centres. Step the vdd feed east of the vbp track, which rises beside it.
 foreach net $ports x $pad_x {
     rect m2 [expr {$x - 0.2}] [expr {$pad_y - 0.2}] [expr {$x + 0.2}] $top
     switch $net {
