@@ -406,15 +406,15 @@ foreach key [array names reach] {
 # Run each pad feed up to the top edge, which lies 1 um above the pad
 # centres. Step the vdd feed east of the vbp track, which rises beside it.
 foreach net $ports x $pad_x {
-    rect m2 [expr {$x - 0.2}] [expr {$pad_y - 0.2}] [expr {$x + 0.2}] $top
+    rect m2 [expr {$x - 0.2}] [expr {$pad_y - 0.3}] [expr {$x + 0.2}] $top
     switch $net {
         vdd {
             set x [expr {$x + 0.11}]
-            rect m2 [expr {$x - 0.15}] $ring_top [expr {$x + 0.15}] [expr {$pad_y - 0.2}]
+            rect m2 [expr {$x - 0.15}] $ring_top [expr {$x + 0.15}] [expr {$pad_y - 0.3}]
             via1 $x $ring_top
         }
         default {
-            rect m2 [expr {$x - 0.15}] $line($net) [expr {$x + 0.15}] [expr {$pad_y - 0.2}]
+            rect m2 [expr {$x - 0.15}] $line($net) [expr {$x + 0.15}] [expr {$pad_y - 0.3}]
             via1 $x $line($net)
             lappend ends($net) $x
         }
