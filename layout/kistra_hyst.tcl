@@ -297,8 +297,9 @@ set rows(copy)   {5.3    5.0   -1.68}
 set rows(latch)  {1.05   1.64  -0.12}
 
 # Links where the tracks end, between fold rows
-set link(fold_p) 11.0
-set link(fold_n) 51.0
+lassign $rows(fold) y0 pitch
+set link(fold_p) [expr {$y0 + 0.55 * $pitch}]
+set link(fold_n) [expr {$y0 + 10.55 * $pitch}]
 
 # ---------------------------------------------------------------------------
 # Rows and rings
@@ -381,7 +382,8 @@ foreach x [list $track(source_strip,source) $track(copy_strip,copy)] {
     via1 $x $ring_top
 }
 
-# vss bus down to the ring
+# Run the vss bus down to the ring and on past the hp pad, so that it lies
+# between the hp and hn buses wherever both run.
 set x $track(wall,latch)
 rect m2 [expr {$x - $track_width / 2}] $ring_top [expr {$x + $track_width / 2}] $line(vss)
 via1 $x $ring_top
