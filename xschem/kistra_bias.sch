@@ -167,10 +167,10 @@ C {lab_pin.sym} 1880 110 0 1 {name=l152 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1880 170 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {wire estimate} 1840 185 0 0 0.25 0.25 {}
 T {Decoupling} 0 300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 420 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 420 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 390 0 1 {name=l155 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 60 450 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {2.1 pF from vbp to vdd holds the mirror
+T {3.2 pF from vbp to vdd holds the mirror
 Vsg through a supply step; bottom plate
 (c1) on vdd. Larger leaves more of the
 slow line shift after a step, smaller lets

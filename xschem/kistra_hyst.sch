@@ -15,13 +15,13 @@ C {ipin.sym} -160 -540 0 0 {name=p5 lab=outn}
 C {opin.sym} -160 -500 0 0 {name=p6 lab=hp}
 C {opin.sym} -160 -460 0 0 {name=p7 lab=hn}
 T {Fold of the outp side} 0 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 -200 0 0 {name=MMP W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 -200 0 0 {name=MMP1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -230 0 1 {name=l1 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 80 -170 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 -200 0 0 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {copy of the load, same size, so it
-carries the pair current and the
+T {copy of the load, same total width in
+four units, so it carries the pair current and the
 shift current that the load adds} 0 -155 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -500 0 0 {name=MKP1 W=8 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -530 0 1 {name=l5 sig_type=std_logic lab=vdd}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 3480 -200 0 0 {name=l111 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 3520 -200 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {as MXP1} 3440 -155 0 0 0.25 0.25 {}
 T {Fold of the outn side} 0 380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 800 0 0 {name=MMN W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 800 0 0 {name=MMN1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 770 0 1 {name=l113 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 80 830 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 800 0 0 {name=l115 sig_type=std_logic lab=outn}
@@ -366,3 +366,40 @@ C {lab_pin.sym} 3520 830 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 800 0 0 {name=l223 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3520 800 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {as MXN1} 3440 845 0 0 0.25 0.25 {}
+T {Further units, as drawn} 3760 -620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3820 -200 0 0 {name=MMP2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3840 -230 0 1 {name=l225 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 3840 -170 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 -200 0 0 {name=l227 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3840 -200 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {as MMP1} 3760 -155 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 -200 0 0 {name=MMP3 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4100 -230 0 1 {name=l229 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 4100 -170 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4060 -200 0 0 {name=l231 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4100 -200 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {as MMP1} 4020 -155 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4340 -200 0 0 {name=MMP4 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4360 -230 0 1 {name=l233 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 4360 -170 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 -200 0 0 {name=l235 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4360 -200 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {as MMP1} 4280 -155 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3820 800 0 0 {name=MMN2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3840 770 0 1 {name=l237 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 3840 830 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 800 0 0 {name=l239 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3840 800 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {as MMN1} 3760 845 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 800 0 0 {name=MMN3 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4100 770 0 1 {name=l241 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 4100 830 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4060 800 0 0 {name=l243 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4100 800 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {as MMN1} 4020 845 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4340 800 0 0 {name=MMN4 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4360 770 0 1 {name=l245 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 4360 830 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 800 0 0 {name=l247 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4360 800 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {as MMN1} 4280 845 0 0 0.25 0.25 {}

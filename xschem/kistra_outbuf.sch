@@ -13,14 +13,14 @@ C {ipin.sym} -160 -620 0 0 {name=p3 lab=hp}
 C {ipin.sym} -160 -580 0 0 {name=p4 lab=hn}
 C {opin.sym} -160 -540 0 0 {name=p5 lab=out}
 T {Pull-up from hp, pull-down from hn} 0 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MPD W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MPD1 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -530 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -470 0 1 {name=l2 sig_type=std_logic lab=up}
 C {lab_pin.sym} 40 -500 0 0 {name=l3 sig_type=std_logic lab=up}
 C {lab_pin.sym} 80 -500 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {folds the hp copy to the pull-up;
 small, so that the up node swings fast} 0 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -500 0 0 {name=MPO W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -500 0 0 {name=MPO1 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -530 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 -470 0 1 {name=l6 sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 -500 0 0 {name=l7 sig_type=std_logic lab=up}
@@ -39,3 +39,16 @@ C {lab_pin.sym} 340 -150 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -180 0 0 {name=l15 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 340 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {pull-down, as MNU from hn} 260 -135 0 0 0.25 0.25 {}
+T {Further units, as drawn} 580 -620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -500 0 0 {name=MPD2 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 -530 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 -470 0 1 {name=l18 sig_type=std_logic lab=up}
+C {lab_pin.sym} 620 -500 0 0 {name=l19 sig_type=std_logic lab=up}
+C {lab_pin.sym} 660 -500 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {as MPD1} 580 -455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -500 0 0 {name=MPO2 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -530 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -470 0 1 {name=l22 sig_type=std_logic lab=out}
+C {lab_pin.sym} 880 -500 0 0 {name=l23 sig_type=std_logic lab=up}
+C {lab_pin.sym} 920 -500 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {as MPO1} 840 -455 0 0 0.25 0.25 {}
