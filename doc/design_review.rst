@@ -8,8 +8,9 @@ KISTRA design review
 The plan was reviewed twice before the first landing, with nine findings and
 then three more cases. The first landing was then read again as netlists,
 benches and waveforms, which gave findings 13 to 18, and the plan for the next
-steps gave findings 19 to 23. Findings 21 to 23 concern the drawn core, the
-model and its bench, and are entered with those parts. The change of the
+steps gave findings 19 to 23. Findings 21 and 22 concern the drawn core and
+are entered with it. Finding 23 concerns the model and its bench, and is
+entered with them. The change of the
 hysteresis stage was reviewed by one reviewer who had no part in it, which
 gave the findings from 24 on. Each row below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
@@ -77,9 +78,12 @@ otherwise, and its state is the one in section 2.
      - End dummies inside the outer input wells forward-bias a junction into
        input A, which LVS hides.
      - medium
-     - End dummies get wells of their own, tied to vdd.
-     - ``iin`` and ``decide`` on the extracted core at ff_hot. Not run yet,
-       because the core is not drawn, and listed as pending.
+     - End dummies get wells of their own, tied to vdd with every terminal,
+       and nothing but its own half stands in an input well.
+     - The preamp's layout script places the row as dummy, MIP1, MIN1,
+       MIN2, MIP2, dummy, each in an n-well of its own. ``iin`` and
+       ``decide`` run on the extracted core at ff_hot with 70 C and inp at
+       0 V, among their other cases.
    * - 8
      - A decision that was never made passes when the output already sits at
        the expected level.
@@ -161,8 +165,8 @@ otherwise, and its state is the one in section 2.
      - medium
      - The window opens at the end of the edge and runs 40 us, the core is
        the load, the lasting line shift is printed as its own figure, and a
-       2.07 pF MIM capacitor from ``vbp`` to ``vdd`` holds the mirrors
-       through the step.
+       MIM capacitor from ``vbp`` to ``vdd`` holds the mirrors through the
+       step, 3.2 pF since the drawn core's wiring loads ``vbp``.
      - ``startup`` at every corner and ``make crossings``.
    * - 17
      - The icmr sweep stopped at VDD − 0.3 V with every step deciding, so
@@ -200,6 +204,27 @@ otherwise, and its state is the one in section 2.
      - That repeat in every run of ``hyst``, ``offset``, ``transfer`` and
        ``delay``, and the known-answer tests ``hyst-rate-shift-large`` and
        ``delay-rate-shift``.
+   * - 21
+     - In kind analog a row whose bench holds a listed cell without layout
+       fails, so a core configuration that listed the undrawn reference
+       could never pass.
+     - high
+     - ``signoff/kistra_core.toml`` lists the core alone, and the ``icmr``
+       deck includes the reference's netlist itself. Where the reference is
+       a listed cell, in ``signoff/kistra.toml``, signoff drops that line.
+     - ``signoff run signoff/kistra_core.toml`` (drc, lvs, pex and
+       ``input_range`` at three corners).
+   * - 22
+     - Kind models simulates the drawn core from its extraction and runs no
+       LVS, so a fault patched into the core's schematic alone would move no
+       row.
+     - high
+     - The circuit fault lies in the reference, which stays schematic: its
+       decoupling capacitor returns to ``vss``. The layout fault patches the
+       preamp's layout script, which LVS of the core catches.
+     - The faults ``bias_decoupling_to_ground`` (``bias_stability`` in
+       ``signoff/kistra.toml``) and ``pair_drain_on_wrong_track`` (lvs in
+       ``signoff/kistra_core.toml``), both caught.
    * - 24
      - The delay from an input held at an end of the input range, 0 V under
        a 0.40 V common mode at ss_cold, was 4.31 us against 3.55 us from
@@ -209,12 +234,13 @@ otherwise, and its state is the one in section 2.
      - high
      - Larger reference and tail units against the spread of every copied
        current, a latch copy of four times the fold, a W = 1, L = 1 output
-       mirror and latch units of L = 8. The delay bench also steps from the
-       ends of the input range.
+       mirror and latch units of L = 8, since the core was drawn L = 6
+       (KISTRA design notes, section 5, note 30). The delay bench also steps
+       from the ends of the input range.
      - ``delay`` with near and far steps at every corner, the own row
        ``delay_mismatch`` over 30 samples at ss_cold, and ``make crossings``.
-       The wiring case was run only as an exploratory run and stands until
-       the core is extracted.
+       The extracted core's wiring, which the exploratory run stood in for,
+       is now simulated in every run (KISTRA design notes, section 3.8).
    * - 25
      - The supply current at tt spread with a sigma of 0.275 uA over 60
        mismatch samples, so about 7 % of parts drew more than 3 uA.
