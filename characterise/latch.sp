@@ -6,7 +6,7 @@ KISTRA latch ratio run
 * Two bare latches, each driven by one fixed and one swept current. The pfet
 * latch is the first cut's hysteresis stage, eight diode and nine cross-coupled
 * units of W = 2, L = 4, fed by sinks. The nfet latch is the present one,
-* seven diode and eight cross-coupled units of W = 0.5, L = 6, fed by
+* seven diode and eight cross-coupled units of W = 0.5, L = 8, fed by
 * sources. Each swept current starts at half the fixed one, where only one
 * state exists, and ramps slowly to one and a half times it. The swept current
 * where the two nodes cross, over the fixed one, is the trip ratio. A DC sweep
@@ -64,36 +64,36 @@ xpy9 pb pa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4
 
 infix   vdd  na  pwl(0 0 10u {nfet_current})
 inswp   vdd  nb  pwl(0 0 10u {nfet_current/2} 20u {nfet_current/2} 2020u {1.5*nfet_current})
-xnd1 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd2 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd3 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd4 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd5 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd6 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd7 na na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx1 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx2 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx3 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx4 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx5 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx6 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx7 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx8 na nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne1 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne2 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne3 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne4 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne5 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne6 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xne7 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny1 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny2 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny3 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny4 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny5 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny6 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny7 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xny8 nb na 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd1 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd2 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd3 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd4 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd5 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd6 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd7 na na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx1 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx2 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx3 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx4 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx5 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx6 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx7 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx8 na nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne1 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne2 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne3 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne4 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne5 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne6 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xne7 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny1 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny2 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny3 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny4 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny5 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny6 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny7 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xny8 nb na 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------------------
 * Run

@@ -65,8 +65,8 @@ proc ring {x0 y0 x1 y1 tap contact bare} {
 # small contact at one end, since the strip along the whole gate carries more
 # capacitance than the gate itself.
 
-# Latch unit length, 8, 6 or 4
-set latch_length 6
+# Latch unit length, 8 or 4
+set latch_length 8
 
 # Half bounding box, no gate contact
 #                 device                        w    l    width  height
@@ -74,7 +74,6 @@ set unit(source) {sky130_fd_pr__pfet_01v8_lvt   8    6    3.47   4.31}
 set unit(fold)   {sky130_fd_pr__pfet_01v8_lvt   2    8    4.47   1.31}
 set unit(copy)   {sky130_fd_pr__nfet_01v8_lvt   4    2    1.29   2.13}
 set latch(8)     {sky130_fd_pr__nfet_01v8       0.5  8    4.29   0.38}
-set latch(6)     {sky130_fd_pr__nfet_01v8       0.5  6    3.29   0.38}
 set latch(4)     {sky130_fd_pr__nfet_01v8       0.5  4    2.29   0.38}
 set unit(latch)  $latch($latch_length)
 

@@ -67,10 +67,7 @@ set block       {0 0 23.49 7.62}
 set strap       0.17
 set wire_half   0.16
 
-# The units end under the hn rail whatever their length, and a shorter unit
-# takes a longer source strap from the ring.
-set nmos_gate_length 6
-set nmos_x      [expr {8.725 - $nmos_gate_length}]
+set nmos_x      0.725
 set nmos_y      0.725
 set nmos_pitch  1.6
 set nmos_ring   {0.125 0.125 9.895 7.495}
@@ -98,9 +95,9 @@ set vss_via     [expr {$nmos_x + 0.6}]
 set contact_half        0.085
 set metal_half          0.115
 
-set nmos_length         [expr {$nmos_gate_length + 0.58}]
+set nmos_length         8.58
 set nmos_contact_left   0.145
-set nmos_contact_right  [expr {$nmos_gate_length + 0.435}]
+set nmos_contact_right  8.435
 set nmos_contact_y      0.69
 set nmos_gate_low       0.165
 set nmos_gate_high      1.215
@@ -117,7 +114,7 @@ set pmos_gate_half      0.48
 # NMOS pair, dummy MNU MNO dummy from the bottom, in a p-tap ring at vss
 # ---------------------------------------------------------------------------
 
-set nmos_size  [list w 0.5 l $nmos_gate_length nf 1 guard 0]
+set nmos_size  {w 0.5 l 8 nf 1 guard 0}
 set nmos_units {dummy_n_bottom MNU MNO dummy_n_top}
 foreach name $nmos_units {
     set y [expr {$nmos_y + [lsearch $nmos_units $name] * $nmos_pitch}]

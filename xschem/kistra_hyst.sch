@@ -102,51 +102,51 @@ C {lab_pin.sym} 2580 -500 0 0 {name=l51 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 2620 -500 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {as MQP1} 2540 -455 0 0 0.25 0.25 {}
 T {Latch, hp side} 600 -320 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -200 0 0 {name=MDP1 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -200 0 0 {name=MDP1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -230 0 1 {name=l53 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 680 -170 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 -200 0 0 {name=l55 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 680 -200 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {diode unit; standard Vt keeps the
-off side off at 70 C; L=6 holds
-the ratio sigma near 2.3 %} 600 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 -200 0 0 {name=MDP2 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+off side off at 70 C; L=8 holds
+the ratio sigma near 2 %} 600 -155 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 -200 0 0 {name=MDP2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -230 0 1 {name=l57 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 880 -170 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -200 0 0 {name=l59 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 880 -200 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {as MDP1} 800 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -200 0 0 {name=MDP3 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -200 0 0 {name=MDP3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -230 0 1 {name=l61 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1080 -170 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 -200 0 0 {name=l63 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1080 -200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {as MDP1} 1000 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=MDP4 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=MDP4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -230 0 1 {name=l65 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1280 -170 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -200 0 0 {name=l67 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1280 -200 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {as MDP1} 1200 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=MDP5 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=MDP5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -230 0 1 {name=l69 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1480 -170 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 -200 0 0 {name=l71 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1480 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {as MDP1} 1400 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -200 0 0 {name=MDP6 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -200 0 0 {name=MDP6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -230 0 1 {name=l73 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1680 -170 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 -200 0 0 {name=l75 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1680 -200 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {as MDP1} 1600 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -200 0 0 {name=MDP7 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -200 0 0 {name=MDP7 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 -230 0 1 {name=l77 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1880 -170 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 -200 0 0 {name=l79 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1880 -200 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {as MDP1} 1800 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=MXP1 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=MXP1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -230 0 1 {name=l81 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2120 -170 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -200 0 0 {name=l83 sig_type=std_logic lab=hn}
@@ -154,43 +154,43 @@ C {lab_pin.sym} 2120 -200 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {cross-coupled unit; eight against
 seven diode units set the ratio
 8/7 and the hysteresis} 2040 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=MXP2 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=MXP2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -230 0 1 {name=l85 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2320 -170 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 -200 0 0 {name=l87 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2320 -200 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {as MXP1} 2240 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -200 0 0 {name=MXP3 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -200 0 0 {name=MXP3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 1 {name=l89 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2520 -170 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -200 0 0 {name=l91 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2520 -200 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {as MXP1} 2440 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=MXP4 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=MXP4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -230 0 1 {name=l93 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2720 -170 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2680 -200 0 0 {name=l95 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2720 -200 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {as MXP1} 2640 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=MXP5 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=MXP5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -230 0 1 {name=l97 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2920 -170 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 -200 0 0 {name=l99 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2920 -200 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {as MXP1} 2840 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -200 0 0 {name=MXP6 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -200 0 0 {name=MXP6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -230 0 1 {name=l101 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3120 -170 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -200 0 0 {name=l103 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 3120 -200 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {as MXP1} 3040 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 0 {name=MXP7 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 0 {name=MXP7 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 -230 0 1 {name=l105 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3320 -170 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 -200 0 0 {name=l107 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 3320 -200 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {as MXP1} 3240 -155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -200 0 0 {name=MXP8 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -200 0 0 {name=MXP8 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -230 0 1 {name=l109 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3520 -170 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 -200 0 0 {name=l111 sig_type=std_logic lab=hn}
@@ -276,91 +276,91 @@ C {lab_pin.sym} 2580 500 0 0 {name=l163 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 2620 500 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {as MQN1} 2540 545 0 0 0.25 0.25 {}
 T {Latch, hn side} 600 680 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 800 0 0 {name=MDN1 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 800 0 0 {name=MDN1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 770 0 1 {name=l165 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 680 830 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 800 0 0 {name=l167 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 680 800 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {as MDN1} 600 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 800 0 0 {name=MDN2 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 800 0 0 {name=MDN2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 770 0 1 {name=l169 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 880 830 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 800 0 0 {name=l171 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 880 800 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {as MDN1} 800 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 800 0 0 {name=MDN3 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 800 0 0 {name=MDN3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 770 0 1 {name=l173 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1080 830 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 800 0 0 {name=l175 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1080 800 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {as MDN1} 1000 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MDN4 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MDN4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 1 {name=l177 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1280 830 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 800 0 0 {name=l179 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1280 800 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {as MDN1} 1200 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=MDN5 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=MDN5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 770 0 1 {name=l181 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1480 830 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 800 0 0 {name=l183 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1480 800 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {as MDN1} 1400 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 800 0 0 {name=MDN6 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 800 0 0 {name=MDN6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 770 0 1 {name=l185 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1680 830 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 800 0 0 {name=l187 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1680 800 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {as MDN1} 1600 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 800 0 0 {name=MDN7 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 800 0 0 {name=MDN7 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 770 0 1 {name=l189 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1880 830 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 800 0 0 {name=l191 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1880 800 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {as MDN1} 1800 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MXN1 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MXN1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l193 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2120 830 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 800 0 0 {name=l195 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2120 800 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {as MXN1} 2040 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=MXN2 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=MXN2 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 770 0 1 {name=l197 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2320 830 0 1 {name=l198 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 800 0 0 {name=l199 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2320 800 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {as MXN1} 2240 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MXN3 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MXN3 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 770 0 1 {name=l201 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2520 830 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 800 0 0 {name=l203 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2520 800 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {as MXN1} 2440 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MXN4 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MXN4 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 770 0 1 {name=l205 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2720 830 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2680 800 0 0 {name=l207 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2720 800 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {as MXN1} 2640 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 800 0 0 {name=MXN5 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 800 0 0 {name=MXN5 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 770 0 1 {name=l209 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2920 830 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 800 0 0 {name=l211 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2920 800 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {as MXN1} 2840 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 800 0 0 {name=MXN6 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 800 0 0 {name=MXN6 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 770 0 1 {name=l213 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 3120 830 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 800 0 0 {name=l215 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3120 800 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {as MXN1} 3040 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 800 0 0 {name=MXN7 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 800 0 0 {name=MXN7 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 770 0 1 {name=l217 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 3320 830 0 1 {name=l218 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 800 0 0 {name=l219 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 3320 800 0 1 {name=l220 sig_type=std_logic lab=vss}
 T {as MXN1} 3240 845 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=MXN8 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=MXN8 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 770 0 1 {name=l221 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 3520 830 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 800 0 0 {name=l223 sig_type=std_logic lab=hp}

@@ -26,14 +26,14 @@ C {lab_pin.sym} 340 -470 0 1 {name=l6 sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 -500 0 0 {name=l7 sig_type=std_logic lab=up}
 C {lab_pin.sym} 340 -500 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {pull-up, 1:1 with MPD} 260 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -180 0 0 {name=MNU W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -180 0 0 {name=MNU W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -210 0 1 {name=l9 sig_type=std_logic lab=up}
 C {lab_pin.sym} 80 -150 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 -180 0 0 {name=l11 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 80 -180 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {copy of one latch diode unit,
 a seventh of the hp current} 0 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -180 0 0 {name=MNO W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -180 0 0 {name=MNO W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -210 0 1 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 -150 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -180 0 0 {name=l15 sig_type=std_logic lab=hn}
