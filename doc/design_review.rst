@@ -234,9 +234,8 @@ otherwise, and its state is the one in section 2.
      - high
      - Larger reference and tail units against the spread of every copied
        current, a latch copy of four times the fold, a W = 1, L = 1 output
-       mirror and latch units of L = 8, since the core was drawn L = 6
-       (KISTRA design notes, section 5, note 30). The delay bench also steps
-       from the ends of the input range.
+       mirror and latch units of L = 8. The delay bench also steps from the
+       ends of the input range.
      - ``delay`` with near and far steps at every corner, the own row
        ``delay_mismatch`` over 30 samples at ss_cold, and ``make crossings``.
        The extracted core's wiring, which the exploratory run stood in for,
@@ -259,15 +258,17 @@ otherwise, and its state is the one in section 2.
 ===================
 
 The sign-off run ``signoff run signoff/kistra.toml`` simulates every bench
-named above from the schematics at tt, ss_cold and ff_hot, with 30 fixed-seed
+named above at tt, ss_cold and ff_hot, with the core as its extracted layout
+and the reference, ladder and decoder as schematics, and with 30 fixed-seed
 mismatch samples for ``offset`` at the three corners, for ``delay`` at
 ss_cold and for ``supply`` at tt. Every row that it measures on transistors
-is met, the project's own rows too. The stretch row for a 1.5 uA supply
-current is missed at 2.42 uA. ``make crossings`` ended SIGNOFF PASS at the
-ten crossings of the ranges.
+is met, the project's own rows too, and its fault is caught. The stretch row
+for a 1.5 uA supply current is missed at 2.26 uA. ``signoff run
+signoff/kistra_core.toml`` ended SIGNOFF PASS with DRC, LVS, the extraction,
+the input-range row and its layout fault. ``make crossings`` ended SIGNOFF
+PASS at the ten crossings of the ranges before the core was drawn, and has
+not been run on the extracted core.
 
-The rows of finding 7, and every row that the specification holds on the
-extracted core, are judged on the schematic only, because the core is not
-drawn yet. The model, the decoder's logic bench and its flow are not built,
-so their rows are not measured. Each of these items stands in the pending
-list.
+The model, the decoder's logic bench and its flow are not built, so their
+rows are not measured, and the two faults that come with them are not
+written. Each of these items stands in the pending list.

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 RUN     = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else 'build/signoff/kistra/spec')
 OUT     = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else 'doc/figures')
 CORNERS = ['tt', 'ss_cold', 'ff_hot']
-SOURCE  = 'signoff run signoff/kistra.toml, schematic'
+SOURCE  = 'signoff run signoff/kistra.toml, extracted core'
 
 
 def read(path):
