@@ -97,8 +97,8 @@ on those tracks (``vdd``, ``vss``, ``vbp``) and at the top of their risers
 (``inp``, ``inn``, ``out``). The preamp and the hysteresis stage stand side
 by side, and the output stage sits beside the top of the hysteresis stage,
 next to its ``hp`` and ``hn`` pads. The core measures 139.5 by 83.0 um
-(11578 um²), of which the routing channel and the space above the preamp
-are about a third.
+(11578 um²). The three blocks take 5420 um² of it, and the rest is the
+routing channel and the space above the preamp.
 
 The preamp has three rows. The table lists the order of the units in each,
 from left to right, where D is a dummy.
@@ -177,10 +177,11 @@ why.
 3 Characterisation runs
 =======================
 
-The figures of sections 3.1 to 3.4 and 3.7 come from the make targets named
-with them, run before the core was drawn, on the schematics as they then
+The figures of sections 3.1 to 3.4 come from the make targets named with
+them, run before the core was drawn, on the schematics as they then
 stood, with single devices in place of the drawn units and estimated wire
-loads inside the core. Sections 3.5, 3.6 and 3.8 come from the sign-off runs
+loads inside the core. Section 3.7 comes from ``make crossings`` on the
+extracted core, and sections 3.5, 3.6 and 3.8 from the sign-off runs
 ``signoff run signoff/kistra.toml`` and ``signoff run
 signoff/kistra_core.toml`` of this revision, on the extracted core, and from
 ``signoff sim`` of each bench with ``--schematic`` where they say so.
@@ -332,31 +333,32 @@ in the 40 us after the edge stays under 1 % peak to peak.
 ``make crossings`` runs ``startup``, ``decide``, ``hyst``, ``delay``,
 ``icmr`` (at the 0.95 V crossings) and ``iin`` (at the 70 C crossings) at the
 crossings of the specification's ranges, with the specification's limits as
-rows. It ended SIGNOFF PASS. The table gives the worst figure of each bench
-at each crossing.
+rows, on the extracted core. It ended SIGNOFF PASS. The table gives the
+worst figure of each bench at each crossing.
 
 =======================  =====  =======  ========  ========  =========  ======
 Crossing                 Dec.   Hyst.    Delay     Headroom  Low edge   Iin
                                 (mV)     (us)      (V)       (V)        (nA)
 =======================  =====  =======  ========  ========  =========  ======
-ss, 0.95 V, 70 C         0      10.19    3.01      0.07      −0.22      3.30
-ss, 1.1 V, 0 C           0      10.19    2.79
-ff, 0.95 V, 0 C          0      12.16    3.25      0.06      −0.32
-ff, 0.95 V, 70 C         0      13.51    3.33      −0.14     −0.12      0.42
-sf, 0.95 V, 70 C         0      11.18    3.11      0.04      −0.23      3.27
-sf, 1.1 V, 0 C           0      10.76    3.08
-fs, 0.95 V, 70 C         0      11.81    3.15      −0.07     −0.13      0.44
-fs, 1.1 V, 0 C           0      11.91    2.91
-ss, res and cap low      0      9.67     2.83      0.23      −0.39
-ff, res and cap high     0      13.96    3.88                           0.38
+ss, 0.95 V, 70 C         0      10.67    3.29      0.07      −0.22      0.20
+ss, 1.1 V, 0 C           0      10.38    3.39
+ff, 0.95 V, 0 C          0      12.44    3.42      0.08      −0.31
+ff, 0.95 V, 70 C         0      14.10    3.86      −0.12     −0.12      0.04
+sf, 0.95 V, 70 C         0      11.63    3.37      0.05      −0.23      0.22
+sf, 1.1 V, 0 C           0      10.93    3.42
+fs, 0.95 V, 70 C         0      12.50    3.82      −0.08     −0.12      0.04
+fs, 1.1 V, 0 C           0      12.17    3.33
+ss, res and cap low      0      9.90     3.31      0.24      −0.39
+ff, res and cap high     0      14.53    4.26                           0.04
 =======================  =====  =======  ========  ========  =========  ======
 
 The hysteresis column gives the least of the three common modes, and the
-largest (15.44 mV) at ff with high passives. The delay is the worst of the
-near and far steps. The reference settled within 5.4 to 7.3 us and moved
-0.50 to 0.67 % after the step at every crossing.
-Every block works at every crossing and meets its rows, so no crossing was
-added to ``signoff/kistra.toml``.
+largest (16.14 mV) at ff with high passives. The delay is the worst of the
+near and far steps. The reference settled within 7.4 to 9.7 us and moved
+0.53 to 0.74 % after the step at every crossing. Every block works at every
+crossing and meets its rows, so no crossing was added to
+``signoff/kistra.toml``. Before the core was drawn the same run gave a
+delay of at most 3.88 us and an input current of at most 3.30 nA.
 
 3.8 Extracted core
 ------------------

@@ -266,8 +266,7 @@ is met, the project's own rows too, and its fault is caught. The stretch row
 for a 1.5 uA supply current is missed at 2.26 uA. ``signoff run
 signoff/kistra_core.toml`` ended SIGNOFF PASS with DRC, LVS, the extraction,
 the input-range row and its layout fault. ``make crossings`` ended SIGNOFF
-PASS at the ten crossings of the ranges before the core was drawn, and has
-not been run on the extracted core.
+PASS at the ten crossings of the ranges on the extracted core.
 
 The model, the decoder's logic bench and its flow are not built, so their
 rows are not measured, and the two faults that come with them are not
