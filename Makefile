@@ -37,12 +37,12 @@ $(NETLIST)/kistra_core.spice: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CORE)
 
 layout: $(LAYOUT)/kistra_core.gds
 
-$(LAYOUT)/%.mag: layout/%.tcl
+$(LAYOUT)/%.mag: layout/%.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	test -s $@
 
-$(LAYOUT)/kistra_core.gds: layout/kistra_core.tcl $(addprefix $(LAYOUT)/,$(addsuffix .mag,$(CORE)))
+$(LAYOUT)/kistra_core.gds: layout/kistra_core.tcl layout/draw.tcl $(addprefix $(LAYOUT)/,$(addsuffix .mag,$(CORE)))
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > kistra_core.log 2>&1
 	test -s $(LAYOUT)/kistra_core.mag && test -s $@
 

@@ -87,7 +87,9 @@ own ``vdd`` and ``vss``.
 ----------
 
 The core is drawn by four short Magic Tcl scripts in ``layout/``, one for
-each block and one that places the blocks and wires them. Each script places
+each block and one that places the blocks and wires them, which share three
+drawing primitives and a generator call in ``layout/draw.tcl``. Each script
+places
 the kit's device generators and paints its wires at explicit coordinates.
 ``make layout`` runs them and writes ``build/layout/kistra_core.mag`` and
 ``.gds``. The blocks use li1, met1 and met2 inside, and bring every port to a

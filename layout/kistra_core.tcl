@@ -7,18 +7,7 @@
 cellname rename "(UNNAMED)" kistra_core
 drc off
 
-proc um {value} {
-    format %.3fum $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via3 {x y} {
     square metal3 $x $y 0.3

@@ -10,14 +10,7 @@ drc off
 cellname create kistra_hyst
 load kistra_hyst
 
-proc rect {layer x0 y0 x1 y1} {
-    set xa [expr {min($x0, $x1)}]
-    set xb [expr {max($x0, $x1)}]
-    set ya [expr {min($y0, $y1)}]
-    set yb [expr {max($y0, $y1)}]
-    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y} {
     rect m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]

@@ -7,18 +7,7 @@
 cellname rename "(UNNAMED)" kistra_outbuf
 drc off
 
-proc um {value} {
-    format %.3fum $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y} {
     square metal1 $x $y 0.16
@@ -35,11 +24,6 @@ proc via2 {x y} {
 proc mcon {x y} {
     square metal1 $x $y 0.145
     square mcon   $x $y 0.085
-}
-
-proc place {device name x y parameters} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters
 }
 
 # Contacts stop short of the corners, as in the kit's own guard rings.
@@ -118,7 +102,7 @@ set nmos_size  {w 0.5 l 8 nf 1 guard 0}
 set nmos_units {dummy_n_bottom MNU MNO dummy_n_top}
 foreach name $nmos_units {
     set y [expr {$nmos_y + [lsearch $nmos_units $name] * $nmos_pitch}]
-    place nfet_01v8 $name $nmos_x $y $nmos_size
+    device nfet_01v8 $name $nmos_x $y {*}$nmos_size
     set nmos_unit_y($name) $y
     rect locali [lindex $nmos_ring 0] [expr {$y + $nmos_contact_y - $strap}] \
         [expr {$nmos_x + $nmos_contact_left + $contact_half}] [expr {$y + $nmos_contact_y + $strap}]
@@ -149,7 +133,7 @@ set sources {
 rect nwell {*}$pmos_well
 foreach name $pmos_units {
     set x [expr {$pmos_x + [lsearch $pmos_units $name] * $pmos_pitch}]
-    place pfet_01v8_lvt $name $x $pmos_y $pmos_size
+    device pfet_01v8_lvt $name $x $pmos_y {*}$pmos_size
     set pmos_unit_x($name) $x
     set contact_left($name)  [expr {$x + $pmos_contact_left}]
     set contact_right($name) [expr {$x + $pmos_contact_right}]

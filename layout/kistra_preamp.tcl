@@ -11,46 +11,29 @@ drc off
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc um {value} {
-    format %.3fum $value
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Wires run 0.2 um past both ends so that they cover the vias there.
 proc horizontal_wire {layer y x1 x2 {width 0.5}} {
     set half [expr {$width / 2.0}]
-    paint_box $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] \
+    rect $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] \
         [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
 }
 
 proc vertical_wire {layer x y1 y2 {width 0.4}} {
     set half [expr {$width / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] \
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] \
         [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
 }
 
 proc via1 {x y} {
-    square m1   $x $y 0.32
-    square via1 $x $y 0.26
+    square m1   $x $y 0.16
+    square via1 $x $y 0.13
 }
 
 proc ring_tap {x y} {
-    square m1   $x $y 0.32
-    square mcon $x $y 0.17
-}
-
-proc place {name device x y args} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    square m1   $x $y 0.16
+    square mcon $x $y 0.085
 }
 
 proc span {values} {
@@ -59,9 +42,9 @@ proc span {values} {
 
 # Dummy to its ring
 proc tie_dummy {x1 x2 middle gate_y ring_y} {
-    paint_box li $x1 [expr {$middle - 0.15}] $x2 [expr {$middle + 0.15}]
+    rect li $x1 [expr {$middle - 0.15}] $x2 [expr {$middle + 0.15}]
     set centre [expr {($x1 + $x2) / 2.0}]
-    paint_box li [expr {$centre - 0.3}] [expr {min($gate_y, $ring_y)}] \
+    rect li [expr {$centre - 0.3}] [expr {min($gate_y, $ring_y)}] \
         [expr {$centre + 0.3}] [expr {max($gate_y, $ring_y)}]
 }
 
@@ -173,7 +156,7 @@ foreach {name length nets} $tail_row {
     set width  [expr {$length + $guard_extra}]
     set middle [expr {$x + $width / 2.0}]
     set offset [expr {$length / 2.0 + $column_offset}]
-    place tail_[llength $ring_sides] pfet_01v8_lvt $x $tail_y w 4 l $length nf 1 guard 1 botc 0
+    device pfet_01v8_lvt tail_[llength $ring_sides] $x $tail_y w 4 l $length nf 1 guard 1 botc 0
     if {$name eq "dummy"} {
         tie_dummy $x [expr {$x + $width}] $tail_middle $tail_gate $tail_top
     } else {
@@ -220,13 +203,13 @@ set x [expr {$centre_x - $pair_width / 2.0}]
 set dummy_middles {}
 foreach {name gate drain fingers width} $pair_row {
     set middle [expr {$x + $width / 2.0}]
-    place pair_$name pfet_01v8 $x $pair_y w 5 l 0.15 nf $fingers guard 1 viagate 0
+    device pfet_01v8 pair_$name $x $pair_y w 5 l 0.15 nf $fingers guard 1 viagate 0
     foreach gate_y [list [expr {$pair_y + $pair_gate}] [expr {$pair_top - $pair_gate}]] {
-        paint_box li $x [expr {$gate_y - 0.085}] [expr {$x + $width}] [expr {$gate_y + 0.085}]
+        rect li $x [expr {$gate_y - 0.085}] [expr {$x + $width}] [expr {$gate_y + 0.085}]
     }
     ring_tap $middle $pair_top
     if {$gate eq ""} {
-        paint_box li $x [expr {$pair_middle - 0.15}] [expr {$x + $width}] [expr {$pair_middle + 0.15}]
+        rect li $x [expr {$pair_middle - 0.15}] [expr {$x + $width}] [expr {$pair_middle + 0.15}]
         lappend dummy_middles $middle
     } else {
         for {set column 0} {$column <= $fingers} {incr column} {
@@ -285,7 +268,7 @@ set x           [expr {$centre_x - [llength $load_row] / 3 * $unit_width / 2.0}]
 set ring_sides  [list $x]
 foreach {name gate nets} $load_row {
     set middle [expr {$x + $unit_width / 2.0}]
-    place load_[llength $ring_sides] nfet_01v8_lvt $x $load_y w 8 l $load_length nf 1 guard 1 botc 0
+    device nfet_01v8_lvt load_[llength $ring_sides] $x $load_y w 8 l $load_length nf 1 guard 1 botc 0
     if {$name eq "dummy"} {
         tie_dummy $x [expr {$x + $unit_width}] $load_middle $load_gate $load_top
     } else {
@@ -352,9 +335,9 @@ via1             $pad_x(vbp) $tail_gate
 # The via2 sits below the pad centre, so that the label there lies on met3
 # and not on the via.
 foreach net $port_order {
-    square m2   $pad_x($net) $pad_y 2.0
-    square via2 $pad_x($net) [expr {$pad_y - 0.3}] 0.4
-    square m3   $pad_x($net) $pad_y 1.2
+    square m2   $pad_x($net) $pad_y 1.0
+    square via2 $pad_x($net) [expr {$pad_y - 0.3}] 0.2
+    square m3   $pad_x($net) $pad_y 0.6
     box [um $pad_x($net)] [um $pad_y] [um $pad_x($net)] [um $pad_y]
     label $net c m3
     port make
