@@ -418,13 +418,19 @@ bias_stability                         0.69 %           0.70 %
 =====================================  ===============  ===============
 
 The delay rises by the wiring of ``hp``, ``hn`` and the fold nodes. The
-input current falls sixteenfold, because each pair half is drawn as eight
-fingers whose inner sources face a gate on both long sides, so the
-extraction gives each finger's source about 0.33 um of sidewall beyond its
-gate edge where the schematic's single device counts the whole far side.
-A DC run of one half at ss, 0.95 V, 70 C with Vsg of 0.25 V, not kept in
-the project, gave 1.32 nA of well current with the schematic's junction and
-0.09 nA with the extracted fingers. The offset and hysteresis rows move with
+input current falls sixteenfold, and the fall lies in the model more than
+in the layout. Each pair half is drawn as eight fingers whose inner sources
+face a gate on both long sides, so the extraction gives each finger's
+source about 0.33 um of sidewall beyond its gate edge, where the
+schematic's single device counts its whole far side as sidewall. The kit's
+pfet_01v8 model gives the sidewall along a gate edge capacitance but no
+saturation current (it sets no jswgs), so the 40 um of gate edge that each
+drawn half has carries no junction current in simulation. A DC run of one
+half at ss, 0.95 V, 70 C with Vsg of 0.25 V, not kept in the project, gave
+1.32 nA of well current with the schematic's junction and 0.09 nA with the
+extracted fingers. The schematic's 2.83 nA, which counts the whole
+perimeter as sidewall, is the bound to trust, and it also holds the 10 nA
+limit. The offset and hysteresis rows move with
 the draws of the 30 samples (section 5, note 30). The delay under mismatch
 holds by 2 ns, the thinnest margin of the design.
 

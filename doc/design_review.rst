@@ -112,7 +112,7 @@ otherwise, and its state is the one in section 2.
        deciding.
      - high
      - The loads take their gates from a shift device of their own size,
-       biased from ``vbp``, so the pair drains sit 55 to 78 mV above ground,
+       biased from ``vbp``, so the pair drains sit 59 to 76 mV above ground,
        about 0.3 V below the load gates, and the pair stays out of deep
        triode with its inputs at 0 V.
      - ``hyst``, ``icmr`` and ``iin`` at ff_hot, each including 0 V.

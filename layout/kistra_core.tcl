@@ -63,14 +63,16 @@ set pads(outbuf) {
     vdd  21.15  6.62
 }
 
-# met3 tracks above the blocks, one a net
+# met3 tracks above the blocks, one a net. The quiet vbp and vss tracks lie
+# between the two sides of each pair, and vss runs on past hn as a shield.
 set track(vdd)      68.0
-set track(vss)      70.0
+set track(outp)     70.0
 set track(vbp)      72.0
-set track(outp)     74.0
-set track(outn)     76.0
-set track(hp)       78.0
+set track(outn)     74.0
+set track(hp)       76.0
+set track(vss)      78.0
 set track(hn)       80.0
+set shield_end      125.5
 
 # Core ports run up on met4 to the top edge
 set port_order      {vdd vss vbp inp inn out}
@@ -107,6 +109,7 @@ foreach block {preamp hyst outbuf} {
     }
 }
 
+lappend reach(vss) $shield_end
 foreach net [array names track] {
     set half [expr {$track_width / 2}]
     rect metal3 [expr {[tcl::mathfunc::min {*}$reach($net)] - $half}] [expr {$track($net) - $half}] \
