@@ -207,12 +207,8 @@ proc column {name type x y0 pitch slots drain_side drain_y tracks rails} {
 
 set source_row {D KP KN KN KP D}
 set copy_row   {D MP MN MN MP MP MN MN MP D}
-# Nine copy units a side leave five in one fold column and four in the
-# other. Put the four QN units left and the four QP units right, since only
-# their drain stubs cross the centre channel, where each such pair couples hp
-# to hn.
-set fold_left  {D QN QP QN QP FP QP FN QP QN QP QN D}
-set fold_right {D QP QN QP QN FN QN FP QN QP QN QP D}
+set fold_left  {D QP QN QP QN FP FN QN QP QN QP D}
+set fold_right {D QN QP QN QP FN FP QP QN QP QN D}
 
 # The latch row has a dummy in its centre slot, since two groups of seven
 # units can share the row's centroid only about a free slot.
@@ -289,17 +285,14 @@ set track(wall,latch) [expr {($track(outp,latch) + $track(hp,latch)) / 2}]
 # every row.
 #                y0     pitch  drain stub
 set rows(source) {4.8    9.0   -0.18}
-set rows(fold)   {4.8    4.0    0.87}
+set rows(fold)   {8.8    4.0    0.87}
 set rows(copy)   {5.3    5.0   -1.68}
 set rows(latch)  {1.05   1.64  -0.12}
 
-# Run the fold_p link below the bottom dummies and the fold_n link close under
-# the top dummies, since a link beside a unit of the other net couples to its
-# gate.
+# Links where the tracks end, between fold rows
 lassign $rows(fold) y0 pitch
-set top_dummy    [expr {$y0 + ([llength $fold_left] - 1) * $pitch}]
-set link(fold_p) [expr {$y0 - 0.45 * $pitch}]
-set link(fold_n) [expr {$top_dummy - 0.4 * $pitch}]
+set link(fold_p) [expr {$y0 + 0.55 * $pitch}]
+set link(fold_n) [expr {$y0 + 10.55 * $pitch}]
 
 # ---------------------------------------------------------------------------
 # Rows and rings
@@ -312,9 +305,9 @@ column source source $source_x $y0 $pitch $source_row 1 $drain_y \
     [dict create -1 [list metal $ring_left] 1 [list local $track(source_strip,source)]]
 
 # Face the left fold column's drains east and the right column's west, so
-# that the units of every fold group face either way in numbers that differ
-# by one at most. Their drain stubs leave from opposite ends of the contacts,
-# since they meet in the channel between the columns.
+# that every fold group has as many units in each direction. Their drain
+# stubs leave from opposite ends of the contacts, since they meet in the
+# channel between the columns.
 lassign $rows(fold) y0 pitch drain_y
 column fold1 fold $fold_left_x $y0 $pitch $fold_left 1 [expr {-$drain_y}] \
     [dict create hp [list 1 $track(hp,fold)] hn [list 1 $track(hn,fold)] \
