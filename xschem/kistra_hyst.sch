@@ -56,7 +56,7 @@ C {lab_pin.sym} 1220 -530 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -470 0 1 {name=l22 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1220 -500 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {nine units copy 4.5 times the
+T {eight units copy four times the
 fold into the latch, which sets
 its speed} 1140 -455 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=MQP2 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -101,12 +101,6 @@ C {lab_pin.sym} 2620 -470 0 1 {name=l50 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 2580 -500 0 0 {name=l51 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 2620 -500 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {as MQP1} 2540 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -500 0 0 {name=MQP9 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 -530 0 1 {name=l249 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820 -470 0 1 {name=l250 sig_type=std_logic lab=hp}
-C {lab_pin.sym} 2780 -500 0 0 {name=l251 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 2820 -500 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {as MQP1} 2740 -455 0 0 0.25 0.25 {}
 T {Latch, hp side} 600 -320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -200 0 0 {name=MDP1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -230 0 1 {name=l53 sig_type=std_logic lab=hp}
@@ -281,12 +275,6 @@ C {lab_pin.sym} 2620 530 0 1 {name=l162 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2580 500 0 0 {name=l163 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 2620 500 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {as MQN1} 2540 545 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 500 0 0 {name=MQN9 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 470 0 1 {name=l253 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820 530 0 1 {name=l254 sig_type=std_logic lab=hn}
-C {lab_pin.sym} 2780 500 0 0 {name=l255 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} 2820 500 0 1 {name=l256 sig_type=std_logic lab=vdd}
-T {as MQN1} 2740 545 0 0 0.25 0.25 {}
 T {Latch, hn side} 600 680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 800 0 0 {name=MDN1 W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 770 0 1 {name=l165 sig_type=std_logic lab=hn}
