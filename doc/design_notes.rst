@@ -159,7 +159,7 @@ why.
   copied with a ratio that moved with the state, and the pfet_01v8_lvt latch
   lost most of its ratio on fast PMOS at 70 C (section 5, notes 13 and 14).
   The change was reviewed as findings 24 on in the KISTRA design review.
-- The supply current at tt is 2.42 uA against the planned 1.16 uA. Section 4
+- The supply current at tt is 2.26 uA against the planned 1.16 uA. Section 4
   gives what it buys. The stretch row of 1.5 uA is missed and listed as
   pending.
 - The ladder is 5 MOhm (0.2 uA) instead of 2.5 MOhm, which pays for part of
@@ -284,21 +284,23 @@ Corner     Offset sigma     Offset 3 sigma   Hysteresis       Hysteresis
 =========  ===============  ===============  ===============  ===============
 tt         2.68             −8.59 to 7.50    9.95 to 13.74    8.59 to 14.57
 ss_cold    2.62             −8.40 to 7.30    7.92 to 11.46    6.62 to 12.29
-ff_hot     2.74             −8.73 to 7.68    12.77 to 16.69   11.42 to 17.51
+ff_hot     2.74             −8.74 to 7.69    12.77 to 16.69   11.42 to 17.51
 =========  ===============  ===============  ===============  ===============
 
-``make offset-300`` runs 300 samples at tt outside CI. Before the core was
-drawn it gave an offset sigma of 3.62 mV (3 sigma −10.77 to 10.96 mV) and a
-hysteresis of 7.93 to 15.12 mV over the samples, 7.58 to 15.50 mV at
-3 sigma. It has not been run on the extracted core. The 30 samples of the
-extracted core read a smaller offset sigma than the 300 samples of the
-schematic did, which the 30-sample spread covers (section 5, note 30).
+``make offset-300`` runs 300 samples at tt on the extracted core outside CI.
+It gave an offset sigma of 3.83 mV, 3 sigma −12.03 to 10.96 mV about a mean
+of −0.53 mV, and a hysteresis of 6.90 to 15.83 mV over the samples, 7.97 to
+15.90 mV at 3 sigma. The 30 samples of the sign-off run read a sigma of
+2.68 mV, a low draw of the same spread. The offset holds the
+specification's 15 mV with 3 mV to spare, but passes the plan's 12 mV
+target for 3 sigma with the systematic offset by 0.03 mV (KISTRA design
+review, finding 4).
 
 The sign-off run also takes 30 samples of the ``delay`` bench at ss_cold and
 of the ``supply`` bench at tt, for the own rows ``delay_mismatch`` and
-``supply_spread``. On the extracted core the slowest sample takes 4.998 us
-(the slowest step of each sample has a mean of 4.34 us and a sigma of
-0.28 us), and the supply current spreads with a sigma of 0.15 uA about
+``supply_spread``. On the extracted core the slowest sample takes 4.983 us
+(the slowest step of each sample has a mean of 4.33 us and a sigma of
+0.29 us), and the supply current spreads with a sigma of 0.15 uA about
 2.21 uA, so mean + 3 sigma is 2.66 uA. Both spread mostly with
 the reference and its copies, since every current of the core is copied from
 ``vbp``.
@@ -318,9 +320,9 @@ figures.
 =========  ==============  ===============  =================  ==============
 Corner     Current (nA)    Settling (us)    Step p-p (%)       Line shift (%)
 =========  ==============  ===============  =================  ==============
-tt         264.4           8.33             0.61               1.83
-ss_cold    209.1           12.13            0.70               2.11
-ff_hot     359.8           5.88             0.70               2.08
+tt         264.4           8.33             0.60               1.83
+ss_cold    209.1           12.13            0.69               2.11
+ff_hot     359.8           5.88             0.69               2.08
 =========  ==============  ===============  =================  ==============
 
 The line shift is the lasting change of the current after a 5 % supply step,
@@ -343,21 +345,23 @@ Crossing                 Dec.   Hyst.    Delay     Headroom  Low edge   Iin
                                 (mV)     (us)      (V)       (V)        (nA)
 =======================  =====  =======  ========  ========  =========  ======
 ss, 0.95 V, 70 C         0      10.67    3.29      0.07      −0.22      0.20
-ss, 1.1 V, 0 C           0      10.38    3.39
+ss, 1.1 V, 0 C           0      10.38    3.38
 ff, 0.95 V, 0 C          0      12.44    3.42      0.08      −0.31
 ff, 0.95 V, 70 C         0      14.10    3.86      −0.12     −0.12      0.04
-sf, 0.95 V, 70 C         0      11.63    3.37      0.05      −0.23      0.22
+sf, 0.95 V, 70 C         0      11.62    3.37      0.05      −0.23      0.22
 sf, 1.1 V, 0 C           0      10.93    3.42
 fs, 0.95 V, 70 C         0      12.50    3.82      −0.08     −0.12      0.04
-fs, 1.1 V, 0 C           0      12.17    3.33
-ss, res and cap low      0      9.90     3.31      0.24      −0.39
+fs, 1.1 V, 0 C           0      12.18    3.33
+ss, res and cap low      0      9.89     3.31      0.24      −0.39
 ff, res and cap high     0      14.53    4.26                           0.04
 =======================  =====  =======  ========  ========  =========  ======
 
 The hysteresis column gives the least of the three common modes, and the
 largest (16.14 mV) at ff with high passives. The delay is the worst of the
-near and far steps. The reference settled within 7.4 to 9.7 us and moved
-0.53 to 0.74 % after the step at every crossing. Every block works at every
+near and far steps. At ff, 1.1 V, 70 C with high passives, the slowest
+nominal crossing, the run also takes 30 mismatch samples of ``delay``, whose
+slowest step is 4.82 us. The reference settled within 7.4 to 9.7 us and
+moved 0.52 to 0.74 % after the step at every crossing. Every block works at every
 crossing and meets its rows, so no crossing was added to
 ``signoff/kistra.toml``. Before the core was drawn the same run gave a
 delay of at most 3.88 us and an input current of at most 3.30 nA.
@@ -367,8 +371,8 @@ delay of at most 3.88 us and an input current of at most 3.30 nA.
 
 ``signoff run signoff/kistra_core.toml`` ended SIGNOFF PASS. Magic's full
 rules and KLayout's kit deck found no violation, netgen matched 90 devices
-and 6 ports, and the extraction, capacitance only, carries 687.8 fF of
-wiring, 272 fF of it between ``vdd`` and ``vss``. The core measures 139.5 by
+and 6 ports, and the extraction, capacitance only, carries 684.4 fF of
+wiring, 269 fF of it between ``vdd`` and ``vss``. The core measures 139.5 by
 83.0 um (11578 um²). Its row, ``input_range`` at 0.95 V, reads 0.09 V (tt),
 0.24 V (ss_cold) and −0.12 V (ff_hot) against 0.55 V. The table gives the
 wiring capacitance of each inner node and port of the core, summed over
@@ -377,18 +381,19 @@ every other net, from that extraction.
 =================  ==========  =================  ==========
 Node               (fF)        Node               (fF)
 =================  ==========  =================  ==========
-outn               59.9        fold_n             37.8
-outp               56.8        drain_n            37.7
-vbp                54.1        drain_p            37.7
-hn                 49.0        fold_p             37.2
+outn               59.7        fold_n             37.8
+outp               56.2        drain_n            37.7
+vbp                53.9        drain_p            37.7
+hn                 49.2        fold_p             37.2
 tail               48.7        inp                30.3
-hp                 48.4        inn                28.9
+hp                 48.2        inn                28.9
 up                 3.6         out                3.4
 =================  ==========  =================  ==========
 
-Of the 49 fF on ``hn``, 9.6 fF couple to ``hp`` and 31.6 fF go to ground,
-and ``fold_p`` and ``fold_n`` couple by 4.1 fF. ``vbp`` carries 27.6 fF to
-``vdd`` and 13.5 fF to ground (section 5, notes 27 and 28).
+Of the 49 fF on ``hn``, 9.0 fF couple to ``hp`` and 32.4 fF go to ground,
+and ``fold_p`` and ``fold_n`` couple by 4.1 fF. ``vbp`` carries 28.0 fF to
+``vdd`` and 11.4 fF to ground (section 5, notes 27 and 28, and KISTRA design
+review, finding 28).
 
 The next table gives each row's worst figure on the schematic and on the
 extracted core. The schematic figures come from ``signoff sim
@@ -405,8 +410,8 @@ transfer_typical (tt)                  5.96 mV          6.00 mV
 ip_decisions                           0                0
 input_range (ss_cold)                  0.23 V           0.24 V
 low_edge (ff_hot)                      −0.14 V          −0.13 V
-delay (ss_cold)                        3.75 us          4.11 us
-delay_mismatch (ss_cold)               4.24 us          4.998 us
+delay (ss_cold)                        3.75 us          4.10 us
+delay_mismatch (ss_cold)               4.24 us          4.983 us
 hysteresis                             9.59 to 15.41    9.81 to 15.75
 input_current (ss_cold, 70 C)          2.83 nA          0.18 nA
 offset (tt, 3 sigma)                   −9.63 to 9.76    −8.59 to 7.50
@@ -414,7 +419,7 @@ hysteresis_mismatch                    7.68 to 17.59    7.92 to 16.69
 hysteresis_spread                      6.14 to 18.77    6.62 to 17.51
 supply_spread (tt)                     2.77 uA          2.66 uA
 startup (ss_cold)                      12.0 us          12.1 us
-bias_stability                         0.69 %           0.70 %
+bias_stability                         0.69 %           0.69 %
 =====================================  ===============  ===============
 
 The delay rises by the wiring of ``hp``, ``hn`` and the fold nodes. The
@@ -432,7 +437,8 @@ extracted fingers. The schematic's 2.83 nA, which counts the whole
 perimeter as sidewall, is the bound to trust, and it also holds the 10 nA
 limit. The offset and hysteresis rows move with
 the draws of the 30 samples (section 5, note 30). The delay under mismatch
-holds by 2 ns, the thinnest margin of the design.
+holds by 17 ns, the thinnest margin of the design (KISTRA design review,
+finding 27).
 
 4 Supply current
 ================
@@ -458,7 +464,7 @@ Ladder and decoder          about 230 nA
 ==========================  ===========
 
 The current buys speed. On the extracted core the delay 10 mV beyond the
-static trip points is 4.11 us at ss_cold with the step from the end of the
+static trip points is 4.10 us at ss_cold with the step from the end of the
 input range, and 3.50 us from 30 mV beyond the other trip point, against
 the 5 us limit, where the first cut took 5.12 us on the near step. The latch's off node must
 climb about 0.6 V on the excess current before the latch regenerates, so its
@@ -630,6 +636,17 @@ the project.
     13.3 mV at tt. These figures did not move in step with the length, which
     points to the spread of a 30-sample statistic, since each drawing's
     extraction numbers its devices afresh. The units are back at
-    L = 8, where every row holds, ``delay_mismatch`` by 2 ns. Nine fold
-    copies a side instead of eight would raise the latch current by an
-    eighth for about 0.15 uA more supply current, and have not been tried.
+    L = 8, where every row holds, ``delay_mismatch`` by 17 ns once the
+    core's tracks were shielded (KISTRA design review, finding 28). Note 31
+    gives the fourth change that was tried.
+31. A review of the drawn core found the delay under mismatch about 1 %
+    short of holding 5 us for every part (KISTRA design review, finding 27).
+    Nine fold copies a side instead of eight, drawn and extracted, raised
+    the latch current by an eighth and the supply current at tt from 2.26
+    to 2.40 uA (mean + 3 sigma 2.88 uA), and moved the delay at ss_cold
+    from 4.11 to 4.01 us and the slowest sample only from 4.998 to 4.974 us.
+    In 24 of 30 samples the slowest step is the rise from the bottom of the
+    range at 0.4 V common mode, where the load gates of the side that was
+    off climb on the 18 nA shift current (note 18), which the latch current
+    does not help. The change was taken back. A larger shift current, with
+    its add-back, is the next step and has not been tried.

@@ -10,9 +10,10 @@ then three more cases. The first landing was then read again as netlists,
 benches and waveforms, which gave findings 13 to 18, and the plan for the next
 steps gave findings 19 to 23. Findings 21 and 22 concern the drawn core and
 are entered with it. Finding 23 concerns the model and its bench, and is
-entered with them. The change of the
-hysteresis stage was reviewed by one reviewer who had no part in it, which
-gave the findings from 24 on. Each row below gives the failing case, its
+entered with them. The change of the hysteresis stage was reviewed by one
+reviewer who had no part in it, which gave findings 24 to 26, and the drawn
+core by another, reading its scripts, configurations, extraction and runs,
+which gave the findings from 27 on. Each row below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named here is a bench of ``signoff/kistra.toml`` unless it says
 otherwise, and its state is the one in section 2.
@@ -56,8 +57,10 @@ otherwise, and its state is the one in section 2.
      - The offset budget counted two load devices instead of four and ended
        on the limit.
      - high
-     - True 3 sigma plus systematic offset is held under 12 mV with the
-       device areas of the plan.
+     - True 3 sigma plus systematic offset was held under 12 mV with the
+       device areas of the plan on the schematic. On the extracted core
+       ``make offset-300`` reads −12.03 to 10.96 mV, 0.03 mV past that target
+       and 3 mV inside the 15 mV limit. No change was made for it.
      - ``offset`` (30 samples at tt) and ``make offset-300`` outside CI.
    * - 5
      - The input-range figure passed with wrong decisions at 0 V common mode.
@@ -253,6 +256,73 @@ otherwise, and its state is the one in section 2.
      - medium
      - The rebuilt stage runs on the decoupled reference.
      - ``startup`` at every corner and ``make crossings``.
+   * - 27
+     - The delay under mismatch holds its 5 us row by about 17 ns at ss_cold.
+       The slowest step of each sample has a mean of 4.33 us and a sigma of
+       0.29 us, so about 1 % of parts would pass 5 us, and the slowest
+       nominal crossing, ff, 1.1 V, 70 C with high passives (4.26 us), was
+       not run with mismatch.
+     - high
+     - No change that holds the other rows was found. Latch units of L = 6
+       and L = 7 spread the hysteresis past 20 mV at ff_hot, and nine fold
+       copies a side gained 0.09 us of mean delay for 0.14 uA of supply
+       current, because the slowest steps are the far steps, where the load
+       gates of the side that was off climb on the shift current (KISTRA
+       design notes, section 5, notes 30 and 31). A larger shift current is
+       the next step and has not been tried.
+     - The own row ``delay_mismatch`` (30 samples at ss_cold) in CI, and the
+       same row at the ff, 1.1 V, 70 C crossing with high passives in
+       ``make crossings``.
+   * - 28
+     - The core's own routing ran the ``hp`` and ``hn`` tracks side by side
+       and the ``outp`` and ``outn`` tracks likewise, adding about 11 fF to
+       each latch node and 3 fF to their coupling.
+     - medium
+     - The quiet ``vss`` and ``vbp`` tracks run between the two sides of each
+       pair, and ``vss`` continues past ``hn`` as a shield. The ``hp`` to
+       ``hn`` coupling fell from 9.6 to 9.0 fF and ``outp`` to ``outn`` from
+       10.6 to 9.1 fF. Most of each latch node's wiring lies inside the
+       hysteresis stage.
+     - The extraction of ``signoff run signoff/kistra_core.toml`` and
+       ``delay`` at ss_cold.
+   * - 29
+     - The extracted input current, sixteen times below the schematic's,
+       rests on the kit's pfet_01v8 model, which gives the junction along a
+       gate edge no saturation current, so the drawn fingers lose their
+       current and not their junction.
+     - medium
+     - The documents take the schematic's 2.83 nA, which counts the whole
+       perimeter, as the bound, and give the extracted figure with this
+       reason.
+     - ``iin`` at 70 C on the extracted core, and ``signoff sim
+       signoff/kistra.toml iin --schematic``.
+   * - 30
+     - The latch draws its ``hn`` units as the mirror image of its ``hp``
+       units, so each mirror that sets the trip ratio joins devices whose
+       currents run in opposite directions. An orientation-dependent current
+       becomes an offset of about K times that share, and cancels in the
+       hysteresis to first order.
+     - low
+     - Not changed. Units of both orientations on each side would bring the
+       ``hp`` and ``hn`` wiring together again (KISTRA design notes,
+       section 5, note 27).
+     - None. The kit's models ignore orientation, so no simulation shows it.
+   * - 31
+     - signoff's table words every row of ``signoff/kistra.toml`` as met
+       "on the schematic", although its run folders simulate the extracted
+       core.
+     - low
+     - A pending row whose reason starts with ``tool:``. The README and
+       section 3.8 of the KISTRA design notes give each figure's netlist.
+     - The pending list that CI prints.
+   * - 32
+     - The review table gave the pair drains as 55 to 78 mV where the design
+       notes give 59 to 76 mV, and the 300-sample offset figures had been
+       taken before the core was drawn.
+     - low
+     - The table follows the design notes, and ``make offset-300`` was run
+       again on the extracted core.
+     - ``make preamp`` and ``make offset-300``.
 
 2 State of the runs
 ===================

@@ -46,17 +46,17 @@ The table gives each row of the specification with its worst figure over the cor
 | Wrong decisions at codes 0, 8, 15, 30 mV beyond the tap | 0 | 0 | every corner, 0.95 and 1.1 V | extracted core |
 | VDD less the top of the input range | at most 0.55 V | 0.24 V | ss_cold, 0.95 V | extracted core |
 | VDD less the top of the input range (stretch) | at most 0.45 V | 0.24 V | ss_cold, 0.95 V | extracted core |
-| Propagation delay, 10 mV beyond the static trip points | at most 5 us | 4.11 us | ss_cold | extracted core |
+| Propagation delay, 10 mV beyond the static trip points | at most 5 us | 4.10 us | ss_cold | extracted core |
 | Hysteresis | 4 to 20 mV | 9.81 to 15.75 mV | ss_cold to ff_hot | extracted core |
-| Input current per input, 70 C | at most 10 nA | 0.18 nA | ss_cold at 70 C | extracted core |
+| Input current per input, 70 C | at most 10 nA | 0.18 nA (2.83 nA on the schematic) | ss_cold at 70 C | extracted core |
 | Offset, 3 sigma of 30 samples | within ±15 mV | −8.59 to 7.50 mV | tt | extracted core |
 | Reference settling after power-up | at most 50 us | 12.1 us | ss_cold | extracted core, schematic reference |
-| Reference peak to peak after a 5 % supply step | at most 1 % | 0.70 % | ff_hot | extracted core, schematic reference |
+| Reference peak to peak after a 5 % supply step | at most 1 % | 0.69 % | ss_cold | extracted core, schematic reference |
 | Model trip point against extracted transistors | at most 3 mV | not measured | | |
 | Decoder logic bench and reset test | 0 failures | not measured | | |
 | Decoder flow, routing and slack | clean, slack ≥ 0 | not measured | | |
 
-The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. Five rows of the project's own are met in the same run, on the extracted core. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each of tt, ss_cold and ff_hot every sample's hysteresis lies between 7.92 and 16.69 mV, and the mean ± 3 sigma within 6.62 to 17.51 mV. Over 30 samples at ss_cold the slowest delay is 4.998 us, which holds the 5 us row by 2 ns, and over 30 samples at tt the supply current's mean + 3 sigma is 2.66 uA. On fast, hot transistors the input range reaches 0.12 V above VDD, so the headroom figure reads −0.12 V at ff_hot. Section 3.8 of the KISTRA design notes gives every row on the schematic beside its extracted figure, and the core's wiring capacitance.
+The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. Five rows of the project's own are met in the same run, on the extracted core. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each of tt, ss_cold and ff_hot every sample's hysteresis lies between 7.92 and 16.69 mV, and the mean ± 3 sigma within 6.62 to 17.51 mV. Over 30 samples at ss_cold the slowest delay is 4.983 us, which holds the 5 us row by 17 ns and leaves about 1 % of parts above 5 us (KISTRA design review, finding 27), and over 30 samples at tt the supply current's mean + 3 sigma is 2.66 uA. On fast, hot transistors the input range reaches 0.12 V above VDD, so the headroom figure reads −0.12 V at ff_hot. The extracted input current rests on a kit model that gives the junction along a gate edge no current, so the schematic's 2.83 nA is the bound to trust. Section 3.8 of the KISTRA design notes gives every row on the schematic beside its extracted figure, and the core's wiring capacitance.
 
 The curves below come from the same run, drawn by `scripts/plot_figures.py`. The trip points sit about 6 mV either side of each ideal tap at tt.
 
