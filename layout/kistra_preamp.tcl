@@ -36,6 +36,14 @@ proc ring_tap {x y} {
     square mcon $x $y 0.085
 }
 
+# Ring sides onto their rail track
+proc tap_sides {sides y} {
+    foreach side $sides {
+        ring_tap $side $y
+        via1     $side $y
+    }
+}
+
 proc span {values} {
     list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
@@ -169,11 +177,7 @@ foreach {name length nets} $tail_row {
 }
 set tail_end $x
 
-# Ring taps to vdd
-foreach side $ring_sides {
-    ring_tap $side $track(tail,vdd)
-    via1     $side $track(tail,vdd)
-}
+tap_sides $ring_sides $track(tail,vdd)
 
 horizontal_wire m2 $track(tail,vdd)  $tail_x $tail_end
 horizontal_wire m2 $track(tail,tail) {*}[span $reach(tail,tail)]
@@ -283,11 +287,7 @@ foreach {name gate nets} $load_row {
 }
 set load_end $x
 
-# Ring taps to vss
-foreach side $ring_sides {
-    ring_tap $side $track(load,vss)
-    via1     $side $track(load,vss)
-}
+tap_sides $ring_sides $track(load,vss)
 
 horizontal_wire m2 $track(load,vss)  $riser(vss) $load_end
 horizontal_wire m2 $track(load,outn) {*}[span [concat $reach(load,outn) $riser(outn)]]
