@@ -1,0 +1,183 @@
+// ---------------------------------------------------------------------------
+// kistra.sv: real-number model of the threshold comparator
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module kistra #(
+    // Offset and hysteresis against the tap voltage, a quadratic in it
+    parameter real OFFSET_V          = 0.0,
+    parameter real OFFSET_SLOPE      = 0.0,
+    parameter real OFFSET_CURVE      = 0.0,
+    parameter real HYSTERESIS_V      = 11.0e-3,
+    parameter real HYSTERESIS_SLOPE  = 0.0,
+    parameter real HYSTERESIS_CURVE  = 0.0,
+
+    // Delay against overdrive, t = minimum + scale * (10 mV / overdrive)^exponent
+    parameter real RISE_MINIMUM_S    = 1.0e-6,
+    parameter real RISE_SCALE_S      = 2.0e-6,
+    parameter real RISE_EXPONENT     = 1.0,
+    parameter real FALL_MINIMUM_S    = 1.0e-6,
+    parameter real FALL_SCALE_S      = 2.0e-6,
+    parameter real FALL_EXPONENT     = 1.0,
+
+    // Input range, lower edge and distance of the upper edge below VDD
+    parameter real LOW_EDGE_V        = -0.1,
+    parameter real HEADROOM_V        = 0.3,
+
+    // Supply
+    parameter real VDD_MINIMUM_V     = 0.95,
+    parameter real STARTUP_S         = 15.0e-6,
+    parameter real CORE_CURRENT_A    = 2.0e-6,
+
+    // Ladder, one segment and the closed tap switch
+    parameter real SEGMENT_OHM       = 50.0e3,
+    parameter real SWITCH_OHM        = 10.0e3,
+
+    // Input current into the tap side of the pair
+    parameter real INPUT_CURRENT_A   = 0.0,
+
+    // Evaluation step of the decision
+    parameter real STEP_NS           = 10.0
+) (
+    input  real         vdd,
+    input  real         vin,
+    input  logic [3:0]  code,
+    output logic        out,
+    output real         idd
+);
+
+    localparam int  SEGMENTS     = 48;
+    localparam real OVERDRIVE_V  = 10.0e-3;
+
+    // -----------------------------------------------------------------------
+    // Tap selection
+    // -----------------------------------------------------------------------
+
+    logic [15:0] sel;
+
+    kistra_decoder decoder (
+        .code (code),
+        .sel  (sel)
+    );
+
+    // Segments below the selected tap, or 0 unless exactly one line is high
+    function automatic int tap_segments(input logic [15:0] lines);
+        int count;
+        int found;
+        count = 0;
+        found = 0;
+        for (int i = 0; i < 16; i++) begin
+            if (lines[i] === 1'b1) begin
+                count++;
+                found = i + 1;
+            end else if (lines[i] !== 1'b0) begin
+                return 0;
+            end
+        end
+        return (count == 1) ? found : 0;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Equations
+    // -----------------------------------------------------------------------
+
+    function automatic real tap_resistance(input int k);
+        return SEGMENT_OHM * k * (SEGMENTS - k) / SEGMENTS + SWITCH_OHM;
+    endfunction
+
+    function automatic real tap_voltage(input int k);
+        return vdd * k / SEGMENTS - INPUT_CURRENT_A * tap_resistance(k);
+    endfunction
+
+    function automatic real offset(input real common_mode);
+        return OFFSET_V + OFFSET_SLOPE * common_mode
+             + OFFSET_CURVE * common_mode * common_mode;
+    endfunction
+
+    function automatic real hysteresis(input real common_mode);
+        return HYSTERESIS_V + HYSTERESIS_SLOPE * common_mode
+             + HYSTERESIS_CURVE * common_mode * common_mode;
+    endfunction
+
+    function automatic real delay(input real overdrive, input logic rising);
+        if (rising)
+            return RISE_MINIMUM_S + RISE_SCALE_S * (OVERDRIVE_V / overdrive) ** RISE_EXPONENT;
+        return FALL_MINIMUM_S + FALL_SCALE_S * (OVERDRIVE_V / overdrive) ** FALL_EXPONENT;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Supply current
+    // -----------------------------------------------------------------------
+
+    assign idd = (vdd < VDD_MINIMUM_V) ? 0.0
+               : CORE_CURRENT_A + vdd / (SEGMENTS * SEGMENT_OHM);
+
+    // -----------------------------------------------------------------------
+    // Decision
+    // -----------------------------------------------------------------------
+
+    // The output is a decision only after the reference has started, while
+    // the code selects one tap and both inputs lie in the input range.
+    // Elsewhere it is unknown, since the transistors give no figure there.
+    real  powered_ns;
+    real  progress;
+    real  threshold;
+    real  rise_trip;
+    real  fall_trip;
+    logic state;
+    logic valid;
+    int   k;
+
+    initial begin
+        powered_ns = -1.0;
+        progress   = 0.0;
+        state      = 1'b0;
+        out        = 1'bx;
+    end
+
+    always #(STEP_NS) begin
+        k = tap_segments(sel);
+
+        if (vdd < VDD_MINIMUM_V)
+            powered_ns = -1.0;
+        else if (powered_ns < 0.0)
+            powered_ns = $realtime;
+
+        valid = powered_ns >= 0.0 && $realtime - powered_ns >= STARTUP_S * 1.0e9 && k > 0;
+
+        if (valid) begin
+            threshold = tap_voltage(k);
+            rise_trip = threshold + offset(threshold) + hysteresis(threshold) / 2.0;
+            fall_trip = threshold + offset(threshold) - hysteresis(threshold) / 2.0;
+            valid     = vin       >= LOW_EDGE_V && vin       <= vdd - HEADROOM_V
+                     && threshold >= LOW_EDGE_V && threshold <= vdd - HEADROOM_V;
+        end
+
+        if (!valid) begin
+            progress = 0.0;
+            out      = 1'bx;
+        end else if (out === 1'bx) begin
+            // first decision after an unknown output, static
+            state    = vin > threshold + offset(threshold);
+            progress = 0.0;
+            out      = state;
+        end else begin
+            // The decision falls due once the step over the delay at the
+            // present overdrive, summed over time, reaches one.
+            if (!state && vin > rise_trip)
+                progress += STEP_NS * 1.0e-9 / delay(vin - rise_trip, 1'b1);
+            else if (state && vin < fall_trip)
+                progress += STEP_NS * 1.0e-9 / delay(fall_trip - vin, 1'b0);
+            else
+                progress = 0.0;
+
+            if (progress >= 1.0) begin
+                state    = !state;
+                progress = 0.0;
+            end
+            out = state;
+        end
+    end
+
+endmodule
