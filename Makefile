@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG     := signoff/kistra.toml
 CORNER     ?= tt
 
-.PHONY: all netlist decoder layout sim test check signoff dtmos headroom preamp latch crossings offset-300 clean
+.PHONY: all netlist decoder layout flow sim test check signoff dtmos headroom preamp latch crossings offset-300 clean
 
 all: netlist decoder layout
 
@@ -56,6 +56,13 @@ $(BUILD)/decoder/kistra_decoder.json: rtl/kistra_decoder.sv synth/kistra_decoder
 $(DECODER): $(BUILD)/decoder/kistra_decoder.json scripts/decoder_spice.tcl
 	mkdir -p $(NETLIST)
 	tclsh scripts/decoder_spice.tcl $< $@
+
+# ---------------------------------------------------------------------------
+# Decoder flow
+# ---------------------------------------------------------------------------
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow tclsh benches/flow.tcl
 
 # ---------------------------------------------------------------------------
 # Simulation and tests
