@@ -114,38 +114,83 @@ module kistra #(
                : CORE_CURRENT_A + vdd / (SEGMENTS * SEGMENT_OHM);
 
     // -----------------------------------------------------------------------
+    // Start-up
+    // -----------------------------------------------------------------------
+
+    real  powered_ns;
+    logic started;
+
+    initial begin
+        powered_ns = -1.0;
+        started    = 1'b0;
+    end
+
+    // The start-up ends on a timer of its own, exactly STARTUP_S after the
+    // supply enters its range, since a later tick would leave out unknown
+    // past that time. A timer left from an earlier power-up finds too short
+    // a time since the last one and does nothing.
+    always @(vdd) begin
+        if (vdd < VDD_MINIMUM_V) begin
+            powered_ns = -1.0;
+            started    = 1'b0;
+        end else if (powered_ns < 0.0) begin
+            powered_ns = $realtime;
+            fork
+                begin
+                    #(STARTUP_S * 1.0e9);
+                    if (powered_ns >= 0.0 && $realtime - powered_ns >= STARTUP_S * 1.0e9 - 1.0e-3)
+                        started = 1'b1;
+                end
+            join_none
+        end
+    end
+
+    // -----------------------------------------------------------------------
     // Decision
     // -----------------------------------------------------------------------
 
-    // The output is a decision only after the reference has started, while
-    // the code selects one tap and both inputs lie in the input range.
-    // Elsewhere it is unknown, since the transistors give no figure there.
-    real  powered_ns;
+    // The output is a decision only after the start-up, while the code
+    // selects one tap and both inputs lie in the input range. Elsewhere it is
+    // unknown, since the transistors give no figure there.
+    logic tick;
+    real  last_ns;
+    real  overdrive;
     real  progress;
     real  threshold;
     real  rise_trip;
     real  fall_trip;
     logic state;
+    logic decided;
     logic valid;
     int   k;
 
     initial begin
-        powered_ns = -1.0;
-        progress   = 0.0;
-        state      = 1'b0;
-        out        = 1'bx;
+        tick      = 1'b0;
+        last_ns   = 0.0;
+        overdrive = 0.0;
+        progress  = 0.0;
+        state     = 1'b0;
+        decided   = 1'b0;
+        out       = 1'bx;
     end
 
-    always #(STEP_NS) begin
-        k = tap_segments(sel);
+    always #(STEP_NS) tick = !tick;
 
-        if (vdd < VDD_MINIMUM_V)
-            powered_ns = -1.0;
-        else if (powered_ns < 0.0)
-            powered_ns = $realtime;
+    // The decision falls due once the time over the delay at the overdrive
+    // of each interval, summed since the input crossed its trip point,
+    // reaches one. Inputs are steps here, so each interval since the last
+    // event is taken at the overdrive that held through it.
+    always @(tick, started, vin, vdd, sel) begin
+        if (decided && overdrive > 0.0)
+            progress += ($realtime - last_ns) * 1.0e-9 / delay(overdrive, !state);
+        last_ns = $realtime;
+        if (progress >= 1.0) begin
+            state    = !state;
+            progress = 0.0;
+        end
 
-        valid = powered_ns >= 0.0 && $realtime - powered_ns >= STARTUP_S * 1.0e9 && k > 0;
-
+        k     = tap_segments(sel);
+        valid = started && k > 0;
         if (valid) begin
             threshold = tap_voltage(k);
             rise_trip = threshold + offset(threshold) + hysteresis(threshold) / 2.0;
@@ -155,26 +200,21 @@ module kistra #(
         end
 
         if (!valid) begin
-            progress = 0.0;
-            out      = 1'bx;
-        end else if (out === 1'bx) begin
-            // first decision after an unknown output, static
-            state    = vin > threshold + offset(threshold);
-            progress = 0.0;
-            out      = state;
+            decided   = 1'b0;
+            overdrive = 0.0;
+            progress  = 0.0;
+            out       = 1'bx;
         end else begin
-            // The decision falls due once the step over the delay at the
-            // present overdrive, summed over time, reaches one.
-            if (!state && vin > rise_trip)
-                progress += STEP_NS * 1.0e-9 / delay(vin - rise_trip, 1'b1);
-            else if (state && vin < fall_trip)
-                progress += STEP_NS * 1.0e-9 / delay(fall_trip - vin, 1'b0);
-            else
+            // first decision after an unknown output, static
+            if (!decided) begin
+                state    = vin > threshold + offset(threshold);
+                decided  = 1'b1;
                 progress = 0.0;
-
-            if (progress >= 1.0) begin
-                state    = !state;
-                progress = 0.0;
+            end
+            overdrive = state ? fall_trip - vin : vin - rise_trip;
+            if (overdrive <= 0.0) begin
+                overdrive = 0.0;
+                progress  = 0.0;
             end
             out = state;
         end
