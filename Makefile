@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG     := signoff/kistra.toml
 CORNER     ?= tt
 
-.PHONY: all netlist decoder layout sim test check signoff dtmos headroom preamp latch crossings offset-300 clean
+.PHONY: all netlist decoder layout sim logic test check signoff dtmos headroom preamp latch crossings offset-300 clean
 
 all: netlist decoder layout
 
@@ -63,6 +63,9 @@ $(DECODER): $(BUILD)/decoder/kistra_decoder.json scripts/decoder_spice.tcl
 
 sim: all
 	signoff sim $(CONFIG) transfer --corner $(CORNER)
+
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic tclsh benches/logic.tcl
 
 test:
 	tclsh tests/all.tcl
