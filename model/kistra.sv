@@ -117,32 +117,29 @@ module kistra #(
     // Start-up
     // -----------------------------------------------------------------------
 
+    logic powered;
     real  powered_ns;
     logic started;
 
-    initial begin
-        powered_ns = -1.0;
-        started    = 1'b0;
-    end
+    initial started = 1'b0;
+
+    assign powered = vdd >= VDD_MINIMUM_V;
 
     // The start-up ends on a timer of its own, exactly STARTUP_S after the
     // supply enters its range, since a later tick would leave out unknown
     // past that time. A timer left from an earlier power-up finds too short
     // a time since the last one and does nothing.
-    always @(vdd) begin
-        if (vdd < VDD_MINIMUM_V) begin
-            powered_ns = -1.0;
-            started    = 1'b0;
-        end else if (powered_ns < 0.0) begin
-            powered_ns = $realtime;
+    always @(posedge powered, negedge powered) begin
+        started    = 1'b0;
+        powered_ns = powered ? $realtime : -1.0;
+        if (powered)
             fork
                 begin
                     #(STARTUP_S * 1.0e9);
-                    if (powered_ns >= 0.0 && $realtime - powered_ns >= STARTUP_S * 1.0e9 - 1.0e-3)
+                    if (powered && $realtime - powered_ns >= STARTUP_S * 1.0e9 - 1.0e-3)
                         started = 1'b1;
                 end
             join_none
-        end
     end
 
     // -----------------------------------------------------------------------

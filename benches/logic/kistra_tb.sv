@@ -18,8 +18,8 @@ module kistra_tb;
     localparam int  EDGE_STEPS  = 100;
     localparam real SETTLE_NS   = 20.0e3;
 
-    // The model evaluates every 10 ns from time 0, so every input moves
-    // 5 ns off that grid to keep each change apart from an evaluation.
+    // Every input moves 5 ns off the model's 10 ns tick, so that no change
+    // shares a time step with a tick and the order of the two never counts.
     localparam real PHASE_NS    = 5.0;
 
     real        vdd;

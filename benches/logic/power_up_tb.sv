@@ -18,8 +18,8 @@ module power_up_tb;
     localparam real TICK_NS     = 1.0;
     localparam int  LISTED      = 20;
 
-    // Inputs move 5 ns and ticks fall 0.5 ns off the model's 10 ns grid, so
-    // that neither shares a time step with an evaluation.
+    // Inputs move 5 ns and the test's samples fall 0.5 ns off the model's
+    // 10 ns tick, so that neither shares a time step with the tick.
     localparam real PHASE_NS    = 5.0;
     localparam real TICK_PHASE  = 0.5;
 
