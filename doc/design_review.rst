@@ -222,12 +222,17 @@ otherwise, and its state is the one in section 2.
        LVS, so a fault patched into the core's schematic alone would move no
        row.
      - high
-     - The circuit fault lies in the reference, which stays schematic: its
-       decoupling capacitor returns to ``vss``. The layout fault patches the
-       preamp's layout script, which LVS of the core catches.
+     - The first circuit fault lies in the reference, which stays schematic:
+       its decoupling capacitor returns to ``vss``. The second lies in the
+       drawn core and patches the hysteresis stage's schematic and its
+       layout script alike, so that the extraction changes and still matches
+       the schematic. The layout fault patches the preamp's layout script,
+       which LVS of the core catches.
      - The faults ``bias_decoupling_to_ground`` (``bias_stability`` in
-       ``signoff/kistra.toml``) and ``pair_drain_on_wrong_track`` (lvs in
-       ``signoff/kistra_core.toml``), both caught.
+       ``signoff/kistra.toml``), ``latch_diode_wired_across``
+       (``hysteresis`` in ``signoff/kistra.toml``) and
+       ``pair_drain_on_wrong_track`` (lvs in ``signoff/kistra_core.toml``),
+       all caught.
    * - 24
      - The delay from an input held at an end of the input range, 0 V under
        a 0.40 V common mode at ss_cold, was 4.31 us against 3.55 us from
