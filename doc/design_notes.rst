@@ -650,3 +650,16 @@ the project.
     off climb on the 18 nA shift current (note 18), which the latch current
     does not help. The change was taken back. A larger shift current, with
     its add-back, is the next step and has not been tried.
+32. The first cut of the real-number model checked its supply and start-up
+    on a 10 ns evaluation tick only, so its output stayed unknown for up to
+    one tick after the start-up time, and the Icarus power-up test of the
+    logic bench counted 5 unknown samples. The start-up now ends on a timer
+    of its own, started when the supply enters its range, and the decision
+    is evaluated at every input change as well as on the tick, with the
+    delay integrated over each interval at the overdrive that held through
+    it. The power-up test then counts no unknown output.
+33. The start-up timer, first written as a process on any change of the
+    in-range flag, made Verilator's scheduler stop with "Active region did
+    not converge", since it took the process for combinational logic that
+    writes what it reads. The process now waits on both edges of the flag,
+    and both simulators run the logic bench to the same counts.
