@@ -55,6 +55,7 @@ module kistra #(
     // -----------------------------------------------------------------------
 
     logic [15:0] sel;
+    int          k;
 
     kistra_decoder decoder (
         .code (code),
@@ -77,6 +78,11 @@ module kistra #(
         end
         return (count == 1) ? found : 0;
     endfunction
+
+    // The tap is counted only when the select lines change, since counting it
+    // at every evaluation step triples the model's run time in Icarus.
+    always_comb
+        k = tap_segments(sel);
 
     // -----------------------------------------------------------------------
     // Equations
@@ -125,20 +131,21 @@ module kistra #(
     real  threshold;
     real  rise_trip;
     real  fall_trip;
+    int   trip_k;
+    real  trip_vdd;
     logic state;
     logic valid;
-    int   k;
 
     initial begin
         powered_ns = -1.0;
         progress   = 0.0;
+        trip_k     = -1;
+        trip_vdd   = -1.0;
         state      = 1'b0;
         out        = 1'bx;
     end
 
     always #(STEP_NS) begin
-        k = tap_segments(sel);
-
         if (vdd < VDD_MINIMUM_V)
             powered_ns = -1.0;
         else if (powered_ns < 0.0)
@@ -146,20 +153,26 @@ module kistra #(
 
         valid = powered_ns >= 0.0 && $realtime - powered_ns >= STARTUP_S * 1.0e9 && k > 0;
 
-        if (valid) begin
+        // The trip points are worked out again only when the tap or the
+        // supply moves, since the function calls take most of the run time.
+        if (valid && (k != trip_k || vdd != trip_vdd)) begin
             threshold = tap_voltage(k);
             rise_trip = threshold + offset(threshold) + hysteresis(threshold) / 2.0;
             fall_trip = threshold + offset(threshold) - hysteresis(threshold) / 2.0;
-            valid     = vin       >= LOW_EDGE_V && vin       <= vdd - HEADROOM_V
-                     && threshold >= LOW_EDGE_V && threshold <= vdd - HEADROOM_V;
+            trip_k    = k;
+            trip_vdd  = vdd;
         end
+
+        if (valid)
+            valid = vin       >= LOW_EDGE_V && vin       <= vdd - HEADROOM_V
+                 && threshold >= LOW_EDGE_V && threshold <= vdd - HEADROOM_V;
 
         if (!valid) begin
             progress = 0.0;
             out      = 1'bx;
         end else if (out === 1'bx) begin
             // first decision after an unknown output, static
-            state    = vin > threshold + offset(threshold);
+            state    = vin > (rise_trip + fall_trip) / 2.0;
             progress = 0.0;
             out      = state;
         end else begin
