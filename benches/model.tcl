@@ -1,0 +1,773 @@
+# ---------------------------------------------------------------------------
+# model.tcl: model parameters from block runs, checked in Icarus
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
+# The model's records name a state and a ramp in words.
+lappend figures::words state ramp
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # common modes of the fit as shares of VDD, and the held-out code
+    variable fit_shares       {0 0.125 0.25 0.375}
+    variable held_out_code    8
+    variable segments         48
+    variable codes            {0 8 15}
+
+    # delay steps
+    variable fit_overdrives   {0.005 0.02 0.05}
+    variable check_overdrive  0.01
+    variable overdrives       {0.005 0.01 0.02 0.05}
+    variable set_margin       0.03
+    variable edge_s           1.0e-6
+    variable delay_reference  0.01
+    variable integration_s    2.0e-9
+    variable longest_s        1.0e-3
+    variable fit_passes       40
+    variable fit_tolerance_s  1.0e-10
+
+    # exponent bounds of the power law
+    variable least_exponent   0.01
+    variable most_exponent    10.0
+    variable halvings         80
+
+    # reference settling
+    variable settle_share     0.05
+    variable least_reference  10.0e-9
+
+    variable load_cell        sky130_fd_sc_hd__inv_1
+    variable load_library     sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    variable decks            {core ladder reference ip}
+
+    variable units {
+        OFFSET_V          V
+        OFFSET_SLOPE      1
+        OFFSET_CURVE      1/V
+        HYSTERESIS_V      V
+        HYSTERESIS_SLOPE  1
+        HYSTERESIS_CURVE  1/V
+        RISE_MINIMUM_S    s
+        RISE_SCALE_S      s
+        RISE_EXPONENT     1
+        FALL_MINIMUM_S    s
+        FALL_SCALE_S      s
+        FALL_EXPONENT     1
+        LOW_EDGE_V        V
+        HEADROOM_V        V
+        STARTUP_S         s
+        CORE_CURRENT_A    A
+        SEGMENT_OHM       ohm
+        SWITCH_OHM        ohm
+        INPUT_CURRENT_A   A
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Result lines
+# ---------------------------------------------------------------------------
+
+# The shared reader names every log run.log, so its messages get the real name.
+proc model::records {text keyword source} {
+    try {
+        return [figures::records $text $keyword]
+    } on error {message} {
+        error [string map [list run.log $source] $message]
+    }
+}
+
+# A failed measure in ngspice prints an error and carries on, so every error
+# line fails the run, and so does an aborted transient.
+proc model::simulator_errors {text source} {
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*Error|failed!|aborted|[Tt]imestep too small} $line]} {
+            error "$source line $number: [string trim $line]"
+        }
+    }
+}
+
+# Errors of a shared procedure get the name of the log they came from.
+proc model::named {source script} {
+    try {
+        return [uplevel 1 $script]
+    } on error {message} {
+        error "$source: $message"
+    }
+}
+
+proc model::number {record key source {limit 1e3}} {
+    set value [figures::field $record $key]
+    if {abs($value) > $limit} {
+        error "$source line [dict get $record line]: $key was never measured (mark $value)"
+    }
+    return $value
+}
+
+proc model::same {a b} {
+    return [expr {abs($a - $b) <= 1e-6 * max(1.0, abs($a), abs($b))}]
+}
+
+# ---------------------------------------------------------------------------
+# Least squares
+# ---------------------------------------------------------------------------
+
+# Solves the normal equations of rows x coefficients = values by Gaussian
+# elimination with partial pivoting.
+proc model::least_squares {rows values} {
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] < $size} {
+        error "least squares: [llength $rows] points for $size coefficients"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows value $values {
+            set sum [expr {$sum + [lindex $row $i] * $value}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "least squares: the points do not fix the coefficients"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $i $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $column $j]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+proc model::quadratic {xs ys} {
+    set rows {}
+    foreach x $xs {
+        lappend rows [list 1.0 $x [expr {$x * $x}]]
+    }
+    return [least_squares $rows $ys]
+}
+
+# R(k) = R_segment k (48 - k) / 48 + R_switch
+proc model::ladder_fit {taps resistances} {
+    variable segments
+    set rows {}
+    foreach k $taps {
+        lappend rows [list [expr {$k * ($segments - $k) / double($segments)}] 1.0]
+    }
+    return [least_squares $rows $resistances]
+}
+
+# ---------------------------------------------------------------------------
+# Delay law
+# ---------------------------------------------------------------------------
+
+proc model::law_delay {law overdrive} {
+    variable delay_reference
+    lassign $law minimum scale exponent
+    return [expr {$minimum + $scale * pow($delay_reference / $overdrive, $exponent)}]
+}
+
+# Three overdrives fix the three parameters of t = minimum + scale *
+# (10 mV / overdrive)^exponent, so the law passes through each point. The
+# exponent is found by halving, since the ratio of the two delay differences
+# rises with it.
+proc model::power_law {overdrives delays} {
+    variable delay_reference
+    variable least_exponent
+    variable most_exponent
+    variable halvings
+    if {[llength $overdrives] != 3 || [llength $delays] != 3} {
+        error "power law: needs three overdrives and three delays"
+    }
+    set order [lsort -real -indices $overdrives]
+    set xs {}
+    set ts {}
+    foreach i $order {
+        lappend xs [expr {$delay_reference / [lindex $overdrives $i]}]
+        lappend ts [lindex $delays $i]
+    }
+    lassign $xs x1 x2 x3
+    lassign $ts t1 t2 t3
+    if {!($t1 > $t2 && $t2 > $t3)} {
+        error [format "power law: the delays %s do not fall as the overdrives %s rise" $delays $overdrives]
+    }
+    set target [expr {($t1 - $t2) / ($t2 - $t3)}]
+    set low  $least_exponent
+    set high $most_exponent
+    foreach bound [list $low $high] {
+        set ratio($bound) [expr {(pow($x1, $bound) - pow($x2, $bound)) / (pow($x2, $bound) - pow($x3, $bound))}]
+    }
+    if {$target < $ratio($low) || $target > $ratio($high)} {
+        error [format "power law: no exponent from %g to %g passes through the delays %s" $low $high $delays]
+    }
+    for {set i 0} {$i < $halvings} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        set ratio_middle [expr {(pow($x1, $middle) - pow($x2, $middle)) / (pow($x2, $middle) - pow($x3, $middle))}]
+        if {$ratio_middle < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set exponent [expr {($low + $high) / 2.0}]
+    set scale    [expr {($t1 - $t2) / (pow($x1, $exponent) - pow($x2, $exponent))}]
+    set minimum  [expr {$t2 - $scale * pow($x2, $exponent)}]
+    if {$minimum < 0} {
+        error [format "power law: the minimum delay comes out negative (%.4g s) from the delays %s" $minimum $delays]
+    }
+    return [list $minimum $scale $exponent]
+}
+
+# Delay of the model from the midpoint of a 1 us edge that starts swing below
+# the trip point and ends overdrive beyond it. As in the model, the progress
+# grows by dt / delay(overdrive) while the input lies beyond the trip point
+# and the decision falls due when it reaches one.
+proc model::step_delay {law overdrive swing} {
+    variable edge_s
+    variable integration_s
+    variable longest_s
+    set span     [expr {$swing + $overdrive}]
+    set progress 0.0
+    set t        0.0
+    while {$t < $longest_s} {
+        set beyond [expr {-$swing + $span * min(($t + $integration_s / 2.0) / $edge_s, 1.0)}]
+        set rate 0.0
+        if {$beyond > 0} {
+            set rate [expr {1.0 / [law_delay $law $beyond]}]
+        }
+        set gain [expr {$rate * $integration_s}]
+        if {$progress + $gain >= 1.0} {
+            return [expr {$t + (1.0 - $progress) / $rate - $edge_s / 2.0}]
+        }
+        set progress [expr {$progress + $gain}]
+        set t [expr {$t + $integration_s}]
+    }
+    error [format "step delay: no decision within %g s at %g V overdrive" $longest_s $overdrive]
+}
+
+# The model lags on the input edge by more than the transistors, so the
+# power law is refitted to targets moved by the model's own error until its
+# step delays meet the measured ones.
+proc model::edge_fit {overdrives delays swing} {
+    variable fit_passes
+    variable fit_tolerance_s
+    set targets $delays
+    for {set pass 0} {$pass < $fit_passes} {incr pass} {
+        set law   [power_law $overdrives $targets]
+        set worst 0.0
+        set next  {}
+        foreach overdrive $overdrives delay $delays target $targets {
+            set response [step_delay $law $overdrive $swing]
+            set worst [expr {max($worst, abs($response - $delay))}]
+            lappend next [expr {$target + $delay - $response}]
+        }
+        if {$worst < $fit_tolerance_s} {
+            return $law
+        }
+        set targets $next
+    }
+    error [format "edge fit: the model's step delays stay %.3g s from the measured ones after %d passes" $worst $fit_passes]
+}
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+
+# Static trip points by common mode, each pair passing the half-rate proof
+proc model::static_trips {text vdd} {
+    variable fit_shares
+    variable held_out_code
+    variable segments
+    set records [records $text trip core.log]
+    set pairs [named core.log {figures::static_pairs $records cm}]
+    set wanted {}
+    foreach share $fit_shares {
+        lappend wanted [expr {$share * $vdd}]
+    }
+    lappend wanted [expr {($held_out_code + 1) * $vdd / $segments}]
+    set trips [dict create]
+    foreach cm $wanted {
+        set found {}
+        foreach key [dict keys $pairs] {
+            if {[same $key $cm]} {
+                set found $key
+            }
+        }
+        if {$found eq {}} {
+            error [format "core.log: no static trip points at cm %.4f V" $cm]
+        }
+        dict set trips $cm rise [figures::field [dict get $pairs $found rise] value]
+        dict set trips $cm fall [figures::field [dict get $pairs $found fall] value]
+    }
+    if {[dict size $pairs] != [llength $wanted]} {
+        error "core.log: trip points at [dict size $pairs] common modes, not [llength $wanted]"
+    }
+    return $trips
+}
+
+# Delays by overdrive and edge, each from the opposite level
+proc model::delays {text source} {
+    variable overdrives
+    set records [records $text delay $source]
+    set pairs [named $source {figures::edge_pairs $records overdrive}]
+    set result [dict create]
+    foreach overdrive $overdrives {
+        set found {}
+        foreach key [dict keys $pairs] {
+            if {[same $key $overdrive]} {
+                set found $key
+            }
+        }
+        if {$found eq {}} {
+            error "$source: no delay at $overdrive V overdrive"
+        }
+        foreach edge {rise fall} {
+            set value [figures::field [dict get $pairs $found $edge] value]
+            if {$value <= 0} {
+                error "$source: overdrive $overdrive $edge: the output crossed before the input edge"
+            }
+            dict set result $overdrive $edge $value
+        }
+    }
+    if {[dict size $pairs] != [llength $overdrives]} {
+        error "$source: delays at [dict size $pairs] overdrives, not [llength $overdrives]"
+    }
+    return $result
+}
+
+# Input and supply current in both decided states
+proc model::currents {text} {
+    set states [dict create]
+    foreach record [records $text current core.log] {
+        set state [figures::field $record state]
+        if {$state ni {high low}} {
+            error "core.log line [dict get $record line]: state '$state' is neither high nor low"
+        }
+        if {[figures::wrong $record]} {
+            error "core.log: the output did not reach the $state state, so its currents were not measured"
+        }
+        if {[dict exists $states $state]} {
+            error "core.log: the $state state is reported twice"
+        }
+        dict set states $state [list [number $record inn core.log] [number $record idd core.log]]
+    }
+    foreach state {high low} {
+        if {![dict exists $states $state]} {
+            error "core.log: no current in the $state state"
+        }
+    }
+    lassign [dict get $states high] inn_high idd_high
+    lassign [dict get $states low]  inn_low  idd_low
+    # supply current of the larger state, as the supply bench takes it
+    return [dict create \
+        input  [expr {($inn_high + $inn_low) / 2.0}] \
+        supply [expr {max($idd_high, $idd_low)}] \
+        states $states]
+}
+
+proc model::input_range {text} {
+    set records [records $text decision core.log]
+    set lines [named core.log {figures::input_range $records}]
+    set edges [dict create]
+    foreach line $lines {
+        if {[regexp {^(headroom_v|low_edge_v) = (\S+)$} $line -> name value]} {
+            dict set edges $name $value
+        }
+    }
+    return $edges
+}
+
+proc model::taps {text} {
+    variable segments
+    set taps [dict create]
+    foreach record [records $text tap ladder.log] {
+        set code [expr {int([figures::field $record code])}]
+        if {[dict exists $taps $code]} {
+            error "ladder.log: code $code is reported twice"
+        }
+        set resistance [number $record resistance ladder.log 1e8]
+        if {$resistance <= 0} {
+            error "ladder.log: code $code has a tap resistance of $resistance ohm"
+        }
+        dict set taps $code [list [number $record open ladder.log] $resistance [figures::field $record vdd]]
+    }
+    set codes [lsort -integer [dict keys $taps]]
+    if {$codes ne {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} {
+        error "ladder.log: codes reported are '$codes', not 0 to 15"
+    }
+    set ks {}
+    set resistances {}
+    set worst 0.0
+    foreach code $codes {
+        lassign [dict get $taps $code] open resistance vdd
+        set k [expr {$code + 1}]
+        lappend ks $k
+        lappend resistances $resistance
+        set worst [expr {max($worst, abs($open - $vdd * $k / double($segments)))}]
+    }
+    lassign [ladder_fit $ks $resistances] segment switch
+    return [dict create segment $segment switch $switch error_v $worst taps $taps]
+}
+
+# Settling is the later of the two ramps, and both must reach the current of
+# a start forced from outside, or the reference has settled in its zero state.
+proc model::reference {text} {
+    variable settle_share
+    variable least_reference
+    set runs [dict create]
+    foreach record [records $text reference reference.log] {
+        set ramp [figures::field $record ramp]
+        if {$ramp ni {fast slow forced}} {
+            error "reference.log line [dict get $record line]: ramp '$ramp' is none of fast, slow, forced"
+        }
+        dict set runs $ramp [list [number $record current reference.log] [number $record settle reference.log]]
+    }
+    foreach ramp {fast slow forced} {
+        if {![dict exists $runs $ramp]} {
+            error "reference.log: no $ramp ramp"
+        }
+    }
+    set forced [lindex [dict get $runs forced] 0]
+    if {$forced < $least_reference} {
+        error [format "reference.log: the forced start holds %.3g A, so there is no current to compare with" $forced]
+    }
+    set settle 0.0
+    foreach ramp {fast slow} {
+        lassign [dict get $runs $ramp] current time
+        if {abs($current - $forced) > $settle_share * $forced} {
+            error [format "reference.log: the %s ramp settles at %.4g A, not at the forced start's %.4g A" $ramp $current $forced]
+        }
+        set settle [expr {max($settle, $time)}]
+    }
+    return $settle
+}
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+proc model::parameters {core ladder reference vdd} {
+    variable fit_shares
+    variable held_out_code
+    variable segments
+    variable fit_overdrives
+    variable set_margin
+
+    set trips [static_trips $core $vdd]
+    set xs {}
+    set offsets {}
+    set hystereses {}
+    foreach share $fit_shares {
+        set cm [expr {$share * $vdd}]
+        set rise [dict get $trips $cm rise]
+        set fall [dict get $trips $cm fall]
+        lappend xs $cm
+        lappend offsets    [expr {($rise + $fall) / 2.0 - $cm}]
+        lappend hystereses [expr {$rise - $fall}]
+    }
+    lassign [quadratic $xs $offsets]    offset_v offset_slope offset_curve
+    lassign [quadratic $xs $hystereses] hysteresis_v hysteresis_slope hysteresis_curve
+
+    set held_out [expr {($held_out_code + 1) * $vdd / $segments}]
+    set swing [expr {[dict get $trips $held_out rise] - [dict get $trips $held_out fall] + $set_margin}]
+    set delays [delays $core core.log]
+    foreach edge {rise fall} {
+        set measured {}
+        foreach overdrive $fit_overdrives {
+            lappend measured [dict get $delays $overdrive $edge]
+        }
+        set law($edge) [edge_fit $fit_overdrives $measured $swing]
+    }
+
+    set edges    [input_range $core]
+    set currents [currents $core]
+    set ladder   [taps $ladder]
+
+    set parameters [dict create \
+        OFFSET_V          $offset_v \
+        OFFSET_SLOPE      $offset_slope \
+        OFFSET_CURVE      $offset_curve \
+        HYSTERESIS_V      $hysteresis_v \
+        HYSTERESIS_SLOPE  $hysteresis_slope \
+        HYSTERESIS_CURVE  $hysteresis_curve \
+        RISE_MINIMUM_S    [lindex $law(rise) 0] \
+        RISE_SCALE_S      [lindex $law(rise) 1] \
+        RISE_EXPONENT     [lindex $law(rise) 2] \
+        FALL_MINIMUM_S    [lindex $law(fall) 0] \
+        FALL_SCALE_S      [lindex $law(fall) 1] \
+        FALL_EXPONENT     [lindex $law(fall) 2] \
+        LOW_EDGE_V        [dict get $edges low_edge_v] \
+        HEADROOM_V        [dict get $edges headroom_v] \
+        STARTUP_S         [reference $reference] \
+        CORE_CURRENT_A    [dict get $currents supply] \
+        SEGMENT_OHM       [dict get $ladder segment] \
+        SWITCH_OHM        [dict get $ladder switch] \
+        INPUT_CURRENT_A   [dict get $currents input]]
+    return [dict create parameters $parameters trips $trips delays $delays \
+        currents $currents ladder $ladder held_out $held_out]
+}
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+# Model trip points by code, from a search that never lost its set state
+# and found its trip point inside the window
+proc model::model_trips {text} {
+    variable codes
+    set trips [dict create]
+    foreach record [records $text trip model.log] {
+        set code [expr {int([figures::field $record code])}]
+        set edge [figures::field $record edge]
+        if {$edge ni {rise fall}} {
+            error "model.log line [dict get $record line]: edge '$edge' is neither rise nor fall"
+        }
+        if {[figures::field $record failures] != 0} {
+            error "model.log: code $code $edge: [figures::field $record failures] probes did not reach a decided state"
+        }
+        set value [figures::field $record value]
+        set low   [figures::field $record low]
+        set high  [figures::field $record high]
+        set resolution [expr {1e-3 * ($high - $low)}]
+        if {$value - $low < $resolution || $high - $value < $resolution} {
+            error [format "model.log: code %d %s: the trip point %.4f V lies at the edge of the window %.4f to %.4f V" \
+                $code $edge $value $low $high]
+        }
+        if {[dict exists $trips $code $edge]} {
+            error "model.log: code $code $edge is reported twice"
+        }
+        dict set trips $code $edge $value
+    }
+    foreach code $codes {
+        foreach edge {rise fall} {
+            if {![dict exists $trips $code $edge]} {
+                error "model.log: no $edge trip point at code $code"
+            }
+        }
+    }
+    return $trips
+}
+
+proc model::ip_trips {text} {
+    variable codes
+    set records [records $text trip ip.log]
+    set pairs [named ip.log {figures::static_pairs $records code}]
+    set trips [dict create]
+    foreach code $codes {
+        if {![dict exists $pairs $code]} {
+            error "ip.log: no trip points at code $code"
+        }
+        foreach edge {rise fall} {
+            dict set trips $code $edge [figures::field [dict get $pairs $code $edge] value]
+        }
+    }
+    return $trips
+}
+
+proc model::compare {fitted ip model} {
+    variable codes
+    variable held_out_code
+    variable check_overdrive
+    set lines {}
+
+    set ip_trips    [ip_trips $ip]
+    set model_trips [model_trips $model]
+    set worst 0.0
+    foreach code $codes {
+        foreach edge {rise fall} {
+            set transistors [dict get $ip_trips $code $edge]
+            set modelled    [dict get $model_trips $code $edge]
+            set error [expr {1e3 * ($modelled - $transistors)}]
+            set worst [expr {max($worst, abs($error))}]
+            lappend lines [format "code %2d  %-4s  whole IP %8.3f mV  model %8.3f mV  error %7.3f mV" \
+                $code $edge [expr {1e3 * $transistors}] [expr {1e3 * $modelled}] $error]
+        }
+    }
+    set trip_error $worst
+
+    set held_out [dict get $fitted held_out]
+    set core_hysteresis  [expr {[dict get $fitted trips $held_out rise] - [dict get $fitted trips $held_out fall]}]
+    set model_hysteresis [expr {[dict get $model_trips $held_out_code rise] - [dict get $model_trips $held_out_code fall]}]
+    set hyst_error [expr {1e3 * abs($model_hysteresis - $core_hysteresis)}]
+    lappend lines [format "code %d  hysteresis  core %.3f mV  model %.3f mV" $held_out_code \
+        [expr {1e3 * $core_hysteresis}] [expr {1e3 * $model_hysteresis}]]
+
+    set core_delays  [dict get $fitted delays]
+    set model_delays [delays $model model.log]
+    set delay_error 0.0
+    dict for {overdrive edges} $model_delays {
+        foreach edge {rise fall} {
+            set transistors [dict get $core_delays $overdrive $edge]
+            set modelled    [dict get $edges $edge]
+            set share [expr {100.0 * ($modelled - $transistors) / $transistors}]
+            set note ""
+            if {[same $overdrive $check_overdrive]} {
+                set delay_error [expr {max($delay_error, abs($share))}]
+                set note "  held out"
+            }
+            lappend lines [format "delay %4.1f mV  %-4s  core %.4f us  model %.4f us  error %+.2f %%%s" \
+                [expr {1e3 * $overdrive}] $edge [expr {1e6 * $transistors}] [expr {1e6 * $modelled}] $share $note]
+        }
+    }
+
+    lappend lines "trip_error_mv = [figures::format_value $trip_error]"
+    lappend lines "hyst_error_mv = [figures::format_value $hyst_error]"
+    lappend lines "delay_error_pct = [figures::format_value $delay_error]"
+    lappend lines "tap_error_mv = [figures::format_value [expr {1e3 * [dict get $fitted ladder error_v]}]]"
+    return $lines
+}
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+
+proc model::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The load inverter comes from the kit's library unless the cells define it.
+proc model::load_cell {cells pdk} {
+    variable load_cell
+    variable load_library
+    if {[regexp -line "^\\.subckt\\s+$load_cell\\s" $cells]} {
+        return "* $load_cell is in the cells\n"
+    }
+    set body {}
+    foreach line [split [read_text [file join $pdk $load_library]] \n] {
+        if {$body eq {} && [regexp "^\\.subckt\\s+$load_cell\\s" $line]} {
+            lappend body $line
+        } elseif {$body ne {}} {
+            lappend body $line
+            if {[regexp {^\.ends} $line]} {
+                return "* $load_cell\n[join $body \n]\n"
+            }
+        }
+    }
+    error "$load_cell is not in [file join $pdk $load_library]"
+}
+
+proc model::parameter_lines {parameters} {
+    variable units
+    set lines {}
+    dict for {name unit} $units {
+        lappend lines [format "%-18s %- .6e  %s" $name [dict get $parameters $name] $unit]
+    }
+    return $lines
+}
+
+proc model::localparams {parameters} {
+    variable units
+    set lines {}
+    dict for {name unit} $units {
+        lappend lines [format "    localparam real %-18s = %.9e;" $name [dict get $parameters $name]]
+    }
+    return [join $lines \n]
+}
+
+proc model::run {command log} {
+    if {[catch {exec {*}$command >& $log} message]} {
+        error "[lindex $command 0] failed, see [file tail $log]: $message"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Entry
+# ---------------------------------------------------------------------------
+
+proc model::main {} {
+    global env
+    variable root
+    variable decks
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists env($name)] || $env($name) eq {}} {
+            error "$name is not set"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+    cd $dir
+
+    write_text load.spice [load_cell [read_text $env(SIGNOFF_NETLIST)] $env(PDK_ROOT)]
+    set map [list @header@ $env(SIGNOFF_HEADER) @cells@ $env(SIGNOFF_NETLIST) \
+        @load@ [file join $dir load.spice] @root@ $root]
+    foreach deck $decks {
+        write_text $deck.sp [string map $map [read_text [file join $root benches model $deck.sp]]]
+    }
+
+    foreach deck $decks {
+        run [list ngspice -b $deck.sp] $deck.log
+        set log($deck) [read_text $deck.log]
+        simulator_errors $log($deck) $deck.log
+    }
+
+    set fitted [parameters $log(core) $log(ladder) $log(reference) $vdd]
+    set parameters [dict get $fitted parameters]
+    write_text model_parameters.txt "[join [parameter_lines $parameters] \n]\n"
+
+    set bench [string map [list @parameters@ [localparams $parameters] @supply@ $vdd] \
+        [read_text [file join $root benches model testbench.sv]]]
+    write_text testbench.sv $bench
+    run [list iverilog -g2012 -o model.vvp testbench.sv \
+        [file join $root model kistra.sv] [file join $root rtl kistra_decoder.sv]] iverilog.log
+    run [list vvp -n model.vvp] model.log
+    set log(model) [read_text model.log]
+
+    foreach line [parameter_lines $parameters] {
+        puts "parameter  $line"
+    }
+    dict for {cm edges} [dict get $fitted trips] {
+        puts [format "cm %.4f V  static rise %+.3f mV  fall %+.3f mV" $cm \
+            [expr {1e3 * ([dict get $edges rise] - $cm)}] [expr {1e3 * ([dict get $edges fall] - $cm)}]]
+    }
+    dict for {state values} [dict get $fitted currents states] {
+        puts [format "state %-4s  inn %+.4g nA into the pin  supply %.4g uA" $state \
+            [expr {1e9 * [lindex $values 0]}] [expr {1e6 * [lindex $values 1]}]]
+    }
+    foreach line [compare $fitted $log(ip) $log(model)] {
+        puts $line
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,212 @@
+// ---------------------------------------------------------------------------
+// testbench.sv: trip points and delays of the model
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module testbench;
+
+    // -----------------------------------------------------------------------
+    // Fitted parameters
+    // -----------------------------------------------------------------------
+
+@parameters@
+
+    // -----------------------------------------------------------------------
+    // Bench settings
+    // -----------------------------------------------------------------------
+
+    localparam real SUPPLY_V        = @supply@;
+    localparam real RAMP_NS         = 20.0e3;
+    localparam int  RAMP_STEPS      = 2000;
+    localparam real EDGE_NS         = 1.0e3;
+    localparam int  EDGE_STEPS      = 100;
+    localparam real WINDOW_V        = 0.06;
+    localparam real RESET_V         = 0.02;
+    localparam real SET_V           = 0.03;
+    localparam real SET_WAIT_NS     = 40.0e3;
+    localparam real STEP_WAIT_NS    = 200.0e3;
+    localparam real COARSE_V        = 1.0e-3;
+    localparam int  COARSE_HALVINGS = 7;
+    localparam real FINE_V          = 50.0e-6;
+    localparam int  FINE_HALVINGS   = 7;
+
+    real        vdd;
+    real        vin;
+    logic [3:0] code;
+    logic       out;
+    real        idd;
+
+    kistra #(
+        .OFFSET_V          (OFFSET_V),
+        .OFFSET_SLOPE      (OFFSET_SLOPE),
+        .OFFSET_CURVE      (OFFSET_CURVE),
+        .HYSTERESIS_V      (HYSTERESIS_V),
+        .HYSTERESIS_SLOPE  (HYSTERESIS_SLOPE),
+        .HYSTERESIS_CURVE  (HYSTERESIS_CURVE),
+        .RISE_MINIMUM_S    (RISE_MINIMUM_S),
+        .RISE_SCALE_S      (RISE_SCALE_S),
+        .RISE_EXPONENT     (RISE_EXPONENT),
+        .FALL_MINIMUM_S    (FALL_MINIMUM_S),
+        .FALL_SCALE_S      (FALL_SCALE_S),
+        .FALL_EXPONENT     (FALL_EXPONENT),
+        .LOW_EDGE_V        (LOW_EDGE_V),
+        .HEADROOM_V        (HEADROOM_V),
+        .STARTUP_S         (STARTUP_S),
+        .CORE_CURRENT_A    (CORE_CURRENT_A),
+        .SEGMENT_OHM       (SEGMENT_OHM),
+        .SWITCH_OHM        (SWITCH_OHM),
+        .INPUT_CURRENT_A   (INPUT_CURRENT_A)
+    ) dut (
+        .vdd   (vdd),
+        .vin   (vin),
+        .code  (code),
+        .out   (out),
+        .idd   (idd)
+    );
+
+    // -----------------------------------------------------------------------
+    // Stimulus
+    // -----------------------------------------------------------------------
+
+    real changed_ns;
+
+    always @(out)
+        changed_ns = $realtime;
+
+    // Longest delay of the model at an overdrive, doubled
+    function automatic real probe_wait_ns(input real overdrive);
+        real rise;
+        real fall;
+        rise = RISE_MINIMUM_S + RISE_SCALE_S * (10.0e-3 / overdrive) ** RISE_EXPONENT;
+        fall = FALL_MINIMUM_S + FALL_SCALE_S * (10.0e-3 / overdrive) ** FALL_EXPONENT;
+        return 2.0e9 * ((rise > fall) ? rise : fall);
+    endfunction
+
+    task automatic move(input real target);
+        real from;
+        from = vin;
+        for (int i = 1; i <= EDGE_STEPS; i++) begin
+            #(EDGE_NS / EDGE_STEPS);
+            vin = from + (target - from) * i / EDGE_STEPS;
+        end
+    endtask
+
+    task automatic settle(input logic level, input real limit_ns);
+        fork : watch
+            begin
+                #(limit_ns);
+                disable watch;
+            end
+            begin
+                wait (out === level);
+                disable watch;
+            end
+        join
+    endtask
+
+    // One probe sets the opposite state beyond the window, steps to the
+    // middle of the bracket and waits for a decision. A rise that decides, or
+    // a fall that does not, puts the trip point below the level.
+    task automatic probe(input real tap, input logic rising, input real wait_ns,
+                         inout real low, inout real high, inout int failures);
+        real  level;
+        logic tripped;
+        level = (low + high) / 2.0;
+        move(rising ? tap - WINDOW_V - RESET_V : tap + WINDOW_V + RESET_V);
+        settle(!rising, SET_WAIT_NS);
+        if (out !== !rising)
+            failures++;
+        move(level);
+        settle(rising, wait_ns);
+        if (out !== 1'b0 && out !== 1'b1)
+            failures++;
+        tripped = out === rising;
+        if (tripped == rising)
+            high = level;
+        else
+            low = level;
+    endtask
+
+    // Coarse probes wait for a decision 1 mV beyond the trip point and may
+    // miss one nearer, so their bracket is widened by 1 mV each way before
+    // the fine probes, which wait for one 50 uV beyond.
+    task automatic search(input int selected, input logic rising, output real trip,
+                          output int failures);
+        real tap;
+        real low;
+        real high;
+        tap      = SUPPLY_V * (selected + 1) / 48.0;
+        low      = tap - WINDOW_V;
+        high     = tap + WINDOW_V;
+        failures = 0;
+        code     = selected;
+        for (int i = 0; i < COARSE_HALVINGS; i++)
+            probe(tap, rising, probe_wait_ns(COARSE_V), low, high, failures);
+        low  -= COARSE_V;
+        high += COARSE_V;
+        for (int i = 0; i < FINE_HALVINGS; i++)
+            probe(tap, rising, probe_wait_ns(FINE_V), low, high, failures);
+        trip = (low + high) / 2.0;
+        $display("trip code=%0d edge=%s failures=%0d value=%.9g low=%.9g high=%.9g vdd=%.6g",
+                 selected, rising ? "rise" : "fall", failures, trip,
+                 tap - WINDOW_V, tap + WINDOW_V, SUPPLY_V);
+    endtask
+
+    // Step from SET_V beyond the other trip point to an overdrive beyond
+    // its own, delay from the edge midpoint.
+    task automatic step(input logic rising, input real rise_trip, input real fall_trip,
+                        input real overdrive);
+        real  started;
+        logic set_level;
+        real  delay;
+        move(rising ? fall_trip - SET_V : rise_trip + SET_V);
+        settle(!rising, SET_WAIT_NS);
+        set_level = out;
+        started = $realtime;
+        move(rising ? rise_trip + overdrive : fall_trip - overdrive);
+        settle(rising, STEP_WAIT_NS);
+        if (out === rising && changed_ns > started)
+            delay = (changed_ns - started - EDGE_NS / 2.0) * 1.0e-9;
+        else
+            delay = 1.0e9;
+        $display("delay overdrive=%.4g edge=%s before=%0d value=%.9g vdd=%.6g",
+                 overdrive, rising ? "rise" : "fall", (set_level === 1'b1) ? 1 : 0,
+                 delay, SUPPLY_V);
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Run
+    // -----------------------------------------------------------------------
+
+    int  selected_codes[3] = '{0, 15, 8};
+    real overdrives[4]     = '{5.0e-3, 10.0e-3, 20.0e-3, 50.0e-3};
+    real rise_trip;
+    real fall_trip;
+    int  failures;
+
+    // Code 8 comes last, so its trip points set the steps.
+    initial begin
+        vdd  = 0.0;
+        vin  = 0.0;
+        code = 4'd0;
+
+        for (int i = 1; i <= RAMP_STEPS; i++) begin
+            #(RAMP_NS / RAMP_STEPS);
+            vdd = SUPPLY_V * i / RAMP_STEPS;
+        end
+        #(STARTUP_S * 1.0e9 + 10.0e3);
+
+        foreach (selected_codes[i]) begin
+            search(selected_codes[i], 1'b1, rise_trip, failures);
+            search(selected_codes[i], 1'b0, fall_trip, failures);
+        end
+
+        foreach (overdrives[i]) begin
+            step(1'b1, rise_trip, fall_trip, overdrives[i]);
+            step(1'b0, rise_trip, fall_trip, overdrives[i]);
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,364 @@
+# ---------------------------------------------------------------------------
+# model.test: known answers of the model fits and comparisons
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches model.tcl]
+
+proc case {name} {
+    set channel [open [file join $::here cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc figure {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no $name line"
+}
+
+# Rounds each number of a list to the given significant digits.
+proc rounded {values {digits 4}} {
+    set result {}
+    foreach value $values {
+        lappend result [format %.${digits}g $value]
+    }
+    return $result
+}
+
+proc fitted {{core {}}} {
+    if {$core eq {}} {
+        set core [case model_core.log]
+    }
+    return [model::parameters $core [case model_ladder.log] [case model_reference.log] 1.0]
+}
+
+# Swaps two strings in the lines of a text that start with a keyword.
+proc swap {text keyword first second} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "$keyword *" $line]} {
+            set line [string map [list $first $second $second $first] $line]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# ---------------------------------------------------------------------------
+# Least squares
+# ---------------------------------------------------------------------------
+
+test least-squares-line {a line through four points that no line meets} {
+    rounded [model::least_squares {{1 0} {1 1} {1 2} {1 3}} {1 2 2 3}]
+} {1.1 0.6}
+
+test least-squares-short {fewer points than coefficients fail} -body {
+    model::least_squares {{1 0 0} {1 1 1}} {1 2}
+} -returnCodes error -result {least squares: 2 points for 3 coefficients}
+
+test least-squares-singular {points that do not fix the coefficients fail} -body {
+    model::least_squares {{1 2} {1 2} {1 2}} {1 2 3}
+} -returnCodes error -result {least squares: the points do not fix the coefficients}
+
+test quadratic-known {a quadratic through four points is found exactly} {
+    rounded [model::quadratic {0 0.25 0.5 0.75} {1.0 1.6875 2.75 4.1875}]
+} {1 2 3}
+
+test quadratic-order {the order of the points does not matter} {
+    rounded [model::quadratic {0.75 0 0.5 0.25} {4.1875 1.0 2.75 1.6875}]
+} {1 2 3}
+
+test ladder-known {segment and switch resistance from sixteen taps} {
+    set ks {}
+    set resistances {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend ks $k
+        lappend resistances [expr {1e5 * $k * (48 - $k) / 48.0 + 2e3}]
+    }
+    rounded [model::ladder_fit $ks $resistances]
+} {1e+05 2000}
+
+# ---------------------------------------------------------------------------
+# Delay law
+# ---------------------------------------------------------------------------
+
+test power-law-known {the law through three delays of a known law} {
+    set law {0.8e-6 1.6e-6 0.85}
+    set delays {}
+    foreach overdrive {0.005 0.02 0.05} {
+        lappend delays [model::law_delay $law $overdrive]
+    }
+    rounded [model::power_law {0.005 0.02 0.05} $delays]
+} {8e-07 1.6e-06 0.85}
+
+test power-law-order {overdrives out of order give the same law} {
+    set law {0.8e-6 1.6e-6 0.85}
+    set delays {}
+    foreach overdrive {0.05 0.005 0.02} {
+        lappend delays [model::law_delay $law $overdrive]
+    }
+    rounded [model::power_law {0.05 0.005 0.02} $delays]
+} {8e-07 1.6e-06 0.85}
+
+test power-law-rising {delays that grow with the overdrive fail} -body {
+    model::power_law {0.005 0.02 0.05} {1e-6 2e-6 3e-6}
+} -returnCodes error -match glob -result {power law: the delays 1e-6 2e-6 3e-6 do not fall*}
+
+test power-law-negative-minimum {a law whose minimum would be negative fails} -body {
+    model::power_law {0.005 0.02 0.05} {4e-6 1.2e-6 0.3e-6}
+} -returnCodes error -match glob -result {power law: the minimum delay comes out negative*}
+
+test power-law-two {two points fail} -body {
+    model::power_law {0.005 0.02} {4e-6 2e-6}
+} -returnCodes error -result {power law: needs three overdrives and three delays}
+
+# With no exponent the delay is 2 us at any overdrive. The input crosses the
+# trip point 0.8 us into the edge, 0.3 us after its midpoint.
+test step-delay-flat {a flat law decides its delay after the input crosses} {
+    format %.4f [expr {1e6 * [model::step_delay {1e-6 1e-6 0} 0.01 0.04]}]
+} 2.3000
+
+test step-delay-swing {a deeper start crosses later} {
+    format %.4f [expr {1e6 * [model::step_delay {1e-6 1e-6 0} 0.01 0.09]}]
+} 2.4000
+
+test step-delay-overdrive {twice the overdrive beyond a 1/overdrive law decides sooner} {
+    set near [model::step_delay {0.5e-6 2e-6 1} 0.01 0.04]
+    set far  [model::step_delay {0.5e-6 2e-6 1} 0.02 0.04]
+    expr {$far < $near - 0.5e-6}
+} 1
+
+test step-delay-never {a law too slow to decide within the run fails} -body {
+    model::step_delay {1.0 1.0 1} 0.01 0.04
+} -returnCodes error -match glob -result {step delay: no decision within*}
+
+test edge-fit-known {the fit finds the law whose step delays were given} {
+    set law {0.78e-6 1.57e-6 0.866}
+    set delays {}
+    foreach overdrive {0.005 0.02 0.05} {
+        lappend delays [model::step_delay $law $overdrive 0.043]
+    }
+    rounded [model::edge_fit {0.005 0.02 0.05} $delays 0.043] 3
+} {7.8e-07 1.57e-06 0.866}
+
+test edge-fit-lag {the fitted law is faster than the step delays it meets} {
+    set delays {4.081461e-06 1.937509e-06 1.287124e-06}
+    set law [model::edge_fit {0.005 0.02 0.05} $delays 0.043]
+    expr {[model::law_delay $law 0.005] < [lindex $delays 0]}
+} 1
+
+# ---------------------------------------------------------------------------
+# Parameters from block runs
+# ---------------------------------------------------------------------------
+
+test parameters-offset {offset quadratic of the mean trip point less inn} {
+    set parameters [dict get [fitted] parameters]
+    rounded [list [dict get $parameters OFFSET_V] [dict get $parameters OFFSET_SLOPE] [dict get $parameters OFFSET_CURVE]]
+} {0.0005 0.01 -0.02}
+
+test parameters-hysteresis {hysteresis quadratic of rise less fall, the held-out tap left out} {
+    set parameters [dict get [fitted] parameters]
+    rounded [list [dict get $parameters HYSTERESIS_V] [dict get $parameters HYSTERESIS_SLOPE] [dict get $parameters HYSTERESIS_CURVE]]
+} {0.012 0.004 0.008}
+
+test parameters-held-out {the held-out tap moves no coefficient} {
+    set text [regsub {(cm=0.1875 edge=rise before=1.6e-05 value=)\S+( before_half=1.6e-05 value_half=)\S+} [case model_core.log] {\10.2\20.2}]
+    set parameters [dict get [fitted $text] parameters]
+    rounded [list [dict get $parameters OFFSET_V] [dict get $parameters HYSTERESIS_V]]
+} {0.0005 0.012}
+
+test parameters-delay {delay laws of both edges from 5, 20 and 50 mV} {
+    set parameters [dict get [fitted] parameters]
+    list [rounded [list [dict get $parameters RISE_MINIMUM_S] [dict get $parameters RISE_SCALE_S] [dict get $parameters RISE_EXPONENT]] 3] \
+         [rounded [list [dict get $parameters FALL_MINIMUM_S] [dict get $parameters FALL_SCALE_S] [dict get $parameters FALL_EXPONENT]] 3]
+} {{7.8e-07 1.57e-06 0.866} {7e-07 1.65e-06 0.84}}
+
+test parameters-edges-swapped {rise and fall delays swapped swap the laws} {
+    set text [swap [case model_core.log] delay "edge=rise before=1.3e-05" "edge=fall before=0.99999"]
+    set parameters [dict get [fitted $text] parameters]
+    rounded [list [dict get $parameters RISE_EXPONENT] [dict get $parameters FALL_EXPONENT]] 3
+} {0.84 0.866}
+
+test parameters-others {range, start-up, currents and ladder} {
+    set parameters [dict get [fitted] parameters]
+    set values {}
+    foreach name {LOW_EDGE_V HEADROOM_V STARTUP_S CORE_CURRENT_A INPUT_CURRENT_A SEGMENT_OHM SWITCH_OHM} {
+        lappend values [dict get $parameters $name]
+    }
+    rounded $values
+} {-0.02 0.96 8.3e-06 2.04e-06 -5.5e-12 1e+05 2000}
+
+test parameters-supply-order {the larger state's supply current is taken in either order} {
+    set text [string map {idd=2.04e-06 idd=1.95e-06 idd=1.95e-06 idd=2.04e-06} [case model_core.log]]
+    rounded [dict get [fitted $text] parameters CORE_CURRENT_A]
+} 2.04e-06
+
+test parameters-lost-trip {a trip point never found fails} -body {
+    fitted [regsub {(cm=0.25 edge=fall [^\n]*value_half=)\S+} [case model_core.log] {\11e+09}]
+} -returnCodes error -match glob -result {core.log: cm 0.25 fall: no output crossing was found}
+
+test parameters-rate-shift {a trip point that moves 0.3 mV at half the rate fails} -body {
+    fitted [regsub {(cm=0.125 edge=rise before=1.6e-05 value=)\S+} [case model_core.log] {\10.13305}]
+} -returnCodes error -match glob -result {core.log: cm 0.125 rise: the trip point moved 0.300 mV*}
+
+test parameters-missing-mode {a common mode left out fails} -body {
+    fitted [regsub -all {trip cm=0.375 [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log: no static trip points at cm 0.3750 V}
+
+test parameters-extra-mode {a common mode more than asked for fails} -body {
+    fitted "[case model_core.log][regsub -all {cm=0.375 } [join [regexp -all -inline {trip cm=0.375 [^\n]*\n} [case model_core.log]] {}] {cm=0.4 }]"
+} -returnCodes error -result {core.log: trip points at 6 common modes, not 5}
+
+test parameters-delay-not-set {a delay step whose output started high fails} -body {
+    fitted [string map {"overdrive=0.02 edge=rise before=1.3e-05" "overdrive=0.02 edge=rise before=0.99999"} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log: overdrive 0.02 rise: the output was not at the opposite level*}
+
+test parameters-delay-lost {a delay step that never decided fails} -body {
+    fitted [regsub {(overdrive=0.005 edge=fall [^\n]*value=)\S+} [case model_core.log] {\11e+09}]
+} -returnCodes error -match glob -result {core.log: overdrive 0.005 fall: no output crossing was found}
+
+test parameters-delay-missing {an overdrive left out fails} -body {
+    fitted [regsub -all {delay overdrive=0.01 [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log: no delay at 0.01 V overdrive}
+
+test parameters-current-undecided {a current state the output did not reach fails} -body {
+    fitted [string map {"expect=0 out=1.3e-05" "expect=0 out=0.5"} [case model_core.log]]
+} -returnCodes error -result {core.log: the output did not reach the low state, so its currents were not measured}
+
+test parameters-current-missing {a state without its current fails} -body {
+    fitted [regsub {current state=high [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log: no current in the high state}
+
+test parameters-current-garbled {a current that is not a number fails} -body {
+    fitted [string map {inn=-7.5e-12 inn=-7.5e-1.2} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log line *: 'inn' is not a number*}
+
+test parameters-range-missing {a log without the input-range sweep fails} -body {
+    fitted [regsub -all {decision [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log holds no 'decision' line}
+
+test ladder-missing-code {a ladder log without code 7 fails} -body {
+    model::taps [regsub {tap code=7 [^\n]*\n} [case model_ladder.log] {}]
+} -returnCodes error -result {ladder.log: codes reported are '0 1 2 3 4 5 6 8 9 10 11 12 13 14 15', not 0 to 15}
+
+test ladder-unmeasured {a tap resistance from a failed measure fails} -body {
+    model::taps [regsub {(tap code=3 [^\n]*resistance=)\S+} [case model_ladder.log] {\12.5e+17}]
+} -returnCodes error -match glob -result {ladder.log line 5: resistance was never measured*}
+
+test ladder-tap-error {the largest open tap error against VDD k / 48} {
+    format %.3f [expr {1e3 * [dict get [model::taps [case model_ladder.log]] error_v]}]
+} 0.300
+
+test reference-later-ramp {the settling time is the later ramp's} {
+    set text [string map {settle=8.3e-06 settle=2e-06 settle=-1.3e-04 settle=1.1e-05} [case model_reference.log]]
+    format %.3g [model::reference $text]
+} 1.1e-05
+
+test reference-zero-state {a ramp that settles away from the forced start fails} -body {
+    model::reference [string map {"ramp=slow current=2.65e-07" "ramp=slow current=1.0e-11"} [case model_reference.log]]
+} -returnCodes error -match glob -result {reference.log: the slow ramp settles at 1e-11 A*}
+
+test reference-no-forced {a forced start that holds no current fails} -body {
+    model::reference [string map {"ramp=forced current=2.64e-07" "ramp=forced current=2e-12"} [case model_reference.log]]
+} -returnCodes error -match glob -result {reference.log: the forced start holds 2e-12 A*}
+
+test reference-missing {a log without the slow ramp fails} -body {
+    model::reference [regsub {reference ramp=slow [^\n]*\n} [case model_reference.log] {}]
+} -returnCodes error -result {reference.log: no slow ramp}
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+test compare-figures {trip, hysteresis, delay and tap figures} {
+    set lines [model::compare [fitted] [case model_ip.log] [case model_run.log]]
+    list [figure $lines trip_error_mv] [figure $lines hyst_error_mv] [figure $lines delay_error_pct] [figure $lines tap_error_mv]
+} {0.25 0.05 3 0.3}
+
+test compare-trip-first {the worst trip error is found at code 0 too} {
+    set text [regsub {(code=0 edge=rise failures=0 value=)\S+} [case model_run.log] {\10.0283}]
+    figure [model::compare [fitted] [case model_ip.log] $text] trip_error_mv
+} 0.7196
+
+test compare-delay-rise {the worse delay edge is found on the rise too} {
+    set text [string map {value=2.790919e-06 value=2.901e-06} [case model_run.log]]
+    format %.2f [figure [model::compare [fitted] [case model_ip.log] $text] delay_error_pct]
+} 6.02
+
+test compare-held-out {only the 10 mV delay counts} {
+    set text [string map {value=1.288411e-06 value=1.5e-06} [case model_run.log]]
+    figure [model::compare [fitted] [case model_ip.log] $text] delay_error_pct
+} 3
+
+test compare-set-lost {a model search whose probes lost their set state fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {"code=8 edge=fall failures=0" "code=8 edge=fall failures=2"} [case model_run.log]]
+} -returnCodes error -result {model.log: code 8 fall: 2 probes did not reach a decided state}
+
+test compare-window-edge {a model trip point at the edge of its window fails} -body {
+    model::compare [fitted] [case model_ip.log] [regsub {(code=15 edge=rise failures=0 value=)\S+} [case model_run.log] {\10.39332}]
+} -returnCodes error -match glob -result {model.log: code 15 rise: the trip point 0.3933 V lies at the edge*}
+
+test compare-model-missing {a model log without code 15 fails} -body {
+    model::compare [fitted] [case model_ip.log] [regsub -all {trip code=15 [^\n]*\n} [case model_run.log] {}]
+} -returnCodes error -result {model.log: no rise trip point at code 15}
+
+test compare-ip-lost {a whole-IP trip point never found fails} -body {
+    model::compare [fitted] [regsub {(code=8 edge=rise [^\n]*value_half=)\S+} [case model_ip.log] {\11e+09}] [case model_run.log]
+} -returnCodes error -result {ip.log: code 8 rise: no output crossing was found}
+
+test compare-model-delay-lost {a model step that never decided fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {value=2.654210e-06 value=1e+09} [case model_run.log]]
+} -returnCodes error -result {model.log: overdrive 0.01 fall: no output crossing was found}
+
+# ---------------------------------------------------------------------------
+# Runs and files
+# ---------------------------------------------------------------------------
+
+test simulator-error {a failed measure in an ngspice log fails} -body {
+    model::simulator_errors "Circuit: run\nError: measure  found_trip  (WHEN) : out of interval\n" core.log
+} -returnCodes error -result {core.log line 2: Error: measure  found_trip  (WHEN) : out of interval}
+
+test simulator-aborted {an aborted transient fails} -body {
+    model::simulator_errors "doAnalyses: TRAN:  Timestep too small; time = 1e-05\nrun simulation(s) aborted\n" ip.log
+} -returnCodes error -match glob -result {ip.log line 1: doAnalyses*}
+
+test simulator-clean {a log without errors passes} {
+    model::simulator_errors [case model_core.log] core.log
+} {}
+
+test run-failed {a command that exits non-zero fails} -body {
+    model::run {sh -c {exit 3}} [makeFile {} exit.log]
+} -returnCodes error -match glob -result {sh failed, see exit.log*}
+
+test load-cell-kit {the load inverter is taken from the kit's library} {
+    set pdk [makeDirectory pdk]
+    file mkdir [file join $pdk [file dirname $model::load_library]]
+    set channel [open [file join $pdk $model::load_library] w]
+    puts $channel ".subckt sky130_fd_sc_hd__inv_16 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB n w=1 l=1\n.ends\n"
+    puts $channel ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB n w=2 l=1\n.ends\n"
+    close $channel
+    lindex [split [model::load_cell "" $pdk] \n] 2
+} {X0 VGND A Y VNB n w=2 l=1}
+
+test load-cell-netlist {a load inverter in the cells is not copied again} {
+    model::load_cell ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n" /nonexistent
+} "* sky130_fd_sc_hd__inv_1 is in the cells\n"
+
+test main-unset {a run without SIGNOFF_DIR fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+} -body {
+    model::main
+} -cleanup {
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_DIR is not set}
+
+cleanupTests
