@@ -5,40 +5,44 @@
 `timescale 1ns / 1ps
 
 module kistra #(
+    // Defaults are the tt fit of signoff sim signoff/kistra.toml model --corner tt.
+
     // Offset and hysteresis against the tap voltage, a quadratic in it
-    parameter real OFFSET_V          = 0.0,
-    parameter real OFFSET_SLOPE      = 0.0,
-    parameter real OFFSET_CURVE      = 0.0,
-    parameter real HYSTERESIS_V      = 11.0e-3,
-    parameter real HYSTERESIS_SLOPE  = 0.0,
-    parameter real HYSTERESIS_CURVE  = 0.0,
+    parameter real OFFSET_V          = -2.725e-8,
+    parameter real OFFSET_SLOPE      = -1.734e-5,
+    parameter real OFFSET_CURVE      =  3.912e-5,
+    parameter real HYSTERESIS_V      =  11.95e-3,
+    parameter real HYSTERESIS_SLOPE  = -7.303e-5,
+    parameter real HYSTERESIS_CURVE  =  4.987e-4,
 
     // Delay against overdrive, t = minimum + scale * (10 mV / overdrive)^exponent
-    parameter real RISE_MINIMUM_S    = 1.0e-6,
-    parameter real RISE_SCALE_S      = 2.0e-6,
-    parameter real RISE_EXPONENT     = 1.0,
-    parameter real FALL_MINIMUM_S    = 1.0e-6,
-    parameter real FALL_SCALE_S      = 2.0e-6,
-    parameter real FALL_EXPONENT     = 1.0,
+    parameter real RISE_MINIMUM_S    =  0.7813e-6,
+    parameter real RISE_SCALE_S      =  1.568e-6,
+    parameter real RISE_EXPONENT     =  0.8663,
+    parameter real FALL_MINIMUM_S    =  0.6834e-6,
+    parameter real FALL_SCALE_S      =  1.680e-6,
+    parameter real FALL_EXPONENT     =  0.8350,
 
     // Input range, lower edge and distance of the upper edge below VDD
-    parameter real LOW_EDGE_V        = -0.1,
-    parameter real HEADROOM_V        = 0.3,
+    parameter real LOW_EDGE_V        = -0.28,
+    parameter real HEADROOM_V        =  0.09,
 
     // Supply
-    parameter real VDD_MINIMUM_V     = 0.95,
-    parameter real STARTUP_S         = 15.0e-6,
-    parameter real CORE_CURRENT_A    = 2.0e-6,
+    parameter real VDD_MINIMUM_V     =  0.95,
+    parameter real STARTUP_S         =  8.325e-6,
+    parameter real CORE_CURRENT_A    =  2.035e-6,
 
-    // Ladder, one segment and the closed tap switch
-    parameter real SEGMENT_OHM       = 50.0e3,
-    parameter real SWITCH_OHM        = 10.0e3,
+    // Ladder, one segment and the closed tap switch. The switch term of the
+    // least-squares fit is slightly negative, because the switch resistance
+    // rises with the tap voltage and the segment term takes up that slope.
+    parameter real SEGMENT_OHM       =  103.9e3,
+    parameter real SWITCH_OHM        = -67.8,
 
     // Input current into the tap side of the pair
-    parameter real INPUT_CURRENT_A   = 0.0,
+    parameter real INPUT_CURRENT_A   = -5.552e-12,
 
     // Evaluation step of the decision
-    parameter real STEP_NS           = 10.0
+    parameter real STEP_NS           =  10.0
 ) (
     input  real         vdd,
     input  real         vin,
