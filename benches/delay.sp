@@ -227,7 +227,9 @@ foreach cm 0 $&mid $&top
         let set_high = max(top, $rise_static + 0.03)
       end
       alter @vinp[pwl] = [ 0 0 20u $&set_low 150u $&set_low 151u $&step_high 200u $&step_high 201u $&set_high 250u $&set_high 251u $&step_low 300u $&step_low ]
-      tran 0.1u 300u 0 0.5u
+      * A step above 50 ns reads the decision early, by up to 12 % at a
+      * 0.5 us step, so the steps are held to 50 ns.
+      tran 0.05u 300u 0 50n
 
       let found_before = 1e9
       let found_cross  = 1e9
