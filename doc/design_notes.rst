@@ -663,3 +663,22 @@ the project.
     not converge", since it took the process for combinational logic that
     writes what it reads. The process now waits on both edges of the flag,
     and both simulators run the logic bench to the same counts.
+34. The model bench, whose steps run at 50 ns, read the core's delay 5 to
+    12 % longer than the delay bench, whose steps ran at 0.5 us. The coarse
+    step read the decision early, and a 20 ns step gives the same delays as
+    50 ns to 0.5 %. The delay bench now holds its steps to 50 ns. At
+    ss_cold the nominal delay rose from 4.10 to 4.36 us, within its 5 us
+    row, and the slowest of 30 samples from 4.98 to 5.10 us, so
+    ``delay_mismatch`` is missed. Its slowest steps are the far steps, the
+    rise at 0.4 V from 0 V and the fall at 0 V from the top of the range.
+    A fourth attempt shortened the shift devices and their add-back
+    sources from L = 6 to L = 4, in the schematics and the layout scripts
+    alike, which raised the shift current from about 18 to 33 nA. The
+    slowest sample then took 4.99 us and the nominal delay 4.29 us, but the
+    hysteresis reached 20.48 mV at 3 sigma at ff_hot and the supply current
+    2.89 uA at 3 sigma at tt, since the shorter devices mismatch more and
+    their add-back error scales with the shift current. The change was
+    taken back. With the far steps bound by the tail current that charges
+    the pair's common source, and the supply and hysteresis spreads left no
+    room, the row stands in the pending list at 5.10 us.
+

@@ -271,13 +271,17 @@ otherwise, and its state is the one in section 2.
      - No change that holds the other rows was found. Latch units of L = 6
        and L = 7 spread the hysteresis past 20 mV at ff_hot, and nine fold
        copies a side gained 0.09 us of mean delay for 0.14 uA of supply
-       current, because the slowest steps are the far steps, where the load
-       gates of the side that was off climb on the shift current (KISTRA
-       design notes, section 5, notes 30 and 31). A larger shift current is
-       the next step and has not been tried.
-     - The own row ``delay_mismatch`` (30 samples at ss_cold) in CI, and the
-       same row at the ff, 1.1 V, 70 C crossing with high passives in
-       ``make crossings``.
+       current, because the slowest steps are the far steps (KISTRA design
+       notes, section 5, notes 30 and 31). The delay bench was later found
+       to read every delay early by up to 12 % through its 0.5 us time step.
+       At 50 ns the slowest sample takes 5.10 us, so the row is missed and
+       stands in the pending list. Shift devices of L = 4 for a larger shift
+       current met it at 4.99 us but took the hysteresis past 20 mV at 3
+       sigma at ff_hot, and were taken back (note 34).
+     - The own row ``delay_mismatch`` (30 samples at ss_cold) in CI, missed
+       and pending, and the same row at the ff, 1.1 V, 70 C crossing with
+       high passives in ``make crossings``, last run with the 0.5 us step
+       and not run again.
    * - 28
      - The core's own routing ran the ``hp`` and ``hn`` tracks side by side
        and the ``outp`` and ``outn`` tracks likewise, adding about 11 fF to
