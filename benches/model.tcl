@@ -175,14 +175,18 @@ proc model::quadratic {xs ys} {
     return [least_squares $rows $ys]
 }
 
-# R(k) = R_segment k (48 - k) / 48 + R_switch
-proc model::ladder_fit {taps resistances} {
+# R(k) = R_segment k (48 - k) / 48 + R_switch. The segment comes from the
+# string's current and the switch term is the mean of what the taps leave,
+# since a least-squares fit of both lets the segment take up the switch's
+# rise with the tap voltage and drives the switch term negative.
+proc model::ladder_fit {taps resistances current vdd} {
     variable segments
-    set rows {}
-    foreach k $taps {
-        lappend rows [list [expr {$k * ($segments - $k) / double($segments)}] 1.0]
+    set segment [expr {$vdd / ($segments * $current)}]
+    set sum 0.0
+    foreach k $taps resistance $resistances {
+        set sum [expr {$sum + $resistance - $segment * $k * ($segments - $k) / double($segments)}]
     }
-    return [least_squares $rows $resistances]
+    return [list $segment [expr {$sum / [llength $taps]}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -433,8 +437,22 @@ proc model::taps {text} {
         lappend resistances $resistance
         set worst [expr {max($worst, abs($open - $vdd * $k / double($segments)))}]
     }
-    lassign [ladder_fit $ks $resistances] segment switch
-    return [dict create segment $segment switch $switch error_v $worst taps $taps]
+    lassign [string_current $text] current string_vdd
+    lassign [ladder_fit $ks $resistances $current $string_vdd] segment switch
+    return [dict create segment $segment switch $switch current $current error_v $worst taps $taps]
+}
+
+proc model::string_current {text} {
+    set records [records $text string ladder.log]
+    if {[llength $records] != 1} {
+        error "ladder.log: [llength $records] string currents are reported, not one"
+    }
+    set record [lindex $records 0]
+    set current [number $record current ladder.log]
+    if {$current <= 0} {
+        error "ladder.log line [dict get $record line]: the string current is $current A"
+    }
+    return [list $current [figures::field $record vdd]]
 }
 
 # Settling is the later of the two ramps, and both must reach the current of
@@ -760,6 +778,7 @@ proc model::main {} {
         puts [format "state %-4s  inn %+.4g nA into the pin  supply %.4g uA" $state \
             [expr {1e9 * [lindex $values 0]}] [expr {1e6 * [lindex $values 1]}]]
     }
+    puts [format "string current %.4g uA" [expr {1e6 * [dict get $fitted ladder current]}]]
     foreach line [compare $fitted $log(ip) $log(model)] {
         puts $line
     }

@@ -76,15 +76,30 @@ test quadratic-order {the order of the points does not matter} {
     rounded [model::quadratic {0.75 0 0.5 0.25} {4.1875 1.0 2.75 1.6875}]
 } {1 2 3}
 
-test ladder-known {segment and switch resistance from sixteen taps} {
+test ladder-known {segment from the string current, switch from sixteen taps} {
     set ks {}
     set resistances {}
     for {set k 1} {$k <= 16} {incr k} {
         lappend ks $k
         lappend resistances [expr {1e5 * $k * (48 - $k) / 48.0 + 2e3}]
     }
-    rounded [model::ladder_fit $ks $resistances]
+    rounded [model::ladder_fit $ks $resistances [expr {1.0 / (48 * 1e5)}] 1.0]
 } {1e+05 2000}
+
+# A least-squares fit of both terms gives these taps a switch of -118 ohm.
+test ladder-rising-switch {a switch that rises with the tap gives its mean} {
+    set ks {}
+    set resistances {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend ks $k
+        lappend resistances [expr {1e5 * $k * (48 - $k) / 48.0 + 2e3 + 30.0 * $k * $k}]
+    }
+    rounded [model::ladder_fit $ks $resistances [expr {1.0 / (48 * 1e5)}] 1.0]
+} {1e+05 4805}
+
+test ladder-supply {the segment scales with the supply over the string current} {
+    rounded [lindex [model::ladder_fit {1 16} {1e5 1e6} 1e-7 0.96] 0]
+} 2e+05
 
 # ---------------------------------------------------------------------------
 # Delay law
@@ -252,6 +267,26 @@ test ladder-missing-code {a ladder log without code 7 fails} -body {
 test ladder-unmeasured {a tap resistance from a failed measure fails} -body {
     model::taps [regsub {(tap code=3 [^\n]*resistance=)\S+} [case model_ladder.log] {\12.5e+17}]
 } -returnCodes error -match glob -result {ladder.log line 5: resistance was never measured*}
+
+test ladder-string-missing {a ladder log without the string current fails} -body {
+    model::taps [regsub {string [^\n]*\n} [case model_ladder.log] {}]
+} -returnCodes error -result {ladder.log holds no 'string' line}
+
+test ladder-string-unmeasured {a string current from a failed measure fails} -body {
+    model::taps [regsub {(string current=)\S+} [case model_ladder.log] {\1-1e+09}]
+} -returnCodes error -match glob -result {ladder.log line 18: current was never measured*}
+
+test ladder-string-garbled {a string current that is not a number fails} -body {
+    model::taps [string map {current=2.08333333e-07 current=2.08333333e-0.7} [case model_ladder.log]]
+} -returnCodes error -match glob -result {ladder.log line 18: 'current' is not a number*}
+
+test ladder-string-zero {a string that draws no current fails} -body {
+    model::taps [regsub {(string current=)\S+} [case model_ladder.log] {\10}]
+} -returnCodes error -result {ladder.log line 18: the string current is 0 A}
+
+test ladder-string-twice {a string current reported twice fails} -body {
+    model::taps "[case model_ladder.log]string current=2.1e-07 vdd=1\n"
+} -returnCodes error -result {ladder.log: 2 string currents are reported, not one}
 
 test ladder-tap-error {the largest open tap error against VDD k / 48} {
     format %.3f [expr {1e3 * [dict get [model::taps [case model_ladder.log]] error_v]}]

@@ -1,6 +1,6 @@
 KISTRA model ladder runs
 * ---------------------------------------------------------------------------
-* ladder.sp: open tap voltage and resistance of every code
+* ladder.sp: string current, open taps and tap resistances
 * ---------------------------------------------------------------------------
 
 .include @header@
@@ -47,7 +47,7 @@ cwire_vref  vref  0  15f
 * cancel the bend of the switch's resistance with vref.
 .control
 set num_threads=1
-save v(vref)
+save v(vref) i(vdd)
 
 let opening  = 100u
 let period   = 60u
@@ -118,6 +118,16 @@ while code < 16
   let t    = t + period
   let code = code + 1
 end
+
+* string current, code 0 held and no test current
+* The supply current is taken for the string's own, since the decoder leaks
+* under 0.2 nA at every corner against the string's 0.2 uA.
+let quiet_to   = opening
+let quiet_from = quiet_to - average
+let supply_current = 1e9
+meas tran supply_current avg i(vdd) from=$&quiet_from to=$&quiet_to
+let string_current = -supply_current
+echo "string current=$&string_current vdd=$&supply"
 .endc
 
 .end
