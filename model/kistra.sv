@@ -32,11 +32,13 @@ module kistra #(
     parameter real STARTUP_S         =  8.325e-6,
     parameter real CORE_CURRENT_A    =  2.035e-6,
 
-    // Ladder, one segment and the closed tap switch. The switch term of the
-    // least-squares fit is slightly negative, because the switch resistance
-    // rises with the tap voltage and the segment term takes up that slope.
-    parameter real SEGMENT_OHM       =  103.9e3,
-    parameter real SWITCH_OHM        = -67.8,
+    // Ladder, one segment from the string current and the closed tap switch
+    // as its mean over the 16 codes, both from signoff sim signoff/kistra.toml
+    // model --corner tt. The switch rises from 2.3 to 12 kOhm with the tap
+    // voltage, which the constant term leaves out, since at the input's few
+    // pA it moves a trip point by less than 0.1 uV.
+    parameter real SEGMENT_OHM       =  103.2e3,
+    parameter real SWITCH_OHM        =  5.000e3,
 
     // Input current into the tap side of the pair
     parameter real INPUT_CURRENT_A   = -5.552e-12,
