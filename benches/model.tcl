@@ -701,6 +701,23 @@ proc model::localparams {parameters} {
     return [join $lines \n]
 }
 
+# The held-out code is searched last, so its trip points set the delay steps.
+proc model::search_order {codes} {
+    variable held_out_code
+    if {$held_out_code ni $codes} {
+        error "testbench: the codes $codes leave out code $held_out_code, whose trip points set the delay steps"
+    }
+    return [list {*}[lsearch -all -inline -not -exact $codes $held_out_code] $held_out_code]
+}
+
+proc model::testbench {template parameters vdd codes overdrives} {
+    return [string map [list \
+        @parameters@  [localparams $parameters] \
+        @supply@      $vdd \
+        @codes@       [join [search_order $codes] {, }] \
+        @overdrives@  [join $overdrives {, }]] $template]
+}
+
 proc model::run {command log} {
     if {[catch {exec {*}$command >& $log} message]} {
         error "[lindex $command 0] failed, see [file tail $log]: $message"
@@ -715,6 +732,8 @@ proc model::main {} {
     global env
     variable root
     variable decks
+    variable codes
+    variable overdrives
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq {}} {
             error "$name is not set"
@@ -741,9 +760,8 @@ proc model::main {} {
     set parameters [dict get $fitted parameters]
     write_text model_parameters.txt "[join [parameter_lines $parameters] \n]\n"
 
-    set bench [string map [list @parameters@ [localparams $parameters] @supply@ $vdd] \
-        [read_text [file join $root benches model testbench.sv]]]
-    write_text testbench.sv $bench
+    write_text testbench.sv [testbench [read_text [file join $root benches model testbench.sv]] \
+        $parameters $vdd $codes $overdrives]
     run [list iverilog -g2012 -o model.vvp testbench.sv \
         [file join $root model kistra.sv] [file join $root rtl kistra_decoder.sv]] iverilog.log
     run [list vvp -n model.vvp] model.log

@@ -338,6 +338,27 @@ test run-failed {a command that exits non-zero fails} -body {
     model::run {sh -c {exit 3}} [makeFile {} exit.log]
 } -returnCodes error -match glob -result {sh failed, see exit.log*}
 
+test search-order {the held-out code is searched last} {
+    model::search_order {0 8 15}
+} {0 15 8}
+
+test search-order-missing {codes without the held-out code fail} -body {
+    model::search_order {0 15}
+} -returnCodes error -match glob -result {testbench: the codes 0 15 leave out code 8*}
+
+test testbench-filled {the testbench takes the codes and overdrives of the bench} {
+    set parameters [dict create]
+    dict for {name unit} $model::units {
+        dict set parameters $name 1.0
+    }
+    set template [model::read_text [file join $here .. benches model testbench.sv]]
+    set bench [model::testbench $template $parameters 0.95 $model::codes $model::overdrives]
+    list [regexp -all {@[a-z]+@} $bench] \
+         [regexp -inline {int  selected_codes\[\] = '\{[^\}]*\};} $bench] \
+         [regexp -inline {real overdrives\[\]     = '\{[^\}]*\};} $bench] \
+         [regexp -inline {SUPPLY_V\s+= [^;]*;} $bench]
+} {0 {{int  selected_codes[] = '{0, 15, 8};}} {{real overdrives[]     = '{0.005, 0.01, 0.02, 0.05};}} {{SUPPLY_V        = 0.95;}}}
+
 test load-cell-kit {the load inverter is taken from the kit's library} {
     set pdk [makeDirectory pdk]
     file mkdir [file join $pdk [file dirname $model::load_library]]

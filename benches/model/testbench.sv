@@ -179,13 +179,13 @@ module testbench;
     // Run
     // -----------------------------------------------------------------------
 
-    int  selected_codes[3] = '{0, 15, 8};
-    real overdrives[4]     = '{5.0e-3, 10.0e-3, 20.0e-3, 50.0e-3};
+    int  selected_codes[] = '{@codes@};
+    real overdrives[]     = '{@overdrives@};
     real rise_trip;
     real fall_trip;
     int  failures;
 
-    // Code 8 comes last, so its trip points set the steps.
+    // The last code's trip points set the steps.
     initial begin
         vdd  = 0.0;
         vin  = 0.0;
