@@ -2,19 +2,22 @@
 # Makefile: netlists, decoder, tests and sign-off of KISTRA
 # ---------------------------------------------------------------------------
 
-SHELL      := /bin/bash
-BUILD      := build
-NETLIST    := $(BUILD)/netlist
-LEAVES     := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
-SCHEMATICS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
-DECODER    := $(NETLIST)/kistra_decoder.spice
-CORE       := kistra_preamp kistra_hyst kistra_outbuf
-LAYOUT     := $(BUILD)/layout
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIG     := signoff/kistra.toml
-CORNER     ?= tt
+SHELL         := /bin/bash
+BUILD         := build
+NETLIST       := $(BUILD)/netlist
+LEAVES        := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
+SCHEMATICS    := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
+DECODER       := $(NETLIST)/kistra_decoder.spice
+CORE          := kistra_preamp kistra_hyst kistra_outbuf
+LAYOUT        := $(BUILD)/layout
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG        := signoff/kistra.toml
+CORNER        ?= tt
+SPEC          ?= $(BUILD)/signoff/kistra/spec
+MODEL_RUNS    ?= $(SPEC)/model
+RECORDS       := $(BUILD)/records
 
-.PHONY: all netlist decoder layout flow sim logic test check signoff dtmos headroom preamp latch crossings offset-300 clean
+.PHONY: all netlist decoder layout flow sim logic test check signoff records dtmos headroom preamp latch crossings offset-300 clean
 
 all: netlist decoder layout
 
@@ -84,6 +87,18 @@ signoff: all
 	done
 
 check: all test signoff
+
+# ---------------------------------------------------------------------------
+# Model records and datasheet curves
+# ---------------------------------------------------------------------------
+
+# The records run the model in Icarus for over a minute, so CI leaves them out.
+records:
+	tclsh scripts/model_records.tcl $(MODEL_RUNS) $(RECORDS)
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
 
 dtmos:
 	for corner in tt_room ss_cold ss_hot ff_hot; do \
