@@ -15,9 +15,13 @@ CONFIG        := signoff/kistra.toml
 CORNER        ?= tt
 SPEC          ?= $(BUILD)/signoff/kistra/spec
 MODEL_RUNS    ?= $(SPEC)/model
+TRANSFER_RUNS ?= $(SPEC)/transfer
+IIN_RUNS      ?= $(SPEC)/iin
 RECORDS       := $(BUILD)/records
+FIGURES       := doc/figures
+PYTHON        ?= python3
 
-.PHONY: all netlist decoder layout flow sim logic test check signoff records dtmos headroom preamp latch crossings offset-300 clean
+.PHONY: all netlist decoder layout flow sim logic test check signoff records figures dtmos headroom preamp latch crossings offset-300 clean
 
 all: netlist decoder layout
 
@@ -92,9 +96,14 @@ check: all test signoff
 # Model records and datasheet curves
 # ---------------------------------------------------------------------------
 
-# The records run the model in Icarus for over a minute, so CI leaves them out.
+# The records run the model in Icarus for over a minute, so CI leaves them
+# out, and the curves need matplotlib, which CI does not install.
 records:
 	tclsh scripts/model_records.tcl $(MODEL_RUNS) $(RECORDS)
+
+figures: records
+	$(PYTHON) scripts/plot_figures.py --transfer $(TRANSFER_RUNS) --iin $(IIN_RUNS) \
+	    --model $(MODEL_RUNS) --records $(RECORDS) --output $(FIGURES)
 
 # ---------------------------------------------------------------------------
 # Characterisation
