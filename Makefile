@@ -2,19 +2,26 @@
 # Makefile: netlists, decoder, tests and sign-off of KISTRA
 # ---------------------------------------------------------------------------
 
-SHELL      := /bin/bash
-BUILD      := build
-NETLIST    := $(BUILD)/netlist
-LEAVES     := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
-SCHEMATICS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
-DECODER    := $(NETLIST)/kistra_decoder.spice
-CORE       := kistra_preamp kistra_hyst kistra_outbuf
-LAYOUT     := $(BUILD)/layout
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIG     := signoff/kistra.toml
-CORNER     ?= tt
+SHELL         := /bin/bash
+BUILD         := build
+NETLIST       := $(BUILD)/netlist
+LEAVES        := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
+SCHEMATICS    := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
+DECODER       := $(NETLIST)/kistra_decoder.spice
+CORE          := kistra_preamp kistra_hyst kistra_outbuf
+LAYOUT        := $(BUILD)/layout
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG        := signoff/kistra.toml
+CORNER        ?= tt
+SPEC          ?= $(BUILD)/signoff/kistra/spec
+MODEL_RUNS    ?= $(SPEC)/model
+TRANSFER_RUNS ?= $(SPEC)/transfer
+IIN_RUNS      ?= $(SPEC)/iin
+RECORDS       := $(BUILD)/records
+FIGURES       := doc/figures
+PYTHON        ?= python3
 
-.PHONY: all netlist decoder layout flow sim logic test check signoff dtmos headroom preamp latch crossings offset-300 clean
+.PHONY: all netlist decoder layout flow sim logic test check signoff records figures dtmos headroom preamp latch crossings offset-300 clean
 
 all: netlist decoder layout
 
@@ -84,6 +91,23 @@ signoff: all
 	done
 
 check: all test signoff
+
+# ---------------------------------------------------------------------------
+# Model records and datasheet curves
+# ---------------------------------------------------------------------------
+
+# The records run the model in Icarus for over a minute, so CI leaves them
+# out, and the curves need matplotlib, which CI does not install.
+records:
+	tclsh scripts/model_records.tcl $(MODEL_RUNS) $(RECORDS)
+
+figures: records
+	$(PYTHON) scripts/plot_figures.py --transfer $(TRANSFER_RUNS) --iin $(IIN_RUNS) \
+	    --model $(MODEL_RUNS) --records $(RECORDS) --output $(FIGURES)
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
 
 dtmos:
 	for corner in tt_room ss_cold ss_hot ff_hot; do \
