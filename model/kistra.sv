@@ -38,7 +38,7 @@ module kistra #(
     // voltage, which the constant term leaves out, since at the input's few
     // pA it moves a trip point by less than 0.1 uV.
     parameter real SEGMENT_OHM       =  103.2e3,
-    parameter real SWITCH_OHM        =  5.000e3,
+    parameter real SWITCH_OHM        =  4.829e3,
 
     // Input current into the tap side of the pair
     parameter real INPUT_CURRENT_A   = -5.552e-12,

@@ -12,6 +12,7 @@ KISTRA model ladder runs
 * ---------------------------------------------------------------------------
 
 vdd     vdd     0  pwl(0 0 20u {vdd})
+vlogic  vlogic  0  pwl(0 0 20u {vdd})
 
 vcode3  c3      0  pwl(0 0 20u 0)
 vcode2  c2      0  pwl(0 0 20u 0)
@@ -28,7 +29,7 @@ itest   0       vref  pwl(0 0 1u 0)
 * Ladder and decoder
 * ---------------------------------------------------------------------------
 
-xdecoder  vdd 0 code[3] code[2] code[1] code[0]
+xdecoder  vlogic 0 code[3] code[2] code[1] code[0]
 +         sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8]
 +         sel[7]  sel[6]  sel[5]  sel[4]  sel[3]  sel[2]  sel[1] sel[0]   kistra_decoder
 xladder   vdd 0
@@ -120,8 +121,8 @@ while code < 16
 end
 
 * string current, code 0 held and no test current
-* The supply current is taken for the string's own, since the decoder leaks
-* under 0.2 nA at every corner against the string's 0.2 uA.
+* The decoder has a supply of its own, so that its leakage stays out of the
+* string current, of which the switch term is a small remainder.
 let quiet_to   = opening
 let quiet_from = quiet_to - average
 let supply_current = 1e9
