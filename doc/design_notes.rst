@@ -81,7 +81,12 @@ draws current, and only while ``out`` is high.
 
 The decoder is ``rtl/kistra_decoder.sv``, synthesised by Yosys to
 sky130_fd_sc_hd cells and netlisted with every power and body pin on the IP's
-own ``vdd`` and ``vss``.
+own ``vdd`` and ``vss``. The same RTL runs inside the real-number model in
+the ``logic`` bench, and goes through the kit's stock OpenROAD flow in the
+``flow`` bench (``flow/config.mk`` and ``flow/constraint.sdc``), at the
+kit's slow and fast Liberty corners with a virtual clock. Section 4.3 and
+section 7 of the KISTRA datasheet give their figures and the model's
+equations.
 
 1.6 Layout
 ----------
@@ -298,9 +303,10 @@ review, finding 4).
 
 The sign-off run also takes 30 samples of the ``delay`` bench at ss_cold and
 of the ``supply`` bench at tt, for the own rows ``delay_mismatch`` and
-``supply_spread``. On the extracted core the slowest sample takes 4.983 us
-(the slowest step of each sample has a mean of 4.33 us and a sigma of
-0.29 us), and the supply current spreads with a sigma of 0.15 uA about
+``supply_spread``. On the extracted core the slowest sample took 4.983 us
+with the delay bench's former 0.5 us step (the slowest step of each sample
+had a mean of 4.33 us and a sigma of 0.29 us), and takes 5.10 us with the
+present 50 ns step (note 34), and the supply current spreads with a sigma of 0.15 uA about
 2.21 uA, so mean + 3 sigma is 2.66 uA. Both spread mostly with
 the reference and its copies, since every current of the core is copied from
 ``vbp``.
@@ -410,8 +416,8 @@ transfer_typical (tt)                  5.96 mV          6.00 mV
 ip_decisions                           0                0
 input_range (ss_cold)                  0.23 V           0.24 V
 low_edge (ff_hot)                      −0.14 V          −0.13 V
-delay (ss_cold)                        3.75 us          4.10 us
-delay_mismatch (ss_cold)               4.24 us          4.983 us
+delay (ss_cold)                        3.75 us          4.36 us
+delay_mismatch (ss_cold)               4.24 us          5.101 us
 hysteresis                             9.59 to 15.41    9.81 to 15.75
 input_current (ss_cold, 70 C)          2.83 nA          0.18 nA
 offset (tt, 3 sigma)                   −9.63 to 9.76    −8.59 to 7.50
@@ -436,8 +442,12 @@ half at ss, 0.95 V, 70 C with Vsg of 0.25 V, not kept in the project, gave
 extracted fingers. The schematic's 2.83 nA, which counts the whole
 perimeter as sidewall, is the bound to trust, and it also holds the 10 nA
 limit. The offset and hysteresis rows move with
-the draws of the 30 samples (section 5, note 30). The delay under mismatch
-holds by 17 ns, the thinnest margin of the design (KISTRA design review,
+the draws of the 30 samples (section 5, note 30). The schematic's delay
+figures were made with the delay bench's former 0.5 us step, which reads a
+delay up to 12 % early, and were not made again, while the extracted ones
+come from ``signoff sim signoff/kistra.toml delay --corner ss_cold`` with
+the present 50 ns step (note 34). The delay under mismatch misses its own
+row by 0.10 us and stands in the pending list (KISTRA design review,
 finding 27).
 
 4 Supply current
@@ -464,8 +474,8 @@ Ladder and decoder          about 230 nA
 ==========================  ===========
 
 The current buys speed. On the extracted core the delay 10 mV beyond the
-static trip points is 4.10 us at ss_cold with the step from the end of the
-input range, and 3.50 us from 30 mV beyond the other trip point, against
+static trip points is 4.36 us at ss_cold with the step from the end of the
+input range, and 3.47 us from 30 mV beyond the other trip point, against
 the 5 us limit, where the first cut took 5.12 us on the near step. The latch's off node must
 climb about 0.6 V on the excess current before the latch regenerates, so its
 speed scales with the latch current over its node capacitance, and the latch

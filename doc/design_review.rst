@@ -9,8 +9,8 @@ The plan was reviewed twice before the first landing, with nine findings and
 then three more cases. The first landing was then read again as netlists,
 benches and waveforms, which gave findings 13 to 18, and the plan for the next
 steps gave findings 19 to 23. Findings 21 and 22 concern the drawn core and
-are entered with it. Finding 23 concerns the model and its bench, and is
-entered with them. The change of the hysteresis stage was reviewed by one
+were entered with it, and finding 23 concerns the model and its bench and
+was entered with them. The change of the hysteresis stage was reviewed by one
 reviewer who had no part in it, which gave findings 24 to 26, and the drawn
 core by another, reading its scripts, configurations, extraction and runs,
 which gave the findings from 27 on. Each row below gives the failing case, its
@@ -233,6 +233,22 @@ otherwise, and its state is the one in section 2.
        (``hysteresis`` in ``signoff/kistra.toml``) and
        ``pair_drain_on_wrong_track`` (lvs in ``signoff/kistra_core.toml``),
        all caught.
+   * - 23
+     - ``model_agreement`` is held at typical, so the model bench would run
+       only there, and CI would never make the parameters at ss_cold and
+       ff_hot. Parameters fitted from the whole-IP runs would also agree by
+       construction.
+     - medium
+     - The ``model`` bench fits every parameter from runs of the core with
+       the reference, of the ladder with the decoder and of the reference,
+       and runs the whole IP only for the comparison. Two own rows at every
+       corner hold the model's hysteresis at the code 8 tap and its delay
+       at 10 mV, which the fit leaves out, against the core's, so that CI
+       makes the parameters at each corner.
+     - ``model`` at tt, ss_cold and ff_hot: trip points within 0.037,
+       0.039 and 0.214 mV of the whole IP, hysteresis within 0.051, 0.048
+       and 0.004 mV, delay within 0.81, 0.53 and 0.62 %
+       (``model_agreement``, ``model_hysteresis``, ``model_delay``).
    * - 24
      - The delay from an input held at an end of the input range, 0 V under
        a 0.40 V common mode at ss_cold, was 4.31 us against 3.55 us from
@@ -340,13 +356,14 @@ The sign-off run ``signoff run signoff/kistra.toml`` simulates every bench
 named above at tt, ss_cold and ff_hot, with the core as its extracted layout
 and the reference, ladder and decoder as schematics, and with 30 fixed-seed
 mismatch samples for ``offset`` at the three corners, for ``delay`` at
-ss_cold and for ``supply`` at tt. Every row that it measures on transistors
-is met, the project's own rows too, and its fault is caught. The stretch row
-for a 1.5 uA supply current is missed at 2.26 uA. ``signoff run
-signoff/kistra_core.toml`` ended SIGNOFF PASS with DRC, LVS, the extraction,
-the input-range row and its layout fault. ``make crossings`` ended SIGNOFF
-PASS at the ten crossings of the ranges on the extracted core.
-
-The model, the decoder's logic bench and its flow are not built, so their
-rows are not measured, and the two faults that come with them are not
-written. Each of these items stands in the pending list.
+ss_cold and for ``supply`` at tt. It runs the ``model`` bench at the three
+corners, and the ``logic`` bench and the ``flow`` once. Every row of the
+specification is met, and so are the project's own rows except
+``delay_mismatch``, whose slowest sample takes 5.10 us against 5 us and
+stands in the pending list (finding 27). The stretch row for a 1.5 uA
+supply current is missed at 2.26 uA. Its three faults are caught.
+``signoff run signoff/kistra_core.toml`` ends SIGNOFF PASS with DRC, LVS,
+the extraction, the input-range row and its layout fault. ``make crossings``
+ended SIGNOFF PASS at the ten crossings of the ranges on the extracted core,
+before the delay bench's time step was held to 50 ns, and has not been run
+since.

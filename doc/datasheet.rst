@@ -1,0 +1,516 @@
+================
+KISTRA datasheet
+================
+
+1 Description
+=============
+
+KISTRA is a 1 V threshold comparator IP on SKY130 for the photodetector
+channel of a wearable near-infrared brain oximeter. It compares its input
+``vin`` with one of 16 taps of a 48-segment resistor string across the
+supply, chosen by a 4-bit code, and drives a CMOS output that is high when
+``vin`` is above the tap. The threshold is VDD (code + 1) / 48, from VDD/48
+to VDD/3 in steps of VDD/48 (20.8 mV at 1.0 V). The input stage is a DTMOS
+pair of pfet_01v8 devices, each with its well tied to its own gate, which
+keeps the input range open from below 0 V to VDD − 0.55 V at 0.95 V on slow,
+cold transistors. A beta-multiplier reference biases the core, a
+cross-coupled stage sets the hysteresis and a push-pull stage drives the
+output. The IP draws 2.26 uA at 1.0 V and 27 C.
+
+1.1 Features
+------------
+
+- Supply from 0.95 to 1.1 V, 0 to 70 C.
+- Threshold VDD (code + 1) / 48, 16 codes, trip points within 6.0 mV of the
+  ideal tap at typical.
+- Hysteresis of 9.8 to 15.8 mV over the corners.
+- Input range from 0 V to VDD − 0.55 V at every corner.
+- Propagation delay under 4.4 us at 10 mV beyond the trip point.
+- Input current under 0.2 nA at 70 C (extracted core).
+- Supply current 2.26 uA at 1.0 V and 27 C.
+- Real-number SystemVerilog model for Icarus Verilog and Verilator, fitted
+  at each corner from the block simulations.
+
+2 Block diagram
+===============
+
+The diagram shows the five analog blocks and the decoder.
+
+::
+
+               vdd ─┬───────────────┬─────────────────────────────────────┐
+                    │               │                                     │
+              ┌─────┴─────┐   ┌─────┴───────┐  vbp   ┌────────────────────┴──────────────┐
+    code[3:0]─┤ decoder   │   │ bias        ├───────►│ core                              │
+              │ sky130_hd │   │ beta mult.  │        │ tail, DTMOS pair, shifted loads   │
+              └─────┬─────┘   └─────────────┘        │ hysteresis stage, push-pull ──────┼──► out
+                    │ sel[15:0]                      │                                   │
+              ┌─────┴──────────────┐  vref (inn)     │                                   │
+              │ ladder 48 x R      ├────────────────►│ inn                               │
+              │ taps 1..16, lvt sw │                 │ inp ◄─────────────────────────────┼─── vin
+              └────────────────────┘                 └───────────────────────────────────┘
+
+The decoder is combinational. It raises one of 16 select lines, which closes
+one nfet_01v8_lvt switch between its tap of the res_high_po string and the
+pair's ``inn`` input. The reference sets about 44 nA in each unit mirror at
+typical, and every current of the core is a copy from its ``vbp``. The core
+is drawn and extracted. The reference, the ladder and the decoder are
+simulated from their schematics, with estimated wire loads.
+
+3 Pins
+======
+
+The table lists the pins of the top cell ``kistra``.
+
+=========  =========  ====================================================
+Pin        Direction  Function
+=========  =========  ====================================================
+vdd        supply     0.95 to 1.1 V
+vss        supply     ground
+vin        input      signal, 0 V to VDD − 0.55 V
+code[3:0]  input      threshold tap ``code + 1``, CMOS levels from ``vdd``
+out        output     high when ``vin`` is above the selected tap
+=========  =========  ====================================================
+
+4 Electrical characteristics
+============================
+
+4.1 Conditions and sources
+--------------------------
+
+Each figure is taken at three corners, listed below. Rows at 0.95 V or
+70 C hold that supply or temperature at every corner.
+
+=========  =======  ========  ===========  =====================
+Corner     Process  VDD (V)   Temp. (C)    Resistors, capacitors
+=========  =======  ========  ===========  =====================
+ss_cold    ss       0.95      0            high
+tt         tt       1.0       27           typical
+ff_hot     ff       1.1       70           low
+=========  =======  ========  ===========  =====================
+
+Min and max are the lowest and highest figure over the three corners, and
+typ is the figure at tt. The source column marks each figure as coming from
+the extracted core (the drawn core's extraction, with the reference, ladder
+and decoder as schematics), the schematic, or the model. The run column names
+the bench of ``signoff/kistra.toml`` that made it, run through ``signoff``
+at this revision, with 30 fixed-seed mismatch samples where the row says so.
+Every trip point behind a figure is static, read on ramps slow enough that
+halving the rate moves it by less than 0.2 mV. Inputs are fed through
+100 kOhm with 1 us edges, and the output drives one sky130_fd_sc_hd__inv_1.
+
+4.2 Characteristics
+-------------------
+
+The table gives the characteristics of the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 7 7 7 9 5 9 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - Supply current
+     - code 8
+     -
+     - 2.26
+     -
+     - at most 3
+     - uA
+     - extracted
+     - ``supply``
+   * - Supply current, mean + 3 sigma
+     - code 8, 30 samples
+     -
+     - 2.66
+     -
+     - at most 3
+     - uA
+     - extracted
+     - ``supply``
+   * - Supply current over the corners
+     - reference, core and string
+     - 1.63
+     - 2.24
+     - 3.33
+     -
+     - uA
+     - model
+     - ``model``
+   * - Trip point less ideal tap
+     - all 16 codes, both edges
+     -
+     - 6.0
+     -
+     - at most 30
+     - mV
+     - extracted
+     - ``transfer``
+   * - Trip point less ideal tap over the corners
+     - all 16 codes, both edges
+     - 4.94
+     - 6.0
+     - 7.84
+     -
+     - mV
+     - model
+     - ``make records``
+   * - Hysteresis
+     - 0 V, mid range and top of range
+     - 9.81
+     - 12.0
+     - 15.75
+     - 4 to 20
+     - mV
+     - extracted
+     - ``hyst``
+   * - Hysteresis of each part
+     - 30 samples at each corner
+     - 7.92
+     -
+     - 16.69
+     - 4 to 20
+     - mV
+     - extracted
+     - ``offset``
+   * - Hysteresis, mean ± 3 sigma
+     - 30 samples at each corner
+     - 6.62
+     -
+     - 17.51
+     - 4 to 20
+     - mV
+     - extracted
+     - ``offset``
+   * - Offset, ± 3 sigma
+     - 30 samples
+     - −8.59
+     -
+     - 7.50
+     - within ±15
+     - mV
+     - extracted
+     - ``offset``
+   * - Input range, lower edge
+     - 0.95 V
+     - −0.37
+     - −0.28
+     - −0.13
+     - at most 0
+     - V
+     - extracted
+     - ``icmr``
+   * - Input range, VDD less upper edge
+     - 0.95 V
+     - −0.12
+     - 0.09
+     - 0.24
+     - at most 0.55
+     - V
+     - extracted
+     - ``icmr``
+   * - Propagation delay
+     - 10 mV beyond each static trip point
+     - 3.45
+     - 3.64
+     - 4.36
+     - at most 5
+     - us
+     - extracted
+     - ``delay``
+   * - Propagation delay of each part
+     - 10 mV, 30 samples, ss_cold
+     -
+     -
+     - 5.10
+     - at most 5
+     - us
+     - extracted
+     - ``delay``
+   * - Input current, each input
+     - 70 C, 0 V to VDD − 0.55 V
+     - 0.045
+     - 0.081
+     - 0.18
+     - at most 10
+     - nA
+     - extracted
+     - ``iin``
+   * - Input current, each input
+     - ss_cold at 70 C
+     -
+     -
+     - 2.83
+     - at most 10
+     - nA
+     - schematic
+     - ``iin``
+   * - Reference settling after power-up
+     -
+     - 5.9
+     - 8.3
+     - 12.1
+     - at most 50
+     - us
+     - extracted
+     - ``startup``
+   * - Reference, peak to peak after a 5 % supply step
+     -
+     - 0.60
+     - 0.60
+     - 0.69
+     - at most 1
+     - %
+     - extracted
+     - ``startup``
+   * - Wrong decisions
+     - codes 0, 8, 15, 30 mV beyond the tap, 0.95 and 1.1 V
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - ``decide``
+
+The lower edge of the input range lies below 0 V at every corner, and on
+fast, hot transistors the upper edge lies 0.12 V above VDD, which is why the
+VDD less upper edge reads negative there. The delay is the slower of a near
+step, from 30 mV beyond the other trip point, and a far step, from the end
+of the input range. Every part of the 30 samples stays under 5 us at tt and
+ff_hot (4.20 and 3.98 us in ``signoff sim`` of ``delay`` at those corners), but at ss_cold the slowest sample takes 5.10 us
+(section 9). The extracted input current rests on a kit model that gives the
+junction along a gate edge no current, so the schematic's 2.83 nA is the
+bound to trust. The supply current at ff_hot is the model's sum of the
+reference and core (3.08 uA) and the string (0.25 uA), from the block runs
+of the ``model`` bench. The specification states the supply current at
+1.0 V and 27 C only. The 300-sample offset of ``make offset-300`` on the
+extracted core reads −12.03 to 10.96 mV at 3 sigma, within the 15 mV limit
+of the specification.
+
+4.3 Decoder
+-----------
+
+The decoder's bench runs the model and the decoder's RTL together, and its
+flow takes the RTL through the kit's stock OpenROAD flow. The table gives
+their figures.
+
+=====================================  ==========  ==========  ==========
+Figure                                 Limit       Value       Run
+=====================================  ==========  ==========  ==========
+Self-checking bench failures           0           0           ``logic``
+Unknown outputs after power-up         0           0           ``logic``
+Routing and DRC violations             0           0           ``flow``
+Worst setup slack (ns)                 at least 0  17.825      ``flow``
+Worst hold slack (ns)                  at least 0  0.459       ``flow``
+=====================================  ==========  ==========  ==========
+
+The bench drives every code in Icarus Verilog and in Verilator, with ``vin``
+half a step above and below the ideal tap in both orders, and checks that
+exactly the code's select line is high, 112 checks in each simulator. The
+power-up test in Icarus ramps the supply from 0 V and counts every unknown
+value on ``out`` and on any select line once the code is defined, and on
+``out`` once the supply has been in range for the reference's start-up time.
+Verilator has no unknown state, so the power-up test runs in Icarus only.
+
+The flow runs with a virtual clock of 100 ns, 40 ns of input and output
+delay, a 10 fF load on each select line and a 5 % derate. It times the kit's
+sky130_fd_sc_hd Liberty at ss, 100 C, 1.60 V and at ff, −40 C, 1.95 V,
+since the kit's Liberty starts at 1.28 V. The slack is therefore at the
+kit's corners, and operation of the same cells at 0.95 V is shown by the
+transistor benches, which simulate the synthesised decoder powered from the
+IP's own ``vdd``. The routed decoder has 49 cells (16 logic cells, 20 port
+buffers and 13 tap cells) of 410 um² in a 40 by 40 um die.
+
+5 Typical curves
+================
+
+The curves below are drawn by ``make figures`` from the runs named under
+each. The transistor points come from the benches of ``signoff/kistra.toml``
+on the extracted core, and the model's lines from ``make records``, which
+runs the model with the parameters fitted at each corner by the ``model``
+bench. Records of every code at every corner and of the delay against
+overdrive are too long for CI, so they are drawn from the model only.
+
+.. figure:: figures/trip_point_error.png
+
+   Trip point less ideal tap against code. The whole IP's transistors at tt
+   (``transfer``) sit 5.97 to 6.00 mV either side of each tap, and the model
+   lies on them within 0.04 mV. The model gives 4.9 mV at ss_cold and 7.4
+   to 7.8 mV at ff_hot.
+
+.. figure:: figures/hysteresis_common_mode.png
+
+   Hysteresis against common mode, from the core's trip points in the
+   ``model`` bench at five common modes a corner, and the model's quadratic.
+   At ff_hot the hysteresis reaches 15.75 mV at 0 V and settles near 14.8 mV
+   from 0.14 V up.
+
+.. figure:: figures/delay_overdrive.png
+
+   Delay against overdrive, from the core's steps in the ``model`` bench at
+   the code 8 tap (5, 10, 20 and 50 mV) and the model's power law. At 5 mV
+   the rise takes 4.08 us at tt and 5.00 us at ss_cold.
+
+.. figure:: figures/input_current.png
+
+   Input current against common mode at 70 C, the larger of the two decided
+   states of each input (``iin``), and the model's one figure at ff_hot.
+   The markers apart are the bench's step with one input at each end of the
+   range, which gives its worst figure.
+
+6 Layout
+========
+
+The core (preamp, hysteresis stage and output stage) is drawn by short
+Magic Tcl scripts that place the kit's device generators at explicit
+coordinates. It measures 139.5 by 83.0 um (11578 um²), passes Magic's and
+KLayout's DRC and netgen's LVS in ``signoff run signoff/kistra_core.toml``,
+and its extraction carries 684.4 fF of wiring capacitance. The pair is drawn
+as D MIP1 MIN1 MIN2 MIP2 D in six n-wells, each input half's n-tap ring on
+its own gates, and the end dummies in wells of their own with every terminal
+at ``vdd``. The loads, mirrors, fold and latch are interdigitated or
+common-centroid with dummies and tap rings. The figure is drawn by
+``scripts/plot_layout.py`` from the GDS that ``make layout`` writes.
+
+.. figure:: figures/layout.png
+
+   The drawn core, preamp on the left, hysteresis stage on the right and
+   output stage beside its top.
+
+7 Model
+=======
+
+``model/kistra.sv`` is a real-number SystemVerilog model of the whole IP,
+with ``vdd`` and ``vin`` as reals, ``code[3:0]`` and ``out`` as logic, and
+the supply current as the real output ``idd``. It instantiates the decoder's
+RTL to pick its tap, so the logic bench tests the decoder inside it. The
+tap k = code + 1 sits at
+
+    V_tap = VDD k / 48 − I_in R(k),   R(k) = R_seg k (48 − k) / 48 + R_sw,
+
+with the input current I_in into ``inn`` across the tap's impedance. The
+trip points lie at V_tap + V_os(V_tap) ± V_hys(V_tap) / 2, with offset and
+hysteresis each a quadratic in the tap voltage. A decision falls due when
+the time spent beyond a trip point, each interval divided by the delay at
+its overdrive, sums to one, with the delay
+
+    t(V_od) = t_min + t_scale (10 mV / V_od)^n
+
+for each edge. The output is unknown below 0.95 V, during the reference's
+start-up time after the supply enters its range, when the code selects no
+single tap, and when ``vin`` or the tap lies outside the input range.
+
+The ``model`` bench fits every parameter at each corner from runs of the
+core with the reference, of the ladder with the decoder, and of the
+reference alone, never from the whole IP. Offset and hysteresis come from
+static trip points at inn = 0, 1/8, 1/4 and 3/8 of VDD, the delay from steps
+of 5, 20 and 50 mV, the input range from the ``icmr`` method, the segment
+from the string current and the switch as the mean of the rest of each
+tap's resistance. The bench then runs the model in Icarus and compares it
+with the transistors. The table gives its figures and the main parameters
+at each corner.
+
+=====================================  ==========  ==========  ==========
+Figure or parameter                    ss_cold     tt          ff_hot
+=====================================  ==========  ==========  ==========
+Trip point against the whole IP (mV)   0.039       0.037       0.214
+Hysteresis at the code 8 tap (mV)      0.048       0.051       0.004
+  against the core, left out of fit
+Delay at 10 mV against the core (%)    0.53        0.81        0.62
+  left out of the fit
+Hysteresis at 0 V (mV)                 9.82        11.95       15.71
+Offset at 0 V (mV)                     0.001       0.000       −0.071
+Rise delay, t_min (us)                 0.914       0.781       0.610
+Rise delay, t_scale (us)               1.999       1.568       1.255
+Rise delay, n                          0.867       0.866       0.814
+Reference and core current (uA)        1.454       2.035       3.075
+Segment R_seg (kOhm)                   114.2    103.2       91.5
+Switch R_sw (kOhm)                     8.26     4.83        3.39
+Input current I_in (pA)                −7.19       −5.55       −2.78
+Start-up (us)                          12.1        8.3         5.9
+=====================================  ==========  ==========  ==========
+
+The specification holds the trip point to 3 mV of the extracted
+transistors at codes 0, 8 and 15 at typical, both directions, and the
+project's own rows hold the hysteresis to 1 mV and the delay to 10 % at
+every corner. The largest trip point error, 0.21 mV at ff_hot, is at
+code 0, where the hysteresis at 0 V lies 0.9 mV above the quadratic's
+curve. The switch resistance rises with the tap voltage (from 2.3 to
+12 kOhm at tt), which the constant term leaves out. At an input current of a
+few pA this moves a trip point by less than 0.1 uV. The model takes one
+input current, the mean of the two states at the code 8 tap, while the
+``iin`` bench reports the larger state.
+
+8 Application notes
+===================
+
+8.1 Photodetector channel
+-------------------------
+
+In the oximeter's receiver each photodetector feeds a transimpedance
+amplifier, a preamplifier, a filter and a demodulator, whose output follows
+the light returning from the tissue. KISTRA watches that output against a
+threshold set by the code, and its output flags when the signal crosses it.
+Sixteen of these comparators, one per code, form a 4-bit flash converter for
+one channel. Because every KISTRA draws its own reference and string current,
+sixteen of them take about 36 uA at typical.
+
+The input should come from a source of 100 kOhm or less, as in every bench.
+The input current is under 0.2 nA at 70 C on the extracted core (2.83 nA on
+the schematic), so a source of 100 kOhm shifts a trip point by under 0.3 mV.
+The delay grows as the overdrive falls (section 5), from about 1.5 us at
+50 mV to 5 us at 5 mV at ss_cold, so the comparator suits a demodulated
+signal rather than the 10 to 50 kHz carrier itself. The hysteresis of 10 to
+16 mV keeps noise and interference smaller than that from toggling the
+output near the threshold.
+
+8.2 Supply, code and start-up
+-----------------------------
+
+The supply must lie between 0.95 and 1.1 V. After power-up the reference
+settles within 12.1 us at every corner, and the output is valid from then
+on. The model marks the output unknown until then. The code is static CMOS
+from ``vdd`` and should change only between decisions. The trip points
+were measured with the code held, and a decision right after a code change
+was not characterised. Codes select taps from VDD/48 to VDD/3, so every tap
+lies inside the input range at every corner.
+
+8.3 Using the model
+-------------------
+
+The model runs in Icarus Verilog (``iverilog -g2012``) and in Verilator
+(``--binary --timing``). Its parameter defaults are the typical fit, and
+``model_parameters.txt`` in each run folder of the ``model`` bench gives the
+fit at that corner. Verilator has no unknown state, so an unknown output of
+the model reads as 0 there.
+
+9 Items not met
+===============
+
+The items below stand in the project's pending list and are printed by
+every sign-off run.
+
+- The delay of each of 30 mismatch samples at ss_cold must stay under 5 us
+  (a row of the project's own). The slowest sample takes 5.10 us, on the far
+  fall at 0 V. Four changes were tried (shorter latch units of L = 6 and
+  L = 7, nine fold copies a side, and shift devices of L = 4). Each traded
+  the delay against the hysteresis spread or the supply current, whose rows
+  it then broke or nearly broke.
+- The stretch row of the specification asks 1.5 uA of supply current at
+  typical. The IP draws 2.26 uA.
+- ``signoff`` words every row of ``signoff/kistra.toml`` as met "on the
+  schematic", although its run folders simulate the extracted core. The
+  source column of this datasheet gives the netlist of each figure.
+
+The crossings of the ranges (``make crossings``, ss at 70 C, ff at 0 C and
+0.95 V, and the passives against the transistors) were last run before the
+delay bench's time step was held to 50 ns, and have not been run since, so
+their delay figures read low by up to 12 %.
