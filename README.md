@@ -36,7 +36,7 @@ The ports of the top cell `kistra` are listed below.
 
 ## 2 Results
 
-The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C), and the netlist or model that gave it. Every figure comes from the benches of `signoff/kistra.toml`, run through `signoff` at this revision. Extracted means the drawn core (preamp, hysteresis stage, output stage) as its extracted layout, with the reference, the ladder and the decoder as schematics with estimated wire loads. Schematic means every block from its schematic, and model means the real-number model with the parameters fitted at that corner. The KISTRA datasheet (doc/datasheet.rst) gives the minimum, typical and maximum of each figure over the corners with its bench, and the curves. signoff's own table words each row as met "on the schematic", which is wrong for the core (section 9 of the datasheet).
+The table gives each row of the specification with its worst figure over the corners tt (1.0 V, 27 C), ss_cold (0.95 V, 0 C) and ff_hot (1.1 V, 70 C), and the netlist or model that gave it. Every figure comes from the benches of `signoff/kistra.toml`, run through `signoff` at this revision. Extracted means the drawn core (preamp, hysteresis stage, output stage) as its extracted layout, with the reference, the ladder and the decoder as schematics with estimated wire loads. Schematic means every block from its schematic, and model means the real-number model with the parameters fitted at that corner. The KISTRA datasheet in doc/ gives the minimum, typical and maximum of each figure over the corners with its bench, and the curves. signoff's own table words each row as met "on the schematic", which is wrong for the core (KISTRA datasheet, section 9).
 
 | Row | Limit | Figure | Where | Netlist |
 |-----|-------|--------|-------|---------|
@@ -61,7 +61,7 @@ The table gives each row of the specification with its worst figure over the cor
 
 The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 7.92 and 16.69 mV, and the mean ± 3 sigma within 6.62 to 17.51 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.66 uA (extracted). Over 30 samples at ss_cold the slowest delay is 5.10 us, which misses the project's own 5 us row for every part and stands in the pending list (KISTRA design review, finding 27). The model's hysteresis and delay agree with the core's within 0.051 mV and 0.81 % at every corner, at a common mode and an overdrive that its fit leaves out. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
 
-The curves below are drawn by `make figures` (section 5 of the datasheet). The trip points sit about 6 mV either side of each ideal tap at tt, and the model lies on them within 0.04 mV.
+The curves below are drawn by `make figures` (KISTRA datasheet, section 5). The trip points sit about 6 mV either side of each ideal tap at tt, and the model lies on them within 0.04 mV.
 
 ![Trip point error](doc/figures/trip_point_error.png)
 
