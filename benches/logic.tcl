@@ -44,16 +44,19 @@ proc logic::files {top} {
 }
 
 proc logic::icarus {build name top source} {
+    variable root
     set program [file join $build $name.vvp]
-    run [file join $build $name.build.log] iverilog -g2012 -s $top -o $program {*}[files $source]
+    run [file join $build $name.build.log] iverilog -g2012 -I [file join $root benches logic] \
+        -s $top -o $program {*}[files $source]
     return [run [file join $build $name.log] vvp -n $program]
 }
 
 proc logic::verilator {build name top source} {
     variable jobs
+    variable root
     set folder [file join $build $name]
     run [file join $build $name.build.log] verilator --binary --timing -j $jobs \
-        --Mdir $folder --top-module $top -o $top {*}[files $source]
+        -I[file join $root benches logic] --Mdir $folder --top-module $top -o $top {*}[files $source]
     return [run [file join $build $name.log] [file join $folder $top]]
 }
 

@@ -110,6 +110,17 @@ proc model::same {a b} {
     return [expr {abs($a - $b) <= 1e-6 * max(1.0, abs($a), abs($b))}]
 }
 
+# Key of a dictionary that equals a value, or empty
+proc model::key_of {pairs value} {
+    set found {}
+    foreach key [dict keys $pairs] {
+        if {[same $key $value]} {
+            set found $key
+        }
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Least squares
 # ---------------------------------------------------------------------------
@@ -319,12 +330,7 @@ proc model::static_trips {text vdd} {
     lappend wanted [expr {($held_out_code + 1) * $vdd / $segments}]
     set trips [dict create]
     foreach cm $wanted {
-        set found {}
-        foreach key [dict keys $pairs] {
-            if {[same $key $cm]} {
-                set found $key
-            }
-        }
+        set found [key_of $pairs $cm]
         if {$found eq {}} {
             error [format "core.log: no static trip points at cm %.4f V" $cm]
         }
@@ -344,12 +350,7 @@ proc model::delays {text source} {
     set pairs [named $source {figures::edge_pairs $records overdrive}]
     set result [dict create]
     foreach overdrive $overdrives {
-        set found {}
-        foreach key [dict keys $pairs] {
-            if {[same $key $overdrive]} {
-                set found $key
-            }
-        }
+        set found [key_of $pairs $overdrive]
         if {$found eq {}} {
             error "$source: no delay at $overdrive V overdrive"
         }

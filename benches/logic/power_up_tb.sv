@@ -101,24 +101,7 @@ module power_up_tb;
     // Stimulus
     // -----------------------------------------------------------------------
 
-    task automatic ramp_supply(input real target);
-        real start;
-        start = vdd;
-        for (int step = 1; step <= RAMP_STEPS; step++) begin
-            #(RAMP_NS / RAMP_STEPS);
-            vdd = (step == RAMP_STEPS) ? target : start + (target - start) * step / RAMP_STEPS;
-        end
-    endtask
-
-    task automatic move_input(input real target);
-        real start;
-        start = vin;
-        for (int step = 1; step <= EDGE_STEPS; step++) begin
-            #(EDGE_NS / EDGE_STEPS);
-            vin = (step == EDGE_STEPS) ? target : start + (target - start) * step / EDGE_STEPS;
-        end
-        #(DWELL_NS);
-    endtask
+    `include "stimulus.svh"
 
     initial begin
         real tap;
@@ -131,11 +114,14 @@ module power_up_tb;
             code = value[3:0];
             tap  = VDD_V * (value + 1) / SEGMENTS;
             move_input(tap + OVERDRIVE_V);
+            #(DWELL_NS);
             move_input(tap - OVERDRIVE_V);
+            #(DWELL_NS);
         end
 
         code = 4'd0;
         move_input(VDD_V / SEGMENTS + OVERDRIVE_V);
+        #(DWELL_NS);
 
         finished = 1'b1;
         $display("samples = %0d", samples);
