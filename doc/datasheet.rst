@@ -25,7 +25,8 @@ output. The IP draws 2.26 uA at 1.0 V and 27 C.
   ideal tap at typical.
 - Hysteresis of 9.8 to 15.8 mV over the corners.
 - Input range from 0 V to VDD − 0.55 V at every corner.
-- Propagation delay under 4.4 us at 10 mV beyond the trip point.
+- Propagation delay of at most 4.36 us at 10 mV beyond the trip point,
+  over the corners with nominal devices.
 - Input current under 0.2 nA at 70 C (extracted core).
 - Supply current 2.26 uA at 1.0 V and 27 C.
 - Real-number SystemVerilog model for Icarus Verilog and Verilator, fitted
@@ -442,8 +443,9 @@ The specification holds the trip point to 3 mV of the extracted
 transistors at codes 0, 8 and 15 at typical, both directions, and the
 project's own rows hold the hysteresis to 1 mV and the delay to 10 % at
 every corner. The largest trip point error, 0.21 mV at ff_hot, is at
-code 0, where the hysteresis at 0 V lies 0.9 mV above the quadratic's
-curve. The switch resistance rises with the tap voltage (from 2.3 to
+code 0, whose tap (23 mV at 1.1 V) lies where the core's hysteresis falls
+from 15.75 mV at 0 V to 14.9 mV at 0.14 V, a bend that the quadratic
+follows only roughly. The switch resistance rises with the tap voltage (from 2.3 to
 12 kOhm at tt), which the constant term leaves out. At an input current of a
 few pA this moves a trip point by less than 0.1 uV. The model takes one
 input current, the mean of the two states at the code 8 tap, while the
