@@ -21,9 +21,10 @@ export SYNTH_HDL_FRONTEND = slang
 # ---------------------------------------------------------------------------
 
 # The platform names only its typical Liberty, so the kit's slow and fast
-# views are listed here.
+# views are listed here. The slow view is the kit's lowest supply, 1.28 V at
+# -40 C, the nearest that the kit's Liberty comes to the IP's 0.95 V.
 export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.05
 

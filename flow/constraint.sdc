@@ -7,6 +7,9 @@ current_design kistra_decoder
 # Give the decoder the middle 20 ns of a 100 ns host cycle, since the host
 # rewrites the code only between decisions of microseconds and the ladder then
 # settles for microseconds. Zero minimum delays let the code change at the edge.
+# The select lines drive the ladder's switches and no register, so nothing asks
+# a hold time of them, and the hold slack is only the shortest path less its
+# derate, which cannot fall below zero.
 set period       100
 set input_delay  40
 set output_delay 40

@@ -29,6 +29,7 @@ module kistra #(
 
     // Supply
     parameter real VDD_MINIMUM_V     =  0.95,
+    parameter real VDD_MAXIMUM_V     =  1.1,
     parameter real STARTUP_S         =  8.325e-6,
     parameter real CORE_CURRENT_A    =  2.035e-6,
 
@@ -119,13 +120,6 @@ module kistra #(
     endfunction
 
     // -----------------------------------------------------------------------
-    // Supply current
-    // -----------------------------------------------------------------------
-
-    assign idd = (vdd < VDD_MINIMUM_V) ? 0.0
-               : CORE_CURRENT_A + vdd / (SEGMENTS * SEGMENT_OHM);
-
-    // -----------------------------------------------------------------------
     // Start-up
     // -----------------------------------------------------------------------
 
@@ -135,7 +129,7 @@ module kistra #(
 
     initial started = 1'b0;
 
-    assign powered = vdd >= VDD_MINIMUM_V;
+    assign powered = vdd >= VDD_MINIMUM_V && vdd <= VDD_MAXIMUM_V;
 
     // The start-up ends on a timer of its own, exactly STARTUP_S after the
     // supply enters its range, since a later tick would leave out unknown
@@ -155,12 +149,24 @@ module kistra #(
     end
 
     // -----------------------------------------------------------------------
+    // Supply current
+    // -----------------------------------------------------------------------
+
+    // Outside the supply range the model counts the string alone, since the
+    // reference and core are characterised only inside it.
+    assign idd = ((vdd > 0.0) ? vdd / (SEGMENTS * SEGMENT_OHM) : 0.0)
+               + (powered ? CORE_CURRENT_A : 0.0);
+
+    // -----------------------------------------------------------------------
     // Decision
     // -----------------------------------------------------------------------
 
     // The output is a decision only after the start-up, while the code
-    // selects one tap and both inputs lie in the input range. Elsewhere it is
-    // unknown, since the transistors give no figure there.
+    // selects one tap inside the input range and vin lies between the lower
+    // edge (or 0 V) and VDD. Elsewhere it is unknown, since the transistors
+    // give no figure there. Once known, it is unknown again only when these
+    // conditions fail, and its first decision, like every later one, falls
+    // due one delay after vin has left the hysteresis band.
     logic tick;
     real  last_ns;
     real  overdrive;
@@ -171,6 +177,7 @@ module kistra #(
     int   trip_k;
     real  trip_vdd;
     logic state;
+    logic target;
     logic decided;
     logic valid;
 
@@ -182,6 +189,7 @@ module kistra #(
         trip_k    = -1;
         trip_vdd  = -1.0;
         state     = 1'b0;
+        target    = 1'b0;
         decided   = 1'b0;
         out       = 1'bx;
     end
@@ -189,15 +197,16 @@ module kistra #(
     always #(STEP_NS) tick = !tick;
 
     // The decision falls due once the time over the delay at the overdrive
-    // of each interval, summed since the input crossed its trip point,
-    // reaches one. Inputs are steps here, so each interval since the last
-    // event is taken at the overdrive that held through it.
+    // of each interval, summed since vin crossed its trip point, reaches one.
+    // Inputs are steps here, so each interval since the last event is taken
+    // at the overdrive that held through it.
     always @(tick, started, vin, vdd, k) begin
-        if (decided && overdrive > 0.0)
-            progress += ($realtime - last_ns) * 1.0e-9 / delay(overdrive, !state);
+        if (overdrive > 0.0)
+            progress += ($realtime - last_ns) * 1.0e-9 / delay(overdrive, target);
         last_ns = $realtime;
         if (progress >= 1.0) begin
-            state    = !state;
+            state    = target;
+            decided  = 1'b1;
             progress = 0.0;
         end
 
@@ -214,8 +223,8 @@ module kistra #(
         end
 
         if (valid)
-            valid = vin       >= LOW_EDGE_V && vin       <= vdd - HEADROOM_V
-                 && threshold >= LOW_EDGE_V && threshold <= vdd - HEADROOM_V;
+            valid = threshold >= LOW_EDGE_V && threshold <= vdd - HEADROOM_V
+                 && vin >= ((LOW_EDGE_V < 0.0) ? LOW_EDGE_V : 0.0) && vin <= vdd;
 
         if (!valid) begin
             decided   = 1'b0;
@@ -223,18 +232,24 @@ module kistra #(
             progress  = 0.0;
             out       = 1'bx;
         end else begin
-            // first decision after an unknown output, static
-            if (!decided) begin
-                state    = vin > (rise_trip + fall_trip) / 2.0;
-                decided  = 1'b1;
-                progress = 0.0;
-            end
-            overdrive = state ? fall_trip - vin : vin - rise_trip;
-            if (overdrive <= 0.0) begin
+            if (vin > rise_trip) begin
+                if (!target)
+                    progress = 0.0;
+                target    = 1'b1;
+                overdrive = vin - rise_trip;
+            end else if (vin < fall_trip) begin
+                if (target)
+                    progress = 0.0;
+                target    = 1'b0;
+                overdrive = fall_trip - vin;
+            end else begin
                 overdrive = 0.0;
-                progress  = 0.0;
             end
-            out = state;
+            if (decided && target == state)
+                overdrive = 0.0;
+            if (overdrive <= 0.0)
+                progress = 0.0;
+            out = decided ? state : 1'bx;
         end
     end
 

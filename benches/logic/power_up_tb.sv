@@ -18,6 +18,12 @@ module power_up_tb;
     localparam real TICK_NS     = 1.0;
     localparam int  LISTED      = 20;
 
+    // Supply range and start-up limit of the specification, so that the
+    // window owes nothing to the model's own parameters
+    localparam real VDD_MINIMUM = 0.95;
+    localparam real VDD_MAXIMUM = 1.1;
+    localparam real STARTUP_NS  = 50.0e3;
+
     // Inputs move 5 ns and the test's samples fall 0.5 ns off the model's
     // 10 ns tick, so that neither shares a time step with the tick.
     localparam real PHASE_NS    = 5.0;
@@ -46,14 +52,14 @@ module power_up_tb;
     // -----------------------------------------------------------------------
 
     always @(vdd) begin
-        if (vdd < dut.VDD_MINIMUM_V)
+        if (vdd < VDD_MINIMUM || vdd > VDD_MAXIMUM)
             in_range_ns = -1.0;
         else if (in_range_ns < 0.0)
             in_range_ns = $realtime;
     end
 
     function automatic bit started();
-        return in_range_ns >= 0.0 && $realtime - in_range_ns >= dut.STARTUP_S * 1.0e9;
+        return in_range_ns >= 0.0 && $realtime - in_range_ns >= STARTUP_NS;
     endfunction
 
     // -----------------------------------------------------------------------
@@ -108,7 +114,7 @@ module power_up_tb;
 
         #(PHASE_NS);
         ramp_supply(VDD_V);
-        #(dut.STARTUP_S * 1.0e9 + DWELL_NS);
+        #(STARTUP_NS + DWELL_NS);
 
         for (int value = 0; value < CODES; value++) begin
             code = value[3:0];
