@@ -8,38 +8,48 @@ source [file join [file dirname [file normalize [info script]]] figures.tcl]
 lappend figures::words state ramp
 
 namespace eval model {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root                 [file dirname [file dirname [file normalize [info script]]]]
 
     # common modes of the fit as shares of VDD, and the held-out code
-    variable fit_shares       {0 0.125 0.25 0.375}
-    variable held_out_code    8
-    variable segments         48
-    variable codes            {0 8 15}
+    variable fit_shares           {0 0.125 0.25 0.375}
+    variable held_out_code        8
+    variable segments             48
+    variable codes                {0 8 15}
 
-    # delay steps
-    variable fit_overdrives   {0.005 0.02 0.05}
-    variable check_overdrive  0.01
-    variable overdrives       {0.005 0.01 0.02 0.05}
-    variable set_margin       0.03
-    variable edge_s           1.0e-6
-    variable delay_reference  0.01
-    variable integration_s    2.0e-9
-    variable longest_s        1.0e-3
-    variable fit_passes       40
-    variable fit_tolerance_s  1.0e-10
+    # delay steps, near and far
+    variable fit_overdrives       {0.005 0.02 0.05}
+    variable check_overdrive      0.01
+    variable overdrives           {0.005 0.01 0.02 0.05}
+    variable far_overdrives       {0.01 0.02}
+    variable far_fit_overdrive    0.01
+    variable far_check_overdrive  0.02
+    variable set_margin           0.03
+    variable edge_s               1.0e-6
+    variable delay_reference      0.01
+    variable integration_s        2.0e-9
+    variable longest_s            1.0e-3
+    variable fit_passes           40
+    variable fit_tolerance_s      1.0e-10
 
-    # exponent bounds of the power law
-    variable least_exponent   0.01
-    variable most_exponent    10.0
-    variable halvings         80
+    # exponent bounds of the power law, share bounds of the far term
+    variable least_exponent       0.01
+    variable most_exponent        10.0
+    variable least_share          -0.5
+    variable most_share           5.0
+    variable halvings             80
+
+    # largest distances of the model's search from its static trip points
+    # and of its step starts from the core's
+    variable search_tolerance     1.0e-4
+    variable start_tolerance      1.0e-3
 
     # reference settling
-    variable settle_share     0.05
-    variable least_reference  10.0e-9
+    variable settle_share         0.05
+    variable least_reference      10.0e-9
 
-    variable load_cell        sky130_fd_sc_hd__inv_1
-    variable load_library     sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    variable decks            {core ladder reference ip}
+    variable load_cell            sky130_fd_sc_hd__inv_1
+    variable load_library         sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    variable decks                {core ladder reference ip}
 
     variable units {
         OFFSET_V          V
@@ -54,6 +64,10 @@ namespace eval model {
         FALL_MINIMUM_S    s
         FALL_SCALE_S      s
         FALL_EXPONENT     1
+        RISE_FAR_SHARE    1
+        RISE_FAR_DEPTH_V  V
+        FALL_FAR_SHARE    1
+        FALL_FAR_DEPTH_V  V
         LOW_EDGE_V        V
         HEADROOM_V        V
         STARTUP_S         s
@@ -98,8 +112,16 @@ proc model::named {source script} {
     }
 }
 
+proc model::field {record key source} {
+    try {
+        return [figures::field $record $key]
+    } on error {message} {
+        error [string map [list run.log $source] $message]
+    }
+}
+
 proc model::number {record key source {limit 1e3}} {
-    set value [figures::field $record $key]
+    set value [field $record $key $source]
     if {abs($value) > $limit} {
         error "$source line [dict get $record line]: $key was never measured (mark $value)"
     }
@@ -312,6 +334,36 @@ proc model::edge_fit {overdrives delays swing} {
     error [format "edge fit: the model's step delays stay %.3g s from the measured ones after %d passes" $worst $fit_passes]
 }
 
+proc model::stretched {law share} {
+    lassign $law minimum scale exponent
+    return [list [expr {$minimum * (1.0 + $share)}] [expr {$scale * (1.0 + $share)}] $exponent]
+}
+
+# A far step starts deep beyond the other trip point, where the model slows
+# the near law by 1 + share. The share is found by halving, since the step
+# delay rises with it.
+proc model::far_share {law overdrive delay swing} {
+    variable least_share
+    variable most_share
+    variable halvings
+    set low  $least_share
+    set high $most_share
+    set fastest [step_delay [stretched $law $low] $overdrive $swing]
+    set slowest [step_delay [stretched $law $high] $overdrive $swing]
+    if {$delay < $fastest || $delay > $slowest} {
+        error [format "far share: no share from %g to %g gives the far step's delay of %.4g s" $low $high $delay]
+    }
+    for {set i 0} {$i < $halvings} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[step_delay [stretched $law $middle] $overdrive $swing] < $delay} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
 # ---------------------------------------------------------------------------
 # Block runs
 # ---------------------------------------------------------------------------
@@ -343,27 +395,48 @@ proc model::static_trips {text vdd} {
     return $trips
 }
 
-# Delays by overdrive and edge, each from the opposite level
-proc model::delays {text source} {
+# Delays of the near or far steps by overdrive and edge, each from the
+# opposite level, with the level that each step started from
+proc model::delays {text source start} {
     variable overdrives
-    set records [records $text delay $source]
-    set pairs [named $source {figures::edge_pairs $records overdrive}]
-    set result [dict create]
-    foreach overdrive $overdrives {
-        set found [key_of $pairs $overdrive]
-        if {$found eq {}} {
-            error "$source: no delay at $overdrive V overdrive"
+    variable far_overdrives
+    set wanted [expr {$start eq "far" ? $far_overdrives : $overdrives}]
+    set chosen {}
+    foreach record [records $text delay $source] {
+        set found [field $record start $source]
+        if {$found ni {near far}} {
+            error "$source line [dict get $record line]: start '$found' is neither near nor far"
         }
-        foreach edge {rise fall} {
-            set value [figures::field [dict get $pairs $found $edge] value]
-            if {$value <= 0} {
-                error "$source: overdrive $overdrive $edge: the output crossed before the input edge"
-            }
-            dict set result $overdrive $edge $value
+        if {$found eq $start} {
+            lappend chosen $record
         }
     }
-    if {[dict size $pairs] != [llength $overdrives]} {
-        error "$source: delays at [dict size $pairs] overdrives, not [llength $overdrives]"
+    if {[llength $chosen] == 0} {
+        error "$source: no $start delay step"
+    }
+    try {
+        set pairs [figures::edge_pairs $chosen overdrive]
+    } on error {message} {
+        error "$source: $start [string map [list run.log $source] $message]"
+    }
+    set result [dict create]
+    foreach overdrive $wanted {
+        set found [key_of $pairs $overdrive]
+        if {$found eq {}} {
+            error "$source: no $start delay at $overdrive V overdrive"
+        }
+        foreach edge {rise fall} {
+            set record [dict get $pairs $found $edge]
+            set value [field $record value $source]
+            if {$value <= 0} {
+                error "$source: $start overdrive $overdrive $edge: the output crossed before the input edge"
+            }
+            dict set result $overdrive $edge value $value
+            dict set result $overdrive $edge from [number $record from $source]
+        }
+    }
+    if {[dict size $pairs] != [llength $wanted]} {
+        error "$source: $start delays at [dict size $pairs] overdrives, not [llength $wanted]"
     }
     return $result
 }
@@ -498,6 +571,7 @@ proc model::parameters {core ladder reference vdd} {
     variable held_out_code
     variable segments
     variable fit_overdrives
+    variable far_fit_overdrive
     variable set_margin
 
     set trips [static_trips $core $vdd]
@@ -516,14 +590,33 @@ proc model::parameters {core ladder reference vdd} {
     lassign [quadratic $xs $hystereses] hysteresis_v hysteresis_slope hysteresis_curve
 
     set held_out [expr {($held_out_code + 1) * $vdd / $segments}]
-    set swing [expr {[dict get $trips $held_out rise] - [dict get $trips $held_out fall] + $set_margin}]
-    set delays [delays $core core.log]
+    set rise  [dict get $trips $held_out rise]
+    set fall  [dict get $trips $held_out fall]
+    set swing [expr {$rise - $fall + $set_margin}]
+    set near  [delays $core core.log near]
+    set far   [delays $core core.log far]
     foreach edge {rise fall} {
         set measured {}
         foreach overdrive $fit_overdrives {
-            lappend measured [dict get $delays $overdrive $edge]
+            lappend measured [dict get $near $overdrive $edge value]
         }
         set law($edge) [edge_fit $fit_overdrives $measured $swing]
+
+        # The depth is the far start's distance from the other trip point.
+        set from [dict get $far $far_fit_overdrive $edge from]
+        if {$edge eq "rise"} {
+            set depth($edge) [expr {$fall - $from}]
+            set far_swing    [expr {$rise - $from}]
+        } else {
+            set depth($edge) [expr {$from - $rise}]
+            set far_swing    [expr {$from - $fall}]
+        }
+        if {$depth($edge) <= $set_margin} {
+            error [format "core.log: the far %s step starts %.2f mV beyond the other trip point, no deeper than the near steps' %.2f mV" \
+                $edge [expr {1e3 * $depth($edge)}] [expr {1e3 * $set_margin}]]
+        }
+        set stretch($edge) [far_share $law($edge) $far_fit_overdrive \
+            [dict get $far $far_fit_overdrive $edge value] $far_swing]
     }
 
     set edges    [input_range $core]
@@ -543,6 +636,10 @@ proc model::parameters {core ladder reference vdd} {
         FALL_MINIMUM_S    [lindex $law(fall) 0] \
         FALL_SCALE_S      [lindex $law(fall) 1] \
         FALL_EXPONENT     [lindex $law(fall) 2] \
+        RISE_FAR_SHARE    $stretch(rise) \
+        RISE_FAR_DEPTH_V  $depth(rise) \
+        FALL_FAR_SHARE    $stretch(fall) \
+        FALL_FAR_DEPTH_V  $depth(fall) \
         LOW_EDGE_V        [dict get $edges low_edge_v] \
         HEADROOM_V        [dict get $edges headroom_v] \
         STARTUP_S         [reference $reference] \
@@ -550,13 +647,39 @@ proc model::parameters {core ladder reference vdd} {
         SEGMENT_OHM       [dict get $ladder segment] \
         SWITCH_OHM        [dict get $ladder switch] \
         INPUT_CURRENT_A   [dict get $currents input]]
-    return [dict create parameters $parameters trips $trips delays $delays \
+    return [dict create parameters $parameters trips $trips \
+        delays [dict create near $near far $far] \
         currents $currents ladder $ladder held_out $held_out]
 }
 
 # ---------------------------------------------------------------------------
 # Comparison
 # ---------------------------------------------------------------------------
+
+# Static trip points of the model by code, read from its own state
+proc model::model_statics {text} {
+    variable codes
+    set statics [dict create]
+    foreach record [records $text static model.log] {
+        set code [expr {int([field $record code model.log])}]
+        set edge [field $record edge model.log]
+        if {$edge ni {rise fall}} {
+            error "model.log line [dict get $record line]: edge '$edge' is neither rise nor fall"
+        }
+        if {[dict exists $statics $code $edge]} {
+            error "model.log: the static $edge trip point of code $code is reported twice"
+        }
+        dict set statics $code $edge [number $record value model.log]
+    }
+    foreach code $codes {
+        foreach edge {rise fall} {
+            if {![dict exists $statics $code $edge]} {
+                error "model.log: no static $edge trip point at code $code"
+            }
+        }
+    }
+    return $statics
+}
 
 # Model trip points by code, from a search that never lost its set state
 # and found its trip point inside the window
@@ -611,49 +734,79 @@ proc model::ip_trips {text} {
     return $trips
 }
 
+# The search waits a limited time at each probe and so reads slightly
+# outward, so the figures take the model's static trip points, and the
+# search only has to agree with them.
+proc model::search_check {statics searched} {
+    variable search_tolerance
+    dict for {code edges} $statics {
+        dict for {edge static} $edges {
+            set search [dict get $searched $code $edge]
+            if {abs($search - $static) > $search_tolerance} {
+                error [format "model.log: code %d %s: the search finds %.4f mV, %+.4f mV from the static trip point %.4f mV" \
+                    $code $edge [expr {1e3 * $search}] [expr {1e3 * ($search - $static)}] [expr {1e3 * $static}]]
+            }
+        }
+    }
+}
+
 proc model::compare {fitted ip model} {
     variable codes
     variable held_out_code
     variable check_overdrive
+    variable far_check_overdrive
+    variable start_tolerance
     set lines {}
 
-    set ip_trips    [ip_trips $ip]
-    set model_trips [model_trips $model]
+    set ip_trips [ip_trips $ip]
+    set statics  [model_statics $model]
+    set searched [model_trips $model]
+    search_check $statics $searched
     set worst 0.0
     foreach code $codes {
         foreach edge {rise fall} {
             set transistors [dict get $ip_trips $code $edge]
-            set modelled    [dict get $model_trips $code $edge]
+            set modelled    [dict get $statics $code $edge]
+            set search      [dict get $searched $code $edge]
             set error [expr {1e3 * ($modelled - $transistors)}]
             set worst [expr {max($worst, abs($error))}]
-            lappend lines [format "code %2d  %-4s  whole IP %8.3f mV  model %8.3f mV  error %7.3f mV" \
-                $code $edge [expr {1e3 * $transistors}] [expr {1e3 * $modelled}] $error]
+            lappend lines [format "code %2d  %-4s  whole IP %8.3f mV  model %8.3f mV  error %7.3f mV  search %+.3f mV" \
+                $code $edge [expr {1e3 * $transistors}] [expr {1e3 * $modelled}] $error \
+                [expr {1e3 * ($search - $modelled)}]]
         }
     }
     set trip_error $worst
 
     set held_out [dict get $fitted held_out]
     set core_hysteresis  [expr {[dict get $fitted trips $held_out rise] - [dict get $fitted trips $held_out fall]}]
-    set model_hysteresis [expr {[dict get $model_trips $held_out_code rise] - [dict get $model_trips $held_out_code fall]}]
+    set model_hysteresis [expr {[dict get $statics $held_out_code rise] - [dict get $statics $held_out_code fall]}]
     set hyst_error [expr {1e3 * abs($model_hysteresis - $core_hysteresis)}]
     lappend lines [format "code %d  hysteresis  core %.3f mV  model %.3f mV" $held_out_code \
         [expr {1e3 * $core_hysteresis}] [expr {1e3 * $model_hysteresis}]]
 
-    set core_delays  [dict get $fitted delays]
-    set model_delays [delays $model model.log]
     set delay_error 0.0
-    dict for {overdrive edges} $model_delays {
-        foreach edge {rise fall} {
-            set transistors [dict get $core_delays $overdrive $edge]
-            set modelled    [dict get $edges $edge]
-            set share [expr {100.0 * ($modelled - $transistors) / $transistors}]
-            set note ""
-            if {[same $overdrive $check_overdrive]} {
-                set delay_error [expr {max($delay_error, abs($share))}]
-                set note "  held out"
+    foreach start {near far} check [list $check_overdrive $far_check_overdrive] {
+        set core_delays  [dict get $fitted delays $start]
+        set model_delays [delays $model model.log $start]
+        dict for {overdrive edges} $model_delays {
+            foreach edge {rise fall} {
+                set transistors [dict get $core_delays $overdrive $edge value]
+                set modelled    [dict get $edges $edge value]
+                set core_from   [dict get $core_delays $overdrive $edge from]
+                set model_from  [dict get $edges $edge from]
+                if {abs($model_from - $core_from) > $start_tolerance} {
+                    error [format "model.log: the %s %s step at %g V overdrive starts at %.4f V, the core's at %.4f V" \
+                        $start $edge $overdrive $model_from $core_from]
+                }
+                set share [expr {100.0 * ($modelled - $transistors) / $transistors}]
+                set note ""
+                if {[same $overdrive $check]} {
+                    set delay_error [expr {max($delay_error, abs($share))}]
+                    set note "  held out"
+                }
+                lappend lines [format "delay %-4s %4.1f mV  %-4s  core %.4f us  model %.4f us  error %+.2f %%%s" \
+                    $start [expr {1e3 * $overdrive}] $edge [expr {1e6 * $transistors}] [expr {1e6 * $modelled}] $share $note]
             }
-            lappend lines [format "delay %4.1f mV  %-4s  core %.4f us  model %.4f us  error %+.2f %%%s" \
-                [expr {1e3 * $overdrive}] $edge [expr {1e6 * $transistors}] [expr {1e6 * $modelled}] $share $note]
         }
     }
 
@@ -729,12 +882,13 @@ proc model::search_order {codes} {
     return [list {*}[lsearch -all -inline -not -exact $codes $held_out_code] $held_out_code]
 }
 
-proc model::testbench {template parameters vdd codes overdrives} {
+proc model::testbench {template parameters vdd codes overdrives far_overdrives} {
     return [string map [list \
-        @parameters@  [localparams $parameters] \
-        @supply@      $vdd \
-        @codes@       [join [search_order $codes] {, }] \
-        @overdrives@  [join $overdrives {, }]] $template]
+        @parameters@      [localparams $parameters] \
+        @supply@          $vdd \
+        @codes@           [join [search_order $codes] {, }] \
+        @overdrives@      [join $overdrives {, }] \
+        @far_overdrives@  [join $far_overdrives {, }]] $template]
 }
 
 proc model::run {command log} {
@@ -753,6 +907,7 @@ proc model::main {} {
     variable decks
     variable codes
     variable overdrives
+    variable far_overdrives
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq {}} {
             error "$name is not set"
@@ -780,7 +935,7 @@ proc model::main {} {
     write_text model_parameters.txt "[join [parameter_lines $parameters] \n]\n"
 
     write_text testbench.sv [testbench [read_text [file join $root benches model testbench.sv]] \
-        $parameters $vdd $codes $overdrives]
+        $parameters $vdd $codes $overdrives $far_overdrives]
     run [list iverilog -g2012 -o model.vvp testbench.sv \
         [file join $root model kistra.sv] [file join $root rtl kistra_decoder.sv]] iverilog.log
     run [list vvp -n model.vvp] model.log

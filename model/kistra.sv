@@ -23,6 +23,13 @@ module kistra #(
     parameter real FALL_SCALE_S      =  1.680e-6,
     parameter real FALL_EXPONENT     =  0.8350,
 
+    // Delay stretch against the depth of the state before, from 30 mV to
+    // the far depth
+    parameter real RISE_FAR_SHARE    =  0.2072,
+    parameter real RISE_FAR_DEPTH_V  =  0.1815,
+    parameter real FALL_FAR_SHARE    =  0.2752,
+    parameter real FALL_FAR_DEPTH_V  =  0.2565,
+
     // Input range, lower edge and distance of the upper edge below VDD
     parameter real LOW_EDGE_V        = -0.28,
     parameter real HEADROOM_V        =  0.09,
@@ -56,6 +63,7 @@ module kistra #(
 
     localparam int  SEGMENTS     = 48;
     localparam real OVERDRIVE_V  = 10.0e-3;
+    localparam real NEAR_DEPTH_V = 30.0e-3;
 
     // -----------------------------------------------------------------------
     // Tap selection
@@ -113,10 +121,27 @@ module kistra #(
              + HYSTERESIS_CURVE * common_mode * common_mode;
     endfunction
 
-    function automatic real delay(input real overdrive, input logic rising);
-        if (rising)
-            return RISE_MINIMUM_S + RISE_SCALE_S * (OVERDRIVE_V / overdrive) ** RISE_EXPONENT;
-        return FALL_MINIMUM_S + FALL_SCALE_S * (OVERDRIVE_V / overdrive) ** FALL_EXPONENT;
+    function automatic real delay(input real overdrive, input logic rising, input real depth);
+        real near;
+        real share;
+        real far_depth;
+        real reach;
+        if (rising) begin
+            near      = RISE_MINIMUM_S + RISE_SCALE_S * (OVERDRIVE_V / overdrive) ** RISE_EXPONENT;
+            share     = RISE_FAR_SHARE;
+            far_depth = RISE_FAR_DEPTH_V;
+        end else begin
+            near      = FALL_MINIMUM_S + FALL_SCALE_S * (OVERDRIVE_V / overdrive) ** FALL_EXPONENT;
+            share     = FALL_FAR_SHARE;
+            far_depth = FALL_FAR_DEPTH_V;
+        end
+        if (depth <= NEAR_DEPTH_V)
+            reach = 0.0;
+        else if (depth >= far_depth)
+            reach = 1.0;
+        else
+            reach = (depth - NEAR_DEPTH_V) / (far_depth - NEAR_DEPTH_V);
+        return near * (1.0 + share * reach);
     endfunction
 
     // -----------------------------------------------------------------------
@@ -167,6 +192,12 @@ module kistra #(
     // give no figure there. Once known, it is unknown again only when these
     // conditions fail, and its first decision, like every later one, falls
     // due one delay after vin has left the hysteresis band.
+    //
+    // A decided state keeps its depth, the farthest vin has gone beyond the
+    // trip point that set it. The delay of the next decision grows by up to
+    // the edge's far share of the near law as the depth rises from 30 mV to
+    // the far depth, since a step from deep in the input range starts the
+    // off side of the pair from nearly no current.
     logic tick;
     real  last_ns;
     real  overdrive;
@@ -174,6 +205,8 @@ module kistra #(
     real  threshold;
     real  rise_trip;
     real  fall_trip;
+    real  depth;
+    real  beyond;
     int   trip_k;
     real  trip_vdd;
     logic state;
@@ -186,6 +219,7 @@ module kistra #(
         last_ns   = 0.0;
         overdrive = 0.0;
         progress  = 0.0;
+        depth     = 0.0;
         trip_k    = -1;
         trip_vdd  = -1.0;
         state     = 1'b0;
@@ -202,12 +236,13 @@ module kistra #(
     // at the overdrive that held through it.
     always @(tick, started, vin, vdd, k) begin
         if (overdrive > 0.0)
-            progress += ($realtime - last_ns) * 1.0e-9 / delay(overdrive, target);
+            progress += ($realtime - last_ns) * 1.0e-9 / delay(overdrive, target, depth);
         last_ns = $realtime;
         if (progress >= 1.0) begin
             state    = target;
             decided  = 1'b1;
             progress = 0.0;
+            depth    = 0.0;
         end
 
         valid = started && k > 0;
@@ -230,6 +265,7 @@ module kistra #(
             decided   = 1'b0;
             overdrive = 0.0;
             progress  = 0.0;
+            depth     = 0.0;
             out       = 1'bx;
         end else begin
             if (vin > rise_trip) begin
@@ -249,6 +285,11 @@ module kistra #(
                 overdrive = 0.0;
             if (overdrive <= 0.0)
                 progress = 0.0;
+            if (decided) begin
+                beyond = state ? vin - rise_trip : fall_trip - vin;
+                if (beyond > depth)
+                    depth = beyond;
+            end
             out = decided ? state : 1'bx;
         end
     end

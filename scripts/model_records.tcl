@@ -94,7 +94,7 @@ proc records::supply {path} {
 # Records
 # ---------------------------------------------------------------------------
 
-# Trip and delay records, closed by the $finish of vvp
+# Trip, static and delay records, closed by the $finish of vvp
 proc records::check {text source overdrives} {
     variable codes
     set finished 0
@@ -109,7 +109,7 @@ proc records::check {text source overdrives} {
         }
         if {[regexp {^\S+:\d+: \$finish called at \d+ \(\S+\)$} $line]} {
             set finished 1
-        } elseif {![regexp {^(trip|delay) } $line]} {
+        } elseif {![regexp {^(trip|static|delay) } $line]} {
             error "$source line $number: unparsed line '$line'"
         }
     }
@@ -121,14 +121,17 @@ proc records::check {text source overdrives} {
     set model::codes      $codes
     set model::overdrives $overdrives
     try {
-        set trips  [model::model_trips $text]
-        set delays [model::delays $text $source]
+        set trips   [model::model_trips $text]
+        set statics [model::model_statics $text]
+        model::search_check $statics $trips
+        set near    [model::delays $text $source near]
+        set far     [model::delays $text $source far]
     } on error {message} {
         error [string map [list model.log $source] $message]
     } finally {
         lassign $saved model::codes model::overdrives
     }
-    return [list [expr {2 * [dict size $trips]}] [expr {2 * [dict size $delays]}]]
+    return [list [expr {2 * [dict size $statics]}] [expr {2 * ([dict size $near] + [dict size $far])}]]
 }
 
 proc records::corner {corner runs output overdrives} {
@@ -147,7 +150,7 @@ proc records::corner {corner runs output overdrives} {
     set raw [file join $work vvp.log]
     model::write_text $bench [model::testbench \
         [model::read_text [file join $root benches model testbench.sv]] \
-        $parameters $vdd $codes $overdrives]
+        $parameters $vdd $codes $overdrives $model::far_overdrives]
     set started [clock milliseconds]
     model::run [list iverilog -g2012 -o $program $bench \
         [file join $root model kistra.sv] [file join $root rtl kistra_decoder.sv]] \
@@ -186,6 +189,7 @@ proc records::main {arguments} {
     puts [format "records  codes %d to %d both ways, %d overdrives from %g to %g mV" \
         [lindex $codes 0] [lindex $codes end] [llength $overdrives] \
         [expr {1e3 * [lindex $overdrives 0]}] [expr {1e3 * [lindex $overdrives end]}]]
+    puts [format "records  far steps at %s mV" [join [lmap value $model::far_overdrives {format %g [expr {1e3 * $value}]}] { and }]]
     file mkdir $output
     set started [clock milliseconds]
     foreach corner $corners {

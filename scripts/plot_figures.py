@@ -52,7 +52,7 @@ def records(path, keyword, strict=False):
         line = line.strip()
         tokens = line.split()
         if not tokens or tokens[0] != keyword:
-            if strict and line and not FINISH.match(line) and tokens[0] not in ('trip', 'delay'):
+            if strict and line and not FINISH.match(line) and tokens[0] not in ('trip', 'static', 'delay'):
                 raise LogError('%s line %d: unparsed line %r' % (path, number, line))
             continue
         record = {'line': number}
@@ -141,8 +141,18 @@ def static_trips(path, key):
     return trips
 
 
+# Near steps only, from 30 mV beyond the other trip point
 def delays(path, strict=False):
-    pairs = edge_pairs(path, records(path, 'delay', strict), 'overdrive')
+    found = []
+    for record in records(path, 'delay', strict):
+        start = field(path, record, 'start')
+        if start not in ('near', 'far'):
+            raise LogError("%s line %d: start '%s' is neither near nor far" % (path, record['line'], start))
+        if start == 'near':
+            found.append(record)
+    if not found:
+        raise LogError('%s holds no near delay step' % path)
+    pairs = edge_pairs(path, found, 'overdrive')
     result = {}
     for overdrive, edges in pairs.items():
         for edge, record in edges.items():
@@ -188,13 +198,11 @@ def run_name(path, bench):
     return str(path)
 
 
+# The model's static trip points, which its search only cross-checks
 def records_trips(path):
-    found = records(path, 'trip', strict=True)
+    found = records(path, 'static', strict=True)
     trips = {}
     for record in found:
-        if field(path, record, 'failures') != 0:
-            raise LogError('%s line %d: %d probes did not reach a decided state'
-                           % (path, record['line'], record['failures']))
         code = int(field(path, record, 'code'))
         edge = field(path, record, 'edge')
         vdd = field(path, record, 'vdd')

@@ -170,6 +170,25 @@ test edge-fit-lag {the fitted law is faster than the step delays it meets} {
     expr {[model::law_delay $law 0.005] < [lindex $delays 0]}
 } 1
 
+test stretched-law {a share stretches the minimum and scale alike} {
+    rounded [model::stretched {0.8e-6 1.6e-6 0.85} 0.25]
+} {1e-06 2e-06 0.85}
+
+test far-share-known {the share whose far step delay was given is found} {
+    set law {0.78e-6 1.57e-6 0.866}
+    set delay [model::step_delay [model::stretched $law 0.2] 0.01 0.196]
+    format %.4f [model::far_share $law 0.01 $delay 0.196]
+} 0.2000
+
+test far-share-none {a far step as fast as the near law gives no share} {
+    set law {0.78e-6 1.57e-6 0.866}
+    format %.4f [expr {abs([model::far_share $law 0.01 [model::step_delay $law 0.01 0.196] 0.196])}]
+} 0.0000
+
+test far-share-out-of-range {a far step far faster than the near law fails} -body {
+    model::far_share {0.78e-6 1.57e-6 0.866} 0.01 1.0e-6 0.196
+} -returnCodes error -match glob -result {far share: no share from -0.5 to 5 gives the far step's delay of 1e-06 s}
+
 # ---------------------------------------------------------------------------
 # Parameters from block runs
 # ---------------------------------------------------------------------------
@@ -197,10 +216,64 @@ test parameters-delay {delay laws of both edges from 5, 20 and 50 mV} {
 } {{7.8e-07 1.57e-06 0.866} {7e-07 1.65e-06 0.84}}
 
 test parameters-edges-swapped {rise and fall delays swapped swap the laws} {
-    set text [swap [case model_core.log] delay "edge=rise before=1.3e-05" "edge=fall before=0.99999"]
+    set text [swap [case model_core.log] delay "start=near edge=rise before=1.3e-05" "start=near edge=fall before=0.99999"]
     set parameters [dict get [fitted $text] parameters]
     rounded [list [dict get $parameters RISE_EXPONENT] [dict get $parameters FALL_EXPONENT]] 3
 } {0.84 0.866}
+
+# The canned far steps were made with shares of 0.25 and 0.3.
+test parameters-far {far shares from the 10 mV far steps, depths from their starts} {
+    set parameters [dict get [fitted] parameters]
+    set values {}
+    foreach name {RISE_FAR_SHARE FALL_FAR_SHARE RISE_FAR_DEPTH_V FALL_FAR_DEPTH_V} {
+        lappend values [dict get $parameters $name]
+    }
+    rounded $values
+} {0.25 0.3 0.1827 0.2543}
+
+test parameters-far-held-out {the 20 mV far steps move no far share} {
+    set text [regsub {(overdrive=0.02 start=far edge=fall [^\n]*value=)\S+} [case model_core.log] {\13.0e-06}]
+    set parameters [dict get [fitted $text] parameters]
+    rounded [list [dict get $parameters RISE_FAR_SHARE] [dict get $parameters FALL_FAR_SHARE]]
+} {0.25 0.3}
+
+test parameters-near-law-alone {the far steps move no near law} {
+    set text [string map {value=3.408225e-06 value=4.0e-06} [case model_core.log]]
+    set parameters [dict get [fitted $text] parameters]
+    rounded [list [dict get $parameters RISE_MINIMUM_S] [dict get $parameters RISE_SCALE_S] [dict get $parameters RISE_EXPONENT]] 3
+} {7.8e-07 1.57e-06 0.866}
+
+test parameters-far-lost {a far step that never decided fails} -body {
+    fitted [regsub {(overdrive=0.01 start=far edge=fall [^\n]*value=)\S+} [case model_core.log] {\11e+09}]
+} -returnCodes error -result {core.log: far overdrive 0.01 fall: no output crossing was found}
+
+test parameters-far-missing {a log without far steps fails} -body {
+    fitted [regsub -all {delay overdrive=\S+ start=far [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log: no far delay step}
+
+test parameters-far-overdrive-missing {a far overdrive left out fails} -body {
+    fitted [regsub -all {delay overdrive=0.02 start=far [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log: no far delay at 0.02 V overdrive}
+
+test parameters-far-not-set {a far step whose output started low fails} -body {
+    fitted [string map {"start=far edge=fall before=0.99999" "start=far edge=fall before=1.3e-05"} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log: far overdrive 0.0* fall: the output was not at the opposite level*}
+
+test parameters-far-shallow {a far step that starts no deeper than a near one fails} -body {
+    fitted [string map {"start=far edge=rise before=1.3e-05 value=3.408225e-06 from=0 " "start=far edge=rise before=1.3e-05 value=3.408225e-06 from=0.16 "} [case model_core.log]]
+} -returnCodes error -result {core.log: the far rise step starts 22.66 mV beyond the other trip point, no deeper than the near steps' 30.00 mV}
+
+test parameters-far-start-unmeasured {a far start from a failed measure fails} -body {
+    fitted [string map {"value=3.533313e-06 from=0.45" "value=3.533313e-06 from=1e+09"} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log line *: from was never measured*}
+
+test parameters-start-unknown {a delay step that is neither near nor far fails} -body {
+    fitted [string map {"overdrive=0.05 start=near edge=rise" "overdrive=0.05 start=mid edge=rise"} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log line *: start 'mid' is neither near nor far}
+
+test parameters-start-missing {a delay step without its start fails} -body {
+    fitted [string map {"overdrive=0.05 start=near edge=rise" "overdrive=0.05 edge=rise"} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log line *: no field 'start'}
 
 test parameters-others {range, start-up, currents and ladder} {
     set parameters [dict get [fitted] parameters]
@@ -233,16 +306,16 @@ test parameters-extra-mode {a common mode more than asked for fails} -body {
 } -returnCodes error -result {core.log: trip points at 6 common modes, not 5}
 
 test parameters-delay-not-set {a delay step whose output started high fails} -body {
-    fitted [string map {"overdrive=0.02 edge=rise before=1.3e-05" "overdrive=0.02 edge=rise before=0.99999"} [case model_core.log]]
-} -returnCodes error -match glob -result {core.log: overdrive 0.02 rise: the output was not at the opposite level*}
+    fitted [string map {"overdrive=0.02 start=near edge=rise before=1.3e-05" "overdrive=0.02 start=near edge=rise before=0.99999"} [case model_core.log]]
+} -returnCodes error -match glob -result {core.log: near overdrive 0.02 rise: the output was not at the opposite level*}
 
 test parameters-delay-lost {a delay step that never decided fails} -body {
-    fitted [regsub {(overdrive=0.005 edge=fall [^\n]*value=)\S+} [case model_core.log] {\11e+09}]
-} -returnCodes error -match glob -result {core.log: overdrive 0.005 fall: no output crossing was found}
+    fitted [regsub {(overdrive=0.005 start=near edge=fall [^\n]*value=)\S+} [case model_core.log] {\11e+09}]
+} -returnCodes error -result {core.log: near overdrive 0.005 fall: no output crossing was found}
 
 test parameters-delay-missing {an overdrive left out fails} -body {
-    fitted [regsub -all {delay overdrive=0.01 [^\n]*\n} [case model_core.log] {}]
-} -returnCodes error -result {core.log: no delay at 0.01 V overdrive}
+    fitted [regsub -all {delay overdrive=0.01 start=near [^\n]*\n} [case model_core.log] {}]
+} -returnCodes error -result {core.log: no near delay at 0.01 V overdrive}
 
 test parameters-current-undecided {a current state the output did not reach fails} -body {
     fitted [string map {"expect=0 out=1.3e-05" "expect=0 out=0.5"} [case model_core.log]]
@@ -318,27 +391,66 @@ test compare-figures {trip, hysteresis, delay and tap figures} {
     list [figure $lines trip_error_mv] [figure $lines hyst_error_mv] [figure $lines delay_error_pct] [figure $lines tap_error_mv]
 } {0.25 0.05 3 0.3}
 
+test compare-static-trips {the figures take the static trip points, not the search} {
+    set text [string map {value=0.327547333 value=0.327497333 value=0.1957515 value=0.1958015} [case model_run.log]]
+    set lines [model::compare [fitted] [case model_ip.log] $text]
+    list [figure $lines trip_error_mv] [figure $lines hyst_error_mv]
+} {0.25 0.05}
+
 test compare-trip-first {the worst trip error is found at code 0 too} {
-    set text [regsub {(code=0 edge=rise failures=0 value=)\S+} [case model_run.log] {\10.0283}]
+    set text [string map {value=0.0276003889 value=0.0283 value=0.0276303889 value=0.0283} [case model_run.log]]
     figure [model::compare [fitted] [case model_ip.log] $text] trip_error_mv
 } 0.7196
+
+test compare-search-off {a search more than 0.1 mV from the static trip point fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {value=0.1957515 value=0.1958315} [case model_run.log]]
+} -returnCodes error -result {model.log: code 8 rise: the search finds 195.8315 mV, +0.1100 mV from the static trip point 195.7215 mV}
+
+test compare-static-missing {a model log without the static trip points of code 0 fails} -body {
+    model::compare [fitted] [case model_ip.log] [regsub -all {static code=0 [^\n]*\n} [case model_run.log] {}]
+} -returnCodes error -result {model.log: no static rise trip point at code 0}
+
+test compare-static-unread {a static trip point the testbench could not read fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {"static code=8 edge=fall value=0.18264025" "static code=8 edge=fall value=1e+09"} [case model_run.log]]
+} -returnCodes error -result {model.log line 12: value was never measured (mark 1e+09)}
+
+test compare-static-twice {a static trip point reported twice fails} -body {
+    model::compare [fitted] [case model_ip.log] "[case model_run.log]static code=8 edge=rise value=0.1957215 vdd=1\n"
+} -returnCodes error -result {model.log: the static rise trip point of code 8 is reported twice}
 
 test compare-delay-rise {the worse delay edge is found on the rise too} {
     set text [string map {value=2.790919e-06 value=2.901e-06} [case model_run.log]]
     format %.2f [figure [model::compare [fitted] [case model_ip.log] $text] delay_error_pct]
 } 6.02
 
-test compare-held-out {only the 10 mV delay counts} {
-    set text [string map {value=1.288411e-06 value=1.5e-06} [case model_run.log]]
+test compare-held-out {only the near 10 mV and far 20 mV delays count} {
+    set text [string map {value=1.288411e-06 value=1.5e-06 value=3.412347e-06 value=3.8e-06} [case model_run.log]]
     figure [model::compare [fitted] [case model_ip.log] $text] delay_error_pct
 } 3
+
+test compare-far-held-out {the far 20 mV delay counts} {
+    set text [string map {value=2.538261e-06 value=2.4e-06} [case model_run.log]]
+    format %.2f [figure [model::compare [fitted] [case model_ip.log] $text] delay_error_pct]
+} 6.39
+
+test compare-far-start {a model far step that starts elsewhere than the core's fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {"value=2.538261e-06 from=0.45" "value=2.538261e-06 from=0.4"} [case model_run.log]]
+} -returnCodes error -result {model.log: the far fall step at 0.02 V overdrive starts at 0.4000 V, the core's at 0.4500 V}
+
+test compare-far-lost {a model far step that never decided fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {value=2.517083e-06 value=1e+09} [case model_run.log]]
+} -returnCodes error -result {model.log: far overdrive 0.02 rise: no output crossing was found}
+
+test compare-far-unprepared {a model step whose opposite state was never set fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {"start=far edge=rise before=0.0 value=3.412347e-06" "start=far edge=rise before=0.5 value=3.412347e-06"} [case model_run.log]]
+} -returnCodes error -match glob -result {model.log: far overdrive 0.01 rise: the output was not at the opposite level*}
 
 test compare-set-lost {a model search whose probes lost their set state fails} -body {
     model::compare [fitted] [case model_ip.log] [string map {"code=8 edge=fall failures=0" "code=8 edge=fall failures=2"} [case model_run.log]]
 } -returnCodes error -result {model.log: code 8 fall: 2 probes did not reach a decided state}
 
 test compare-window-edge {a model trip point at the edge of its window fails} -body {
-    model::compare [fitted] [case model_ip.log] [regsub {(code=15 edge=rise failures=0 value=)\S+} [case model_run.log] {\10.39332}]
+    model::compare [fitted] [case model_ip.log] [regsub {(trip code=15 edge=rise failures=0 value=)\S+} [case model_run.log] {\10.39332}]
 } -returnCodes error -match glob -result {model.log: code 15 rise: the trip point 0.3933 V lies at the edge*}
 
 test compare-model-missing {a model log without code 15 fails} -body {
@@ -351,7 +463,7 @@ test compare-ip-lost {a whole-IP trip point never found fails} -body {
 
 test compare-model-delay-lost {a model step that never decided fails} -body {
     model::compare [fitted] [case model_ip.log] [string map {value=2.654210e-06 value=1e+09} [case model_run.log]]
-} -returnCodes error -result {model.log: overdrive 0.01 fall: no output crossing was found}
+} -returnCodes error -result {model.log: near overdrive 0.01 fall: no output crossing was found}
 
 # ---------------------------------------------------------------------------
 # Runs and files
@@ -387,12 +499,24 @@ test testbench-filled {the testbench takes the codes and overdrives of the bench
         dict set parameters $name 1.0
     }
     set template [model::read_text [file join $here .. benches model testbench.sv]]
-    set bench [model::testbench $template $parameters 0.95 $model::codes $model::overdrives]
-    list [regexp -all {@[a-z]+@} $bench] \
+    set bench [model::testbench $template $parameters 0.95 $model::codes $model::overdrives $model::far_overdrives]
+    list [regexp -all {@[a-z_]+@} $bench] \
          [regexp -inline {int  selected_codes\[\] = '\{[^\}]*\};} $bench] \
          [regexp -inline {real overdrives\[\]     = '\{[^\}]*\};} $bench] \
+         [regexp -inline {real far_overdrives\[\] = '\{[^\}]*\};} $bench] \
          [regexp -inline {SUPPLY_V\s+= [^;]*;} $bench]
-} {0 {{int  selected_codes[] = '{0, 15, 8};}} {{real overdrives[]     = '{0.005, 0.01, 0.02, 0.05};}} {{SUPPLY_V        = 0.95;}}}
+} {0 {{int  selected_codes[] = '{0, 15, 8};}} {{real overdrives[]     = '{0.005, 0.01, 0.02, 0.05};}} {{real far_overdrives[] = '{0.01, 0.02};}} {{SUPPLY_V        = 0.95;}}}
+
+test testbench-parameters {every parameter of the model reaches the testbench's instance} {
+    set template [model::read_text [file join $here .. benches model testbench.sv]]
+    set missing {}
+    dict for {name unit} $model::units {
+        if {![regexp "\\.$name\\s+\\($name\\)" $template]} {
+            lappend missing $name
+        }
+    }
+    set missing
+} {}
 
 test load-cell-kit {the load inverter is taken from the kit's library} {
     set pdk [makeDirectory pdk]

@@ -15,21 +15,29 @@ proc case {name} {
     return $text
 }
 
-# Sixteen codes 5 mV either side of the tap at 1.0 V, a delay at each
-# overdrive, and the closing line of vvp
+# Sixteen codes 5 mV either side of the tap at 1.0 V, searched 20 uV
+# outward, a near delay at each overdrive, the far delays, and the closing
+# line of vvp
 proc records_log {} {
     set lines {}
     foreach code $records::codes {
         set tap [expr {($code + 1) / 48.0}]
         foreach {edge shift} {rise 0.005 fall -0.005} {
+            set static [expr {$tap + $shift}]
             lappend lines [format "trip code=%d edge=%s failures=0 value=%.9g low=%.9g high=%.9g vdd=1" \
-                $code $edge [expr {$tap + $shift}] [expr {$tap - 0.06}] [expr {$tap + 0.06}]]
+                $code $edge [expr {$static + 0.004 * $shift}] [expr {$tap - 0.06}] [expr {$tap + 0.06}]]
+            lappend lines [format "static code=%d edge=%s value=%.9g vdd=1" $code $edge $static]
         }
     }
     foreach overdrive [records::overdrives] {
         set delay [expr {0.8e-6 + 1.6e-6 * pow(0.01 / $overdrive, 0.85)}]
-        lappend lines "delay overdrive=[format %.4g $overdrive] edge=rise before=0 value=$delay vdd=1"
-        lappend lines "delay overdrive=[format %.4g $overdrive] edge=fall before=1 value=$delay vdd=1"
+        lappend lines "delay overdrive=[format %.4g $overdrive] start=near edge=rise before=0.0 value=$delay from=0.15 vdd=1"
+        lappend lines "delay overdrive=[format %.4g $overdrive] start=near edge=fall before=1.0 value=$delay from=0.22 vdd=1"
+    }
+    foreach overdrive $model::far_overdrives {
+        set delay [expr {1.25 * (0.8e-6 + 1.6e-6 * pow(0.01 / $overdrive, 0.85))}]
+        lappend lines "delay overdrive=$overdrive start=far edge=rise before=0.0 value=$delay from=0 vdd=1"
+        lappend lines "delay overdrive=$overdrive start=far edge=fall before=1.0 value=$delay from=0.45 vdd=1"
     }
     lappend lines {testbench.sv:227: $finish called at 71783370000 (1ps)}
     return "[join $lines \n]\n"
@@ -86,7 +94,7 @@ test overdrives-printed {the testbench's four digits print each overdrive as lis
 test parameters-read {every parameter of the model is read} {
     set parameters [records::parameters [parameter_file [good_parameters]]]
     list [dict size $parameters] [dict get $parameters SWITCH_OHM]
-} {19 1.000000e+00}
+} {23 1.000000e+00}
 
 test parameters-missing-file {a corner without its parameter file fails} -body {
     records::parameters /nonexistent/model_parameters.txt
@@ -94,7 +102,7 @@ test parameters-missing-file {a corner without its parameter file fails} -body {
 
 test parameters-unparsed {a line that is no parameter fails} -body {
     records::parameters [parameter_file "[good_parameters]fit ended early\n"]
-} -returnCodes error -match glob -result {*model_parameters.txt line 20: unparsed line 'fit ended early'}
+} -returnCodes error -match glob -result {*model_parameters.txt line 24: unparsed line 'fit ended early'}
 
 test parameters-missing {a parameter left out fails} -body {
     records::parameters [parameter_file [regsub -line {^HEADROOM_V .*$} [good_parameters] {}]]
@@ -102,11 +110,11 @@ test parameters-missing {a parameter left out fails} -body {
 
 test parameters-unit {a parameter in another unit fails} -body {
     records::parameters [parameter_file [regsub -line {^(STARTUP_S .*)  s$} [good_parameters] {\1  us}]]
-} -returnCodes error -match glob -result {*model_parameters.txt line 15: STARTUP_S is given in us, not s}
+} -returnCodes error -match glob -result {*model_parameters.txt line 19: STARTUP_S is given in us, not s}
 
 test parameters-twice {a parameter given twice fails} -body {
     records::parameters [parameter_file "[good_parameters]OFFSET_V 1.0 V\n"]
-} -returnCodes error -match glob -result {*model_parameters.txt line 20: OFFSET_V is given twice}
+} -returnCodes error -match glob -result {*model_parameters.txt line 24: OFFSET_V is given twice}
 
 test supply-core {the supply is that of the core's trip lines} {
     records::supply [makeFile [case model_core.log] core.log]
@@ -122,7 +130,7 @@ test supply-mixed {trip lines at two supplies fail} -body {
 
 test check-clean {a whole log counts every trip point and delay} {
     check [records_log]
-} {32 24}
+} {32 28}
 
 test check-restores {the model bench's lists are left as they were} {
     check [records_log]
@@ -131,7 +139,7 @@ test check-restores {the model bench's lists are left as they were} {
 
 test check-unparsed {a line that is no record fails} -body {
     check [string map {"trip code=3 edge=fall" "WARNING: step\ntrip code=3 edge=fall"} [records_log]]
-} -returnCodes error -result {vvp.log line 8: unparsed line 'WARNING: step'}
+} -returnCodes error -result {vvp.log line 15: unparsed line 'WARNING: step'}
 
 test check-unfinished {a run without its closing line fails} -body {
     check [regsub {testbench.sv:\d+: [^\n]*\n} [records_log] {}]
@@ -139,7 +147,7 @@ test check-unfinished {a run without its closing line fails} -body {
 
 test check-after-finish {a line after the closing line fails} -body {
     check "[records_log]trip code=3 edge=rise\n"
-} -returnCodes error -match glob -result {vvp.log line 58: 'trip code=3 edge=rise' follows the $finish}
+} -returnCodes error -match glob -result {vvp.log line 94: 'trip code=3 edge=rise' follows the $finish}
 
 test check-lost-state {a search whose probes lost their set state fails} -body {
     check [string map {"code=12 edge=rise failures=0" "code=12 edge=rise failures=3"} [records_log]]
@@ -151,10 +159,22 @@ test check-missing-code {a log without code 11 fails} -body {
 
 test check-missing-delay {a log without the 100 mV delays fails} -body {
     check [regsub -all {delay overdrive=0.1 [^\n]*\n} [records_log] {}]
-} -returnCodes error -result {vvp.log: no delay at 0.1 V overdrive}
+} -returnCodes error -result {vvp.log: no near delay at 0.1 V overdrive}
 
 test check-lost-delay {a step that never decided fails} -body {
-    check [regsub {(delay overdrive=0.0241 edge=fall before=1 value=)\S+} [records_log] {\11e+09}]
-} -returnCodes error -result {vvp.log: overdrive 0.0241 fall: no output crossing was found}
+    check [regsub {(delay overdrive=0.0241 start=near edge=fall before=1.0 value=)\S+} [records_log] {\11e+09}]
+} -returnCodes error -result {vvp.log: near overdrive 0.0241 fall: no output crossing was found}
+
+test check-missing-far {a log without the far steps fails} -body {
+    check [regsub -all {delay overdrive=\S+ start=far [^\n]*\n} [records_log] {}]
+} -returnCodes error -result {vvp.log: no far delay step}
+
+test check-missing-static {a log without the static trip points of code 11 fails} -body {
+    check [regsub -all {static code=11 [^\n]*\n} [records_log] {}]
+} -returnCodes error -result {vvp.log: no static rise trip point at code 11}
+
+test check-search-off {a search more than 0.1 mV from the static trip point fails} -body {
+    check [regsub {(trip code=5 edge=fall failures=0 value=)\S+} [records_log] {\10.1}]
+} -returnCodes error -match glob -result {vvp.log: code 5 fall: the search finds 100.0000 mV*}
 
 cleanupTests

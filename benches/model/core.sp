@@ -46,9 +46,13 @@ cwire_vbp  vbp  0  20f
 *
 * At the code 8 tap inp then steps from 30 mV beyond the other static trip
 * point to 5, 10, 20 and 50 mV beyond each static trip point, with 1 us
-* edges, as the near run of the delay bench does. The delay runs from the edge
-* midpoint to out crossing VDD/2. The input and supply currents are taken
-* in the two states set 30 mV beyond the trip points.
+* edges, as the near run of the delay bench does. As its far run does, inp
+* also steps to 10 and 20 mV beyond from the ends of the input range: from
+* 0 V, or 30 mV below the falling trip point where that is lower, and from
+* VDD - 0.55 V, or 30 mV above the rising trip point where that is higher.
+* The delay runs from the edge midpoint to out crossing VDD/2. The input and
+* supply currents are taken in the two states set 30 mV beyond the trip
+* points.
 *
 * The input range is found by the full sweep of the input-range bench at the
 * corner's VDD, in 10 mV steps, so its edges are those of that bench.
@@ -94,6 +98,7 @@ let eighth  = supply/8
 let quarter = supply/4
 let three   = 3*supply/8
 let tap8    = 9*supply/48
+let top     = supply - 0.55
 
 * Vectors made here live in the constant plot, so every later pass sees them.
 let previous_rise = 0
@@ -119,6 +124,10 @@ let trip          = vector(4)
 let steps         = 0
 let k             = 0
 let cm            = 0
+let set_low       = 1e9
+let set_high      = 1e9
+let far_low       = 1e9
+let far_high      = 1e9
 
 foreach cm 0 $&eighth $&quarter $&three $&tap8
   alter @vinn[pwl] = [ 0 0 20u $cm ]
@@ -230,14 +239,18 @@ end
 * Delay against overdrive, input and supply current
 * ---------------------------------------------------------------------------
 
-* Each overdrive takes 160 us: the rise step at its start, the set high at
-* 40 us, the fall step at 80 us and the set low at 120 us. The steps run at
+* Each near overdrive takes 160 us: the rise step at its start, the set high
+* at 40 us, the fall step at 80 us and the set low at 120 us. Each far
+* overdrive takes 160 us too: the far low at its start, the rise step at
+* 40 us, the far high at 80 us and the fall step at 120 us. The steps run at
 * 50 ns at most, because the 0.5 us of the delay bench puts the 10 mV delay
 * 9 % short at tt.
 let lost = (abs($tap8_rise) gt 1e3) + (abs($tap8_fall) gt 1e3)
 if lost = 0
   let set_low  = $tap8_fall - 0.03
   let set_high = $tap8_rise + 0.03
+  let far_low  = min(0, set_low)
+  let far_high = max(top, set_high)
   alter @vinn[pwl] = [ 0 0 20u $&tap8 ]
   set points = ( 0 0 20u $&set_low $&opening $&set_low )
   let t = opening
@@ -255,10 +268,24 @@ if lost = 0
     let t          = t + period
     set points = ( $points $&t_rise_end $&step_high $&t_high $&step_high $&t_high_end $&set_high $&t_fall $&set_high $&t_fall_end $&step_low $&t_low $&step_low $&t_low_end $&set_low $&t $&set_low )
   end
+  foreach overdrive 0.01 0.02
+    let step_high = $tap8_rise + $overdrive
+    let step_low  = $tap8_fall - $overdrive
+    let t_low      = t + edge
+    let t_rise     = t + period/4
+    let t_rise_end = t_rise + edge
+    let t_high     = t + period/2
+    let t_high_end = t_high + edge
+    let t_fall     = t + 3*period/4
+    let t_fall_end = t_fall + edge
+    let t          = t + period
+    set points = ( $points $&t_low $&far_low $&t_rise $&far_low $&t_rise_end $&step_high $&t_high $&step_high $&t_high_end $&far_high $&t_fall $&far_high $&t_fall_end $&step_low $&t $&step_low )
+  end
   alter @vinp[pwl] = [ $points ]
   tran 0.05u $&t 0 0.05u
 end
 
+* near steps
 let t = opening
 foreach overdrive 0.005 0.01 0.02 0.05
   let t_rise = t
@@ -283,8 +310,37 @@ foreach overdrive 0.005 0.01 0.02 0.05
     let fall_before = found_before
     let fall_delay  = found_cross - t_fall - edge/2
   end
-  echo "delay overdrive=$overdrive edge=rise before=$&rise_before value=$&rise_delay vdd=$&supply"
-  echo "delay overdrive=$overdrive edge=fall before=$&fall_before value=$&fall_delay vdd=$&supply"
+  echo "delay overdrive=$overdrive start=near edge=rise before=$&rise_before value=$&rise_delay from=$&set_low vdd=$&supply"
+  echo "delay overdrive=$overdrive start=near edge=fall before=$&fall_before value=$&fall_delay from=$&set_high vdd=$&supply"
+  let t = t + period
+end
+
+* far steps
+foreach overdrive 0.01 0.02
+  let t_rise = t + period/4
+  let t_high = t + period/2
+  let t_fall = t + 3*period/4
+  let t_end  = t + period
+  let rise_before = 1e9
+  let rise_delay  = 1e9
+  let fall_before = 1e9
+  let fall_delay  = 1e9
+  if lost = 0
+    let found_before = 1e9
+    let found_cross  = 1e9
+    meas tran found_before find v(out) at=$&t_rise
+    meas tran found_cross  when v(out)=$&half rise=1 from=$&t_rise to=$&t_high
+    let rise_before = found_before
+    let rise_delay  = found_cross - t_rise - edge/2
+    let found_before = 1e9
+    let found_cross  = 1e9
+    meas tran found_before find v(out) at=$&t_fall
+    meas tran found_cross  when v(out)=$&half fall=1 from=$&t_fall to=$&t_end
+    let fall_before = found_before
+    let fall_delay  = found_cross - t_fall - edge/2
+  end
+  echo "delay overdrive=$overdrive start=far edge=rise before=$&rise_before value=$&rise_delay from=$&far_low vdd=$&supply"
+  echo "delay overdrive=$overdrive start=far edge=fall before=$&fall_before value=$&fall_delay from=$&far_high vdd=$&supply"
   let t = t + period
 end
 

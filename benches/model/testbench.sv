@@ -24,6 +24,7 @@ module testbench;
     localparam real WINDOW_V        = 0.06;
     localparam real RESET_V         = 0.02;
     localparam real SET_V           = 0.03;
+    localparam real FAR_HEADROOM_V  = 0.55;
     localparam real SET_WAIT_NS     = 40.0e3;
     localparam real STEP_WAIT_NS    = 200.0e3;
     localparam real COARSE_V        = 1.0e-3;
@@ -50,6 +51,10 @@ module testbench;
         .FALL_MINIMUM_S    (FALL_MINIMUM_S),
         .FALL_SCALE_S      (FALL_SCALE_S),
         .FALL_EXPONENT     (FALL_EXPONENT),
+        .RISE_FAR_SHARE    (RISE_FAR_SHARE),
+        .RISE_FAR_DEPTH_V  (RISE_FAR_DEPTH_V),
+        .FALL_FAR_SHARE    (FALL_FAR_SHARE),
+        .FALL_FAR_DEPTH_V  (FALL_FAR_DEPTH_V),
         .LOW_EDGE_V        (LOW_EDGE_V),
         .HEADROOM_V        (HEADROOM_V),
         .STARTUP_S         (STARTUP_S),
@@ -74,12 +79,16 @@ module testbench;
     always @(out)
         changed_ns = $realtime;
 
-    // Longest delay of the model at an overdrive, doubled
+    // Longest delay of the model at an overdrive, from any depth, doubled
     function automatic real probe_wait_ns(input real overdrive);
         real rise;
         real fall;
         rise = RISE_MINIMUM_S + RISE_SCALE_S * (10.0e-3 / overdrive) ** RISE_EXPONENT;
         fall = FALL_MINIMUM_S + FALL_SCALE_S * (10.0e-3 / overdrive) ** FALL_EXPONENT;
+        if (RISE_FAR_SHARE > 0.0)
+            rise *= 1.0 + RISE_FAR_SHARE;
+        if (FALL_FAR_SHARE > 0.0)
+            fall *= 1.0 + FALL_FAR_SHARE;
         return 2.0e9 * ((rise > fall) ? rise : fall);
     endfunction
 
@@ -153,16 +162,44 @@ module testbench;
                  tap - WINDOW_V, tap + WINDOW_V, SUPPLY_V);
     endtask
 
-    // Step from SET_V beyond the other trip point to an overdrive beyond
-    // its own, delay from the edge midpoint.
-    task automatic step(input logic rising, input real rise_trip, input real fall_trip,
-                        input real overdrive);
+    // The model's own trip points are read once its output has decided at
+    // the selected tap, or marked 1e9.
+    task automatic statics(input int selected, output real rise_trip, output real fall_trip);
+        if ((out === 1'b0 || out === 1'b1) && dut.trip_k == selected + 1 && dut.trip_vdd == vdd) begin
+            rise_trip = dut.rise_trip;
+            fall_trip = dut.fall_trip;
+        end else begin
+            rise_trip = 1.0e9;
+            fall_trip = 1.0e9;
+        end
+        $display("static code=%0d edge=rise value=%.9g vdd=%.6g", selected, rise_trip, SUPPLY_V);
+        $display("static code=%0d edge=fall value=%.9g vdd=%.6g", selected, fall_trip, SUPPLY_V);
+    endtask
+
+    // A near step starts SET_V beyond the other trip point and a far one at
+    // the end of the input range, as in the core's run. Each step first sets
+    // the opposite state, so that the start state's depth is that of the
+    // start alone. The delay runs from the edge midpoint.
+    task automatic step(input logic rising, input logic far, input real rise_trip,
+                        input real fall_trip, input real overdrive);
+        real  from;
         real  started;
+        logic prepared;
         logic set_level;
         real  delay;
-        move(rising ? fall_trip - SET_V : rise_trip + SET_V);
+        if (!far)
+            from = rising ? fall_trip - SET_V : rise_trip + SET_V;
+        else if (rising)
+            from = (fall_trip - SET_V < 0.0) ? fall_trip - SET_V : 0.0;
+        else
+            from = (rise_trip + SET_V > SUPPLY_V - FAR_HEADROOM_V) ? rise_trip + SET_V
+                                                                   : SUPPLY_V - FAR_HEADROOM_V;
+        move(rising ? rise_trip + SET_V : fall_trip - SET_V);
+        settle(rising, SET_WAIT_NS);
+        prepared = out === rising;
+        move(from);
         settle(!rising, SET_WAIT_NS);
-        set_level = out;
+        set_level = prepared ? out : 1'bx;
         started = $realtime;
         move(rising ? rise_trip + overdrive : fall_trip - overdrive);
         settle(rising, STEP_WAIT_NS);
@@ -170,9 +207,10 @@ module testbench;
             delay = (changed_ns - started - EDGE_NS / 2.0) * 1.0e-9;
         else
             delay = 1.0e9;
-        $display("delay overdrive=%.4g edge=%s before=%0d value=%.9g vdd=%.6g",
-                 overdrive, rising ? "rise" : "fall", (set_level === 1'b1) ? 1 : 0,
-                 delay, SUPPLY_V);
+        $display("delay overdrive=%.4g start=%0s edge=%s before=%.1f value=%.9g from=%.9g vdd=%.6g",
+                 overdrive, far ? "far" : "near", rising ? "rise" : "fall",
+                 (set_level === 1'b1) ? 1.0 : (set_level === 1'b0) ? 0.0 : 0.5,
+                 delay, from, SUPPLY_V);
     endtask
 
     // -----------------------------------------------------------------------
@@ -181,11 +219,12 @@ module testbench;
 
     int  selected_codes[] = '{@codes@};
     real overdrives[]     = '{@overdrives@};
+    real far_overdrives[] = '{@far_overdrives@};
     real rise_trip;
     real fall_trip;
     int  failures;
 
-    // The last code's trip points set the steps.
+    // The last code's static trip points set the steps.
     initial begin
         vdd  = 0.0;
         vin  = 0.0;
@@ -200,11 +239,16 @@ module testbench;
         foreach (selected_codes[i]) begin
             search(selected_codes[i], 1'b1, rise_trip, failures);
             search(selected_codes[i], 1'b0, fall_trip, failures);
+            statics(selected_codes[i], rise_trip, fall_trip);
         end
 
         foreach (overdrives[i]) begin
-            step(1'b1, rise_trip, fall_trip, overdrives[i]);
-            step(1'b0, rise_trip, fall_trip, overdrives[i]);
+            step(1'b1, 1'b0, rise_trip, fall_trip, overdrives[i]);
+            step(1'b0, 1'b0, rise_trip, fall_trip, overdrives[i]);
+        end
+        foreach (far_overdrives[i]) begin
+            step(1'b1, 1'b1, rise_trip, fall_trip, far_overdrives[i]);
+            step(1'b0, 1'b1, rise_trip, fall_trip, far_overdrives[i]);
         end
         $finish;
     end
