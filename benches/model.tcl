@@ -891,6 +891,25 @@ proc model::testbench {template parameters vdd codes overdrives far_overdrives} 
         @far_overdrives@  [join $far_overdrives {, }]] $template]
 }
 
+# The model's defaults are its typical fit, so at tt each is held to the fit
+# of the run, and a design change that moves a parameter shows up here.
+proc model::stale_defaults {source parameters} {
+    set text [read_text $source]
+    set stale {}
+    dict for {name value} $parameters {
+        if {![regexp "parameter real\\s+$name\\s*=\\s*(\[^,\\s\]+)" $text -> default]} {
+            error "[file tail $source]: no default for $name"
+        }
+        if {![string is double -strict $default]} {
+            error "[file tail $source]: the default of $name is '$default'"
+        }
+        if {abs($default - $value) > max(1e-3 * abs($value), 1e-15)} {
+            lappend stale $name
+        }
+    }
+    return $stale
+}
+
 proc model::run {command log} {
     if {[catch {exec {*}$command >& $log} message]} {
         error "[lindex $command 0] failed, see [file tail $log]: $message"
@@ -955,6 +974,13 @@ proc model::main {} {
     puts [format "string current %.4g uA" [expr {1e6 * [dict get $fitted ladder current]}]]
     foreach line [compare $fitted $log(ip) $log(model)] {
         puts $line
+    }
+    if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "tt"} {
+        set stale [stale_defaults [file join $root model kistra.sv] $parameters]
+        foreach name $stale {
+            puts "stale default $name"
+        }
+        puts "stale_defaults = [llength $stale]"
     }
 }
 

@@ -309,26 +309,31 @@ Figure                                 Limit       Value       Run
 Self-checking bench failures           0           0           ``logic``
 Unknown outputs after power-up         0           0           ``logic``
 Routing and DRC violations             0           0           ``flow``
-Worst setup slack (ns)                 at least 0  17.825      ``flow``
-Worst hold slack (ns)                  at least 0  0.459       ``flow``
+Worst setup slack (ns)                 at least 0  5.372       ``flow``
+Worst hold slack (ns)                  at least 0  0.778       ``flow``
 =====================================  ==========  ==========  ==========
 
 The bench drives every code in Icarus Verilog and in Verilator, with ``vin``
 half a step above and below the ideal tap in both orders, and checks that
 exactly the code's select line is high, 112 checks in each simulator. The
 power-up test in Icarus ramps the supply from 0 V and counts every unknown
-value on ``out`` and on any select line once the code is defined, and on
-``out`` once the supply has been in range for the reference's start-up time.
-Verilator has no unknown state, so the power-up test runs in Icarus only.
+value on any select line once the code is defined, and on ``out`` once the
+supply has been between 0.95 and 1.1 V for 50 us, the start-up limit of the
+specification. The window is the bench's own, so a model whose start-up ran
+past that limit would be counted. Verilator has no unknown state, so the
+power-up test runs in Icarus only.
 
 The flow runs with a virtual clock of 100 ns, 40 ns of input and output
 delay, a 10 fF load on each select line and a 5 % derate. It times the kit's
-sky130_fd_sc_hd Liberty at ss, 100 C, 1.60 V and at ff, −40 C, 1.95 V,
-since the kit's Liberty starts at 1.28 V. The slack is therefore at the
-kit's corners, and operation of the same cells at 0.95 V is shown by the
+sky130_fd_sc_hd Liberty at ss, −40 C, 1.28 V, the lowest supply for which
+the kit gives a Liberty, and at ff, −40 C, 1.95 V. The slack is therefore at
+the kit's corners, and operation of the same cells at 0.95 V is shown by the
 transistor benches, which simulate the synthesised decoder powered from the
-IP's own ``vdd``. The routed decoder has 49 cells (16 logic cells, 20 port
-buffers and 13 tap cells) of 410 um² in a 40 by 40 um die.
+IP's own ``vdd``. The select lines drive the ladder's switches and no
+register, so nothing asks a hold time of them, and the hold slack, the
+shortest path less its derate, cannot fall below zero. The routed decoder
+has 49 cells (16 logic cells, 20 port buffers and 13 tap cells) of 410 um²
+in a 40 by 40 um die.
 
 5 Typical curves
 ================
@@ -344,7 +349,7 @@ overdrive are too long for CI, so they are drawn from the model only.
 
    Trip point less ideal tap against code. The whole IP's transistors at tt
    (``transfer``) sit 5.97 to 6.00 mV either side of each tap, and the model
-   lies on them within 0.04 mV. The model gives 4.9 mV at ss_cold and 7.4
+   lies on them within 0.02 mV. The model gives 4.9 mV at ss_cold and 7.4
    to 7.8 mV at ff_hot.
 
 .. figure:: figures/hysteresis_common_mode.png
@@ -356,9 +361,10 @@ overdrive are too long for CI, so they are drawn from the model only.
 
 .. figure:: figures/delay_overdrive.png
 
-   Delay against overdrive, from the core's steps in the ``model`` bench at
-   the code 8 tap (5, 10, 20 and 50 mV) and the model's power law. At 5 mV
-   the rise takes 4.08 us at tt and 5.00 us at ss_cold.
+   Delay against overdrive, from the core's near steps of 5, 10, 20 and
+   50 mV at the code 8 tap in the ``model`` bench, and the model's near law.
+   At 5 mV the rise takes 4.08 us at tt and 5.00 us at ss_cold. Steps from
+   the end of the input range take 21 to 32 % longer (section 7).
 
 .. figure:: figures/input_current.png
 
@@ -403,53 +409,73 @@ hysteresis each a quadratic in the tap voltage. A decision falls due when
 the time spent beyond a trip point, each interval divided by the delay at
 its overdrive, sums to one, with the delay
 
-    t(V_od) = t_min + t_scale (10 mV / V_od)^n
+    t(V_od, d) = (t_min + t_scale (10 mV / V_od)^n) (1 + s min(1, max(0, (d − 30 mV) / (d_far − 30 mV))))
 
-for each edge. The output is unknown below 0.95 V, during the reference's
-start-up time after the supply enters its range, when the code selects no
-single tap, and when ``vin`` or the tap lies outside the input range.
+for each edge, where d is the depth of the state being left, the farthest
+that ``vin`` went beyond the other trip point while in it. A near step, from
+30 mV beyond the other trip point, takes the first factor alone, and a step
+from the end of the input range takes up to 1 + s times as long. The output
+is unknown outside the supply range of 0.95 to 1.1 V, during the
+reference's start-up time after the supply enters it, when the code selects
+no single tap, when the tap lies outside the input range, and when ``vin``
+lies below the lower edge of the input range (or 0 V) or above VDD. Between
+those bounds ``vin`` may lie outside the input range and still decides by
+its side of the tap, as the transistors do. After an unknown output the
+model stays unknown while ``vin`` lies inside the hysteresis band, and its
+first decision falls due one near delay after ``vin`` leaves it. Outside
+the supply range ``idd`` counts the string alone.
 
 The ``model`` bench fits every parameter at each corner from runs of the
 core with the reference, of the ladder with the decoder, and of the
 reference alone, never from the whole IP. Offset and hysteresis come from
-static trip points at inn = 0, 1/8, 1/4 and 3/8 of VDD, the delay from steps
-of 5, 20 and 50 mV, the input range from the ``icmr`` method, the segment
+static trip points at inn = 0, 1/8, 1/4 and 3/8 of VDD, the near delay from
+steps of 5, 20 and 50 mV and the depth term from a far step of 10 mV, all
+at the code 8 tap, the input range from the ``icmr`` method, the segment
 from the string current and the switch as the mean of the rest of each
-tap's resistance. The bench then runs the model in Icarus and compares it
-with the transistors. The table gives its figures and the main parameters
-at each corner.
+tap's resistance. The bench then runs the model in Icarus and compares its
+static trip points and its delays with the transistors, at a common mode
+and at overdrives that the fit leaves out. The table gives its figures and
+the main parameters at each corner.
 
 =====================================  ==========  ==========  ==========
 Figure or parameter                    ss_cold     tt          ff_hot
 =====================================  ==========  ==========  ==========
-Trip point against the whole IP (mV)   0.039       0.037       0.214
-Hysteresis at the code 8 tap (mV)      0.048       0.051       0.004
-  against the core, left out of fit
-Delay at 10 mV against the core (%)    0.53        0.81        0.62
-  left out of the fit
+Trip point against the whole IP (mV)   0.012       0.015       0.203
+Hysteresis at the code 8 tap against   0.005       0.003       0.049
+the core (mV)
+Delay against the core, near 10 mV     2.79        2.53        2.18
+and far 20 mV, worse (%)
 Hysteresis at 0 V (mV)                 9.82        11.95       15.71
 Offset at 0 V (mV)                     0.001       0.000       −0.071
 Rise delay, t_min (us)                 0.914       0.781       0.610
 Rise delay, t_scale (us)               1.999       1.568       1.255
 Rise delay, n                          0.867       0.866       0.814
+Rise delay, s                          0.212       0.207       0.224
+Rise delay, d_far (mV)                 173         182         199
+Fall delay, s                          0.274       0.275       0.321
+Fall delay, d_far (mV)                 217         257         336
 Reference and core current (uA)        1.454       2.035       3.075
-Segment R_seg (kOhm)                   114.2    103.2       91.5
-Switch R_sw (kOhm)                     8.26     4.83        3.39
+Segment R_seg (kOhm)                   114.2       103.2       91.5
+Switch R_sw (kOhm)                     8.26        4.83        3.39
 Input current I_in (pA)                −7.19       −5.55       −2.78
 Start-up (us)                          12.1        8.3         5.9
 =====================================  ==========  ==========  ==========
 
-The specification holds the trip point to 3 mV of the extracted
-transistors at codes 0, 8 and 15 at typical, both directions, and the
-project's own rows hold the hysteresis to 1 mV and the delay to 10 % at
-every corner. The largest trip point error, 0.21 mV at ff_hot, is at
-code 0, whose tap (23 mV at 1.1 V) lies where the core's hysteresis falls
-from 15.75 mV at 0 V to 14.9 mV at 0.14 V, a bend that the quadratic
-follows only roughly. The switch resistance rises with the tap voltage (from 2.3 to
-12 kOhm at tt), which the constant term leaves out. At an input current of a
-few pA this moves a trip point by less than 0.1 uV. The model takes one
-input current, the mean of the two states at the code 8 tap, while the
-``iin`` bench reports the larger state.
+The specification holds the trip point to 3 mV of the extracted transistors
+at codes 0, 8 and 15 at typical, both directions. The project's own rows
+hold the hysteresis at the code 8 tap to 0.2 mV, the delay to 10 % and the
+model's defaults to the typical fit within 0.1 %, and the bench fails when
+its search of the model's trip points lies more than 0.1 mV from the static
+ones. The largest trip point error, 0.20 mV at ff_hot, is at code 0, whose
+tap (23 mV at 1.1 V) lies where the core's hysteresis falls from 15.75 mV at
+0 V to 14.9 mV at 0.14 V, a bend that the quadratic follows only roughly.
+The depth term grows only up to the depth of the far step that fixed it, so
+a step from deeper still, such as the fall at code 0 from the top of the
+range, may read a few percent fast. The switch resistance rises with the
+tap voltage (from 2.3 to 12 kOhm at tt), which the constant term leaves out.
+At an input current of a few pA this moves a trip point by less than
+0.1 uV. The model takes one input current, the mean of the two states at the
+code 8 tap, while the ``iin`` bench reports the larger state.
 
 8 Application notes
 ===================

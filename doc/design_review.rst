@@ -13,7 +13,9 @@ were entered with it, and finding 23 concerns the model and its bench and
 was entered with them. The change of the hysteresis stage was reviewed by one
 reviewer who had no part in it, which gave findings 24 to 26, and the drawn
 core by another, reading its scripts, configurations, extraction and runs,
-which gave the findings from 27 on. Each row below gives the failing case, its
+which gave findings 27 to 32. The model, logic and flow benches were read by
+a third, who reran their decks, the model and the timing on copies, which
+gave the findings from 33 on. Each row below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named here is a bench of ``signoff/kistra.toml`` unless it says
 otherwise, and its state is the one in section 2.
@@ -245,9 +247,9 @@ otherwise, and its state is the one in section 2.
        corner hold the model's hysteresis at the code 8 tap and its delay
        at 10 mV, which the fit leaves out, against the core's, so that CI
        makes the parameters at each corner.
-     - ``model`` at tt, ss_cold and ff_hot: trip points within 0.037,
-       0.039 and 0.214 mV of the whole IP, hysteresis within 0.051, 0.048
-       and 0.004 mV, delay within 0.81, 0.53 and 0.62 %
+     - ``model`` at tt, ss_cold and ff_hot: trip points within 0.015,
+       0.012 and 0.203 mV of the whole IP, hysteresis within 0.003, 0.005
+       and 0.049 mV, delay within 2.53, 2.79 and 2.18 %
        (``model_agreement``, ``model_hysteresis``, ``model_delay``).
    * - 24
      - The delay from an input held at an end of the input range, 0 V under
@@ -348,6 +350,92 @@ otherwise, and its state is the one in section 2.
      - The table follows the design notes, and ``make offset-300`` was run
        again on the extracted core.
      - ``make preamp`` and ``make offset-300``.
+
+   * - 33
+     - The model's output was unknown with ``vin`` above VDD less the
+       headroom, where the transistors decide (whole IP at ss_cold, code 15,
+       ``vin`` at 0.80 and 0.95 V gives ``out`` high), and read 0 there in
+       Verilator. It also decided at 1.5 V and gave no supply current at
+       0.949 V.
+     - high
+     - The input-range edges apply to the tap, where the decision is made,
+       and ``vin`` decides by its side of the tap between the lower edge (or
+       0 V) and VDD. The supply range is 0.95 to 1.1 V, and outside it
+       ``idd`` counts the string alone.
+     - ``logic`` (both simulators) and ``model`` at the three corners.
+   * - 34
+     - The delay law was fitted and compared on near steps only, while the
+       far steps from the end of the input range take about 30 % longer:
+       the fall at code 0, 10 mV, took 3.61 us on the whole IP at tt against
+       the model's 2.86 us.
+     - medium
+     - The model slows each decision by the depth of the state that it
+       leaves, a share of the near delay that grows up to the depth of a far
+       step. The share is fitted from far steps of 10 mV at the code 8 tap,
+       and the far steps of 20 mV are left out of the fit and compared in
+       ``model_delay`` beside the near 10 mV steps (within 2.8 %).
+     - ``model`` at the three corners (``model_delay``).
+   * - 35
+     - ``model_hysteresis`` at 1 mV could not see the common-mode terms of
+       the hysteresis, since a constant hysteresis passed it at every corner
+       (0.87 mV at ff_hot).
+     - medium
+     - The row holds the hysteresis to 0.2 mV. A copy of the model with a
+       constant hysteresis read 0.87 or 0.25 mV at ff_hot, so it fails.
+     - ``model`` at the three corners.
+   * - 36
+     - The model's trip search waited twice the delay at 50 uV, so it
+       stopped 25 to 35 uV outside each trip point, and the printed trip and
+       hysteresis errors were mostly that bias.
+     - low
+     - The trip and hysteresis figures come from the model's static trip
+       points, and the bench fails when its search lies more than 0.1 mV
+       from them (at most 0.029 mV at the three corners).
+     - ``model`` at the three corners.
+   * - 37
+     - The power-up test took its window from the model's own start-up
+       parameter, so a model whose start-up took 1 ms still counted no
+       unknown output.
+     - low
+     - The window is the bench's own, 50 us after the supply enters 0.95 to
+       1.1 V, the start-up limit of the specification. A copy of the model
+       with a 60 us start-up counted 11906 unknown samples.
+     - ``logic`` (``logic_reset``).
+   * - 38
+     - The flow's slow corner, ss at 100 C and 1.60 V, is not the kit's
+       slowest Liberty. At ss, −40 C, 1.28 V the routed decoder had
+       11.31 ns of setup slack against 17.95 ns.
+     - low
+     - The flow repairs and times at ss, −40 C, 1.28 V and at ff, −40 C,
+       1.95 V. The worst setup slack is 5.372 ns and the worst hold slack
+       0.778 ns.
+     - ``flow``.
+   * - 39
+     - ``flow_hold`` cannot fail, since the minimum input and output delays
+       are zero on a combinational path.
+     - low
+     - None is possible without a requirement that nothing asks for. The
+       select lines drive the ladder's switches and no register, which the
+       constraints and the KISTRA datasheet, section 4.3, now say.
+     - ``flow``.
+   * - 40
+     - The model's first decision after an unknown output was immediate and
+       static, also with ``vin`` inside the hysteresis band, where the IP's
+       state is not defined.
+     - low
+     - The model stays unknown while ``vin`` lies inside the band, and its
+       first decision falls due one delay after ``vin`` leaves it.
+     - ``logic`` and ``model``.
+   * - 41
+     - The model testbench printed an unknown level before a step as 0, so a
+       step from an unknown state could pass, and nothing compares the
+       model's defaults with the typical fit, so the logic bench could run a
+       stale model after a design change.
+     - low
+     - An unknown level before a step now prints 0.5 and fails the bench.
+       The own row ``model_defaults`` holds every default of the model to
+       the typical fit of the same run within 0.1 %.
+     - ``model`` at tt (``model_defaults``) and the three corners.
 
 2 State of the runs
 ===================

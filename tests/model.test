@@ -53,6 +53,26 @@ proc swap {text keyword first second} {
 }
 
 # ---------------------------------------------------------------------------
+# Defaults
+# ---------------------------------------------------------------------------
+
+proc model_source {} {
+    return [file join $::here .. model kistra.sv]
+}
+
+test defaults-current {defaults within 0.1 % of the fit are not stale} {
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 11.951e-3 STARTUP_S 8.325e-6]
+} {}
+
+test defaults-stale {a default 1 % off the fit is stale} {
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 12.07e-3 STARTUP_S 8.325e-6]
+} {HYSTERESIS_V}
+
+test defaults-missing {a fitted parameter with no default fails} -body {
+    model::stale_defaults [model_source] [dict create NO_SUCH_PARAMETER 1.0]
+} -returnCodes error -result {kistra.sv: no default for NO_SUCH_PARAMETER}
+
+# ---------------------------------------------------------------------------
 # Least squares
 # ---------------------------------------------------------------------------
 

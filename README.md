@@ -52,16 +52,16 @@ The table gives each row of the specification with its worst figure over the cor
 | Offset, 3 sigma of 30 samples | within ±15 mV | −8.59 to 7.50 mV | tt | extracted |
 | Reference settling after power-up | at most 50 us | 12.1 us | ss_cold | extracted |
 | Reference peak to peak after a 5 % supply step | at most 1 % | 0.69 % | ss_cold | extracted |
-| Model trip point against the transistors, codes 0, 8, 15 | at most 3 mV | 0.037 mV | tt | model against extracted |
+| Model trip point against the transistors, codes 0, 8, 15 | at most 3 mV | 0.015 mV | tt | model against extracted |
 | Decoder self-checking bench, Icarus and Verilator | 0 failures | 0 | | model and RTL |
 | Decoder power-up test, Icarus | 0 unknown outputs | 0 | | model and RTL |
 | Decoder flow, routing and DRC violations | 0 | 0 | | stock OpenROAD flow |
-| Decoder flow, worst setup slack | at least 0 ns | 17.825 ns | kit's ss and ff Liberty | stock OpenROAD flow |
-| Decoder flow, worst hold slack | at least 0 ns | 0.459 ns | kit's ss and ff Liberty | stock OpenROAD flow |
+| Decoder flow, worst setup slack | at least 0 ns | 5.372 ns | kit's ss, −40 C, 1.28 V Liberty | stock OpenROAD flow |
+| Decoder flow, worst hold slack | at least 0 ns | 0.778 ns | kit's ff, −40 C, 1.95 V Liberty | stock OpenROAD flow |
 
-The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 7.92 and 16.69 mV, and the mean ± 3 sigma within 6.62 to 17.51 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.66 uA (extracted). Over 30 samples at ss_cold the slowest delay is 5.10 us, which misses the project's own 5 us row for every part and stands in the pending list (KISTRA design review, finding 27). The model's hysteresis and delay agree with the core's within 0.051 mV and 0.81 % at every corner, at a common mode and an overdrive that its fit leaves out. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
+The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 7.92 and 16.69 mV, and the mean ± 3 sigma within 6.62 to 17.51 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.66 uA (extracted). Over 30 samples at ss_cold the slowest delay is 5.10 us, which misses the project's own 5 us row for every part and stands in the pending list (KISTRA design review, finding 27). The model's hysteresis and delay agree with the core's within 0.049 mV and 2.8 % at every corner, at a common mode and at overdrives that its fit leaves out, near steps and steps from the end of the input range alike. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
 
-The curves below are drawn by `make figures` (KISTRA datasheet, section 5). The trip points sit about 6 mV either side of each ideal tap at tt, and the model lies on them within 0.04 mV.
+The curves below are drawn by `make figures` (KISTRA datasheet, section 5). The trip points sit about 6 mV either side of each ideal tap at tt, and the model lies on them within 0.02 mV.
 
 ![Trip point error](doc/figures/trip_point_error.png)
 
