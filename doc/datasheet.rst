@@ -156,9 +156,9 @@ The table gives the characteristics of the IP.
      - ``transfer``
    * - Trip point less ideal tap over the corners
      - all 16 codes, both edges
-     - 4.94
+     - 4.91
      - 6.0
-     - 7.84
+     - 7.83
      -
      - mV
      - model
