@@ -671,14 +671,19 @@ proc model::model_statics {text} {
         }
         dict set statics $code $edge [number $record value model.log]
     }
+    require_edges $statics $codes "static "
+    return $statics
+}
+
+# Both edges of every code in the model's log
+proc model::require_edges {trips codes kind} {
     foreach code $codes {
         foreach edge {rise fall} {
-            if {![dict exists $statics $code $edge]} {
-                error "model.log: no static $edge trip point at code $code"
+            if {![dict exists $trips $code $edge]} {
+                error "model.log: no $kind$edge trip point at code $code"
             }
         }
     }
-    return $statics
 }
 
 # Model trip points by code, from a search that never lost its set state
@@ -708,13 +713,7 @@ proc model::model_trips {text} {
         }
         dict set trips $code $edge $value
     }
-    foreach code $codes {
-        foreach edge {rise fall} {
-            if {![dict exists $trips $code $edge]} {
-                error "model.log: no $edge trip point at code $code"
-            }
-        }
-    }
+    require_edges $trips $codes ""
     return $trips
 }
 
