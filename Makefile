@@ -5,7 +5,7 @@
 SHELL         := /bin/bash
 BUILD         := build
 NETLIST       := $(BUILD)/netlist
-LEAVES        := kistra_bias kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
+LEAVES        := kistra_bias kistra_ready kistra_ladder kistra_preamp kistra_hyst kistra_outbuf
 SCHEMATICS    := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 DECODER       := $(NETLIST)/kistra_decoder.spice
 CORE          := kistra_preamp kistra_hyst kistra_outbuf

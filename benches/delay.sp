@@ -22,8 +22,8 @@ rinn    sn      inn  100k
 * Device under test and its load
 * ---------------------------------------------------------------------------
 
-xbias  vdd 0 vbp                 kistra_bias
-xcore  vdd 0 vbp inp inn out     kistra_core
+xbias  vdd 0 vbp vbn             kistra_bias
+xcore  vdd 0 vbp inp inn 0 out   kistra_core
 xload  out 0 0 vload vload outb  sky130_fd_sc_hd__inv_1
 cwire_vbp  vbp  0  20f
 

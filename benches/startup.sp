@@ -35,8 +35,8 @@ iforce  vbp     0       pwl(0 0 0.5u {iforce} 5u {iforce} 5.5u 0)
 * Device under test and its load
 * ---------------------------------------------------------------------------
 
-xbias      vdd biasgnd vbp            kistra_bias
-xcore      vdd 0 vbp inp inn out      kistra_core
+xbias      vdd biasgnd vbp vbn        kistra_bias
+xcore      vdd 0 vbp inp inn 0 out    kistra_core
 xload      out 0 0 vload vload outb   sky130_fd_sc_hd__inv_1
 cwire_vbp  vbp  0  20f
 

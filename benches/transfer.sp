@@ -23,6 +23,9 @@ rcode2  c2      code[2]  1k
 rcode1  c1      code[1]  1k
 rcode0  c0      code[0]  1k
 
+ven     enable  0  pwl(0 0 20u {vdd})
+ren     enable  en  1k
+
 vsig    sig     0  pwl(0 0 1u 0)
 rsig    sig     vin  100k
 
@@ -30,8 +33,9 @@ rsig    sig     vin  100k
 * Device under test and its load
 * ---------------------------------------------------------------------------
 
-xdut   vdd 0 vin code[3] code[2] code[1] code[0] out  kistra
+xdut   vdd 0 vin code[3] code[2] code[1] code[0] en out ready  kistra
 xload  out 0 0 vload vload outb                       sky130_fd_sc_hd__inv_1
+xready ready 0 0 vload vload readyb                 sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------------------
 * Run

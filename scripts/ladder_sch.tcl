@@ -21,6 +21,10 @@ set switch_w      2
 set switch_l      0.5
 set switch_why    "Ron 29 kOhm at ss 0 C 0.95 V, 136 kOhm at L 0.15"
 
+set foot_w        4
+set foot_l        0.5
+set foot_why      "1.1 kOhm at ss 0 C, 0.2 mV of drop; 64 pA off at ff_hot"
+
 set vref_wire     10f
 set tap_wire      1f
 
@@ -55,7 +59,7 @@ proc note {x y text} {
 
 proc tap_net {k} {
     switch -- $k {
-        0       { return vss }
+        0       { return foot }
         48      { return vdd }
         default { return tap$k }
     }
@@ -76,7 +80,7 @@ note 0 -1500 "$rule\nkistra_ladder.sch: 48-segment threshold ladder with tap swi
 # ---------------------------------------------------------------------------
 
 set y -1300
-foreach {symbol net} {iopin vdd iopin vss ipin sel[15:0] opin vref} {
+foreach {symbol net} {iopin vdd iopin vss ipin en ipin sel[15:0] opin vref} {
     emit "C {devices/$symbol.sym} 0 $y 0 0 {name=p[incr label_count] lab=$net}"
     incr y 30
 }
@@ -120,6 +124,17 @@ for {set k 1} {$k <= $taps} {incr k} {
     label [expr {$x + 140}] [expr {$y + 10}] vss right
     note  [expr {$x + 160}] [expr {$y - 80}] "wire estimate"
 }
+
+# ---------------------------------------------------------------------------
+# Foot switch, cuts the string current while en is low
+# ---------------------------------------------------------------------------
+
+emit "C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=Mfoot\nW=$foot_w\nL=$foot_l\nnf=1\nmult=1\n$fet_junctions\nmodel=nfet_01v8_lvt\nspiceprefix=X\n}"
+label 420 870 foot right
+label 380 900 en
+label 420 930 vss right
+label 420 900 vss right
+note  340 950 $foot_why
 
 # ---------------------------------------------------------------------------
 # Output route

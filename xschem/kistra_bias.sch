@@ -10,6 +10,7 @@ kistra_bias.sch: beta-multiplier current reference
 C {iopin.sym} -160 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -160 -660 0 0 {name=p2 lab=vss}
 C {opin.sym} -160 -620 0 0 {name=p3 lab=vbp}
+C {opin.sym} -160 -580 0 0 {name=p4 lab=vbn}
 T {PMOS mirror} 0 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MP1a W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -470 0 1 {name=l12 sig_type=std_logic lab=vbn}

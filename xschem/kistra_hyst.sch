@@ -12,6 +12,7 @@ C {iopin.sym} -160 -660 0 0 {name=p2 lab=vss}
 C {ipin.sym} -160 -620 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -160 -580 0 0 {name=p4 lab=outp}
 C {ipin.sym} -160 -540 0 0 {name=p5 lab=outn}
+C {ipin.sym} -160 -420 0 0 {name=p8 lab=hold}
 C {opin.sym} -160 -500 0 0 {name=p6 lab=hp}
 C {opin.sym} -160 -460 0 0 {name=p7 lab=hn}
 T {Fold of the outp side} 0 -620 0 0 0.4 0.4 {}
@@ -403,3 +404,20 @@ C {lab_pin.sym} 4360 830 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 800 0 0 {name=l247 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 4360 800 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {as MMN1} 4280 845 0 0 0.25 0.25 {}
+T {Reset} 600 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1120 0 0 {name=MRP W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1090 0 1 {name=l301 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 680 1150 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1120 0 0 {name=l303 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 680 1120 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {holds hp low, so the latch rests in
+its low state until the IP is ready;
+sinks ten times the latch current
+at ff_hot, leaks pA when off} 600 1165 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1120 0 0 {name=MRN W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1090 0 1 {name=l305 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 980 1150 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 1120 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1120 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {off twin of MRP, so that hn
+carries the same drain load as hp} 900 1165 0 0 0.25 0.25 {}

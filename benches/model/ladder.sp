@@ -32,7 +32,7 @@ itest   0       vref  pwl(0 0 1u 0)
 xdecoder  vlogic 0 code[3] code[2] code[1] code[0]
 +         sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8]
 +         sel[7]  sel[6]  sel[5]  sel[4]  sel[3]  sel[2]  sel[1] sel[0]   kistra_decoder
-xladder   vdd 0
+xladder   vdd 0 vdd
 +         sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8]
 +         sel[7]  sel[6]  sel[5]  sel[4]  sel[3]  sel[2]  sel[1] sel[0]
 +         vref                                                kistra_ladder
