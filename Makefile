@@ -76,7 +76,8 @@ flow:
 # ---------------------------------------------------------------------------
 
 sim: all
-	signoff sim $(CONFIG) transfer --corner $(CORNER)
+	set -o pipefail; mkdir -p $(BUILD); signoff sim $(CONFIG) transfer --corner $(CORNER) --samples 0 | tee $(BUILD)/sim.log
+	tclsh scripts/sim_table.tcl $(BUILD)/signoff/kistra.sim.transfer/spec/transfer/$(CORNER)/run.log $(BUILD)/sim.log
 
 logic:
 	SIGNOFF_DIR=$(BUILD)/logic tclsh benches/logic.tcl
