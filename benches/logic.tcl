@@ -96,17 +96,26 @@ proc logic::listed {text prefix} {
 }
 
 # Every failure of the bench is listed on a line of its own, so the count
-# must equal the lines listed.
+# must equal the lines listed. Checks of an unknown output run in Icarus
+# alone, which prints how many of its checks they are.
 proc logic::bench_counts {simulator text} {
     try {
         set checks   [count $text checks]
         set failures [count $text failures]
+        set unknown  [count $text unknown_checks]
     } on error {message} {
         error "$simulator: $message"
+    }
+    if {$simulator eq "verilator" && $unknown != 0} {
+        error "verilator: unknown_checks = $unknown, but a two-state simulator makes none"
+    }
+    if {$simulator eq "icarus" && $unknown == 0} {
+        error "icarus: no check of an unknown output was made"
     }
     if {$checks == 0} {
         error "$simulator: no check was made"
     }
+    incr checks -$unknown
     set lines [listed $text FAIL]
     if {[llength $lines] != $failures} {
         error "$simulator: failures = $failures, but [llength $lines] failures are listed"

@@ -34,11 +34,22 @@ module kistra #(
     parameter real LOW_EDGE_V        = -0.28,
     parameter real HEADROOM_V        =  0.09,
 
-    // Supply
+    // Input bounds of the decision, from 0 V, where the datasheet's pin
+    // table starts, to the highest input of the model bench's whole-IP run
+    parameter real VIN_MINIMUM_V     =  0.0,
+    parameter real VIN_ABOVE_VDD_V   =  0.3,
+
+    // Supply, enable and wake. Below the supply range and down to
+    // HELD_SUPPLY_V the output and ready are held low, as the power-up
+    // bench shows; the latch is released RELEASE_S and ready rises WAKE_S
+    // after en or the supply, whichever comes later.
     parameter real VDD_MINIMUM_V     =  0.95,
     parameter real VDD_MAXIMUM_V     =  1.1,
-    parameter real STARTUP_S         =  8.325e-6,
+    parameter real HELD_SUPPLY_V     =  0.4,
+    parameter real RELEASE_S         =  8.325e-6,
+    parameter real WAKE_S            =  20.0e-6,
     parameter real CORE_CURRENT_A    =  2.035e-6,
+    parameter real STANDBY_CURRENT_A =  1.0e-9,
 
     // Ladder, one segment from the string current and the closed tap switch
     // as its mean over the 16 codes, both from signoff sim signoff/kistra.toml
@@ -57,7 +68,9 @@ module kistra #(
     input  real         vdd,
     input  real         vin,
     input  logic [3:0]  code,
+    input  logic        en,
     output logic        out,
+    output logic        ready,
     output real         idd
 );
 
@@ -145,53 +158,79 @@ module kistra #(
     endfunction
 
     // -----------------------------------------------------------------------
-    // Start-up
+    // Enable and wake
     // -----------------------------------------------------------------------
 
     logic powered;
-    real  powered_ns;
-    logic started;
+    logic held;
+    logic enabled;
+    real  enabled_ns;
+    logic released;
+    logic awake;
 
-    initial started = 1'b0;
+    initial begin
+        released = 1'b0;
+        awake    = 1'b0;
+    end
 
     assign powered = vdd >= VDD_MINIMUM_V && vdd <= VDD_MAXIMUM_V;
+    assign held    = vdd >= HELD_SUPPLY_V && vdd <= VDD_MAXIMUM_V;
+    assign enabled = powered && en === 1'b1;
 
-    // The start-up ends on a timer of its own, exactly STARTUP_S after the
-    // supply enters its range, since a later tick would leave out unknown
-    // past that time. A timer left from an earlier power-up finds too short
-    // a time since the last one and does nothing.
-    always @(posedge powered, negedge powered) begin
-        started    = 1'b0;
-        powered_ns = powered ? $realtime : -1.0;
-        if (powered)
+    // The release and the wake end on timers of their own, exactly RELEASE_S
+    // and WAKE_S after the IP is enabled in its supply range, since a later
+    // tick would leave the output held past that time. A timer left from an
+    // earlier enable finds too short a time since the last one and does
+    // nothing.
+    always @(posedge enabled, negedge enabled) begin
+        released   = 1'b0;
+        awake      = 1'b0;
+        enabled_ns = enabled ? $realtime : -1.0;
+        if (enabled)
             fork
                 begin
-                    #(STARTUP_S * 1.0e9);
-                    if (powered && $realtime - powered_ns >= STARTUP_S * 1.0e9 - 1.0e-3)
-                        started = 1'b1;
+                    #(RELEASE_S * 1.0e9);
+                    if (enabled && $realtime - enabled_ns >= RELEASE_S * 1.0e9 - 1.0e-3)
+                        released = 1'b1;
+                end
+                begin
+                    #(WAKE_S * 1.0e9);
+                    if (enabled && $realtime - enabled_ns >= WAKE_S * 1.0e9 - 1.0e-3)
+                        awake = 1'b1;
                 end
             join_none
     end
+
+    // Outside the held range, or with en neither high nor low, nothing in
+    // the transistor runs says what ready is.
+    always_comb
+        if (!held || $isunknown(en))
+            ready = 1'bx;
+        else
+            ready = enabled && awake;
 
     // -----------------------------------------------------------------------
     // Supply current
     // -----------------------------------------------------------------------
 
-    // Outside the supply range the model counts the string alone, since the
+    // With en low the reference, core and string are cut off, and outside
+    // the supply range the model counts the string alone, since the
     // reference and core are characterised only inside it.
-    assign idd = ((vdd > 0.0) ? vdd / (SEGMENTS * SEGMENT_OHM) : 0.0)
-               + (powered ? CORE_CURRENT_A : 0.0);
+    assign idd = (en === 1'b0) ? STANDBY_CURRENT_A
+               : ((vdd > 0.0) ? vdd / (SEGMENTS * SEGMENT_OHM) : 0.0)
+               + (enabled ? CORE_CURRENT_A : 0.0);
 
     // -----------------------------------------------------------------------
     // Decision
     // -----------------------------------------------------------------------
 
-    // The output is a decision only after the start-up, while the code
-    // selects one tap inside the input range and vin lies between the lower
-    // edge (or 0 V) and VDD. Elsewhere it is unknown, since the transistors
-    // give no figure there. Once known, it is unknown again only when these
-    // conditions fail, and its first decision, like every later one, falls
-    // due one delay after vin has left the hysteresis band.
+    // The latch rests in its low state until it is released, and decides
+    // from there. Its output reaches out only once the IP is awake; before
+    // that, and whenever en is low, out is held low. Once awake, out is a
+    // decision while the code selects one tap inside the input range and
+    // vin lies within its bounds. Elsewhere it is unknown, since the
+    // transistors give no figure there, and after that the first decision
+    // falls due one delay after vin has left the hysteresis band.
     //
     // A decided state keeps its depth, the farthest vin has gone beyond the
     // trip point that set it. The delay of the next decision grows by up to
@@ -213,19 +252,21 @@ module kistra #(
     logic target;
     logic decided;
     logic valid;
+    logic was_released;
 
     initial begin
-        tick      = 1'b0;
-        last_ns   = 0.0;
-        overdrive = 0.0;
-        progress  = 0.0;
-        depth     = 0.0;
-        trip_k    = -1;
-        trip_vdd  = -1.0;
-        state     = 1'b0;
-        target    = 1'b0;
-        decided   = 1'b0;
-        out       = 1'bx;
+        tick         = 1'b0;
+        last_ns      = 0.0;
+        overdrive    = 0.0;
+        progress     = 0.0;
+        depth        = 0.0;
+        trip_k       = -1;
+        trip_vdd     = -1.0;
+        state        = 1'b0;
+        target       = 1'b0;
+        decided      = 1'b0;
+        was_released = 1'b0;
+        out          = 1'bx;
     end
 
     always #(STEP_NS) tick = !tick;
@@ -234,7 +275,7 @@ module kistra #(
     // of each interval, summed since vin crossed its trip point, reaches one.
     // Inputs are steps here, so each interval since the last event is taken
     // at the overdrive that held through it.
-    always @(tick, started, vin, vdd, k) begin
+    always @(tick, released, awake, en, vin, vdd, k) begin
         if (overdrive > 0.0)
             progress += ($realtime - last_ns) * 1.0e-9 / delay(overdrive, target, depth);
         last_ns = $realtime;
@@ -245,7 +286,16 @@ module kistra #(
             depth    = 0.0;
         end
 
-        valid = started && k > 0;
+        if (released && !was_released) begin
+            state     = 1'b0;
+            target    = 1'b0;
+            decided   = 1'b1;
+            progress  = 0.0;
+            depth     = 0.0;
+        end
+        was_released = released;
+
+        valid = released && k > 0;
 
         // The trip points are worked out again only when the tap or the
         // supply moves, since the function calls take most of the run time.
@@ -259,14 +309,14 @@ module kistra #(
 
         if (valid)
             valid = threshold >= LOW_EDGE_V && threshold <= vdd - HEADROOM_V
-                 && vin >= ((LOW_EDGE_V < 0.0) ? LOW_EDGE_V : 0.0) && vin <= vdd;
+                 && vin >= VIN_MINIMUM_V && vin <= vdd + VIN_ABOVE_VDD_V;
 
         if (!valid) begin
-            decided   = 1'b0;
+            if (released)
+                decided = 1'b0;
             overdrive = 0.0;
             progress  = 0.0;
             depth     = 0.0;
-            out       = 1'bx;
         end else begin
             if (vin > rise_trip) begin
                 if (!target)
@@ -290,8 +340,14 @@ module kistra #(
                 if (beyond > depth)
                     depth = beyond;
             end
-            out = decided ? state : 1'bx;
         end
+
+        if (!held || $isunknown(en))
+            out = 1'bx;
+        else if (!(enabled && awake))
+            out = 1'b0;
+        else
+            out = (valid && decided) ? state : 1'bx;
     end
 
 endmodule

@@ -30,8 +30,8 @@ proc only_codes {text codes} {
     set lines {}
     set kept 0
     foreach line [split $text \n] {
-        if {[regexp {^FAIL code (\d+) } $line -> code]} {
-            if {$code ni $codes} {
+        if {[string match "FAIL *" $line]} {
+            if {![regexp {^FAIL code (\d+) } $line -> code] || $code ni $codes} {
                 continue
             }
             incr kept
@@ -72,29 +72,29 @@ test logic-clean {clean runs give no failure and no unknown output} {
 
 test logic-fault-icarus {the failures of one simulator are counted} {
     figure [logic::summary $fault_icarus $clean_verilator [power_up_clean]] failures
-} 48
+} 52
 
 test logic-fault-verilator {the failures of the other simulator are counted} {
     figure [logic::summary $clean_icarus $fault_verilator [power_up_clean]] failures
-} 48
+} 52
 
 test logic-sum {the failures of both simulators add up} {
     figure [logic::summary $fault_icarus $three_failures [power_up_clean]] failures
-} 51
+} 56
 
 test logic-sum-swapped {unequal failures add up in the other order too} {
     figure [logic::summary [only_codes $fault_icarus 15] $fault_verilator [power_up_clean]] failures
-} 51
+} 56
 
 test logic-listed {each failure is carried to the output with its simulator} {
     set lines [logic::summary $clean_icarus $three_failures [power_up_clean]]
     llength [lsearch -all -glob $lines {verilator: FAIL code 15 *}]
-} 3
+} 4
 
 test logic-figures-once {the output holds each figure once and no other figure} {
     set lines [logic::summary $fault_icarus $fault_verilator [case logic_power_up_no_tap.log]]
     lsearch -all -inline -regexp $lines {^\S+ = }
-} {{failures = 96} {unknown_outputs = 44009}}
+} {{failures = 104} {unknown_outputs = 44009}}
 
 test logic-no-failures-line {a run that stopped before its count fails} -body {
     logic::summary $clean_icarus [without $clean_verilator {^failures = }] [power_up_clean]
@@ -125,16 +125,28 @@ test logic-twice {a count printed twice fails} -body {
 } -returnCodes error -result {icarus: 'failures' printed 2 times}
 
 test logic-no-check-made {a run that made no check fails} -body {
-    logic::summary [string map {"checks = 112" "checks = 0"} $clean_icarus] $clean_verilator [power_up_clean]
+    logic::summary [string map {"checks = 164" "checks = 0"} $clean_icarus] $clean_verilator [power_up_clean]
 } -returnCodes error -result {icarus: no check was made}
 
 test logic-checks-differ {simulators that made different numbers of checks fail} -body {
-    logic::summary $clean_icarus [string map {"checks = 112" "checks = 111"} $clean_verilator] [power_up_clean]
-} -returnCodes error -result {icarus made 112 checks and verilator 111}
+    logic::summary $clean_icarus [string map {"checks = 162" "checks = 161"} $clean_verilator] [power_up_clean]
+} -returnCodes error -result {icarus made 162 checks and verilator 161}
+
+test logic-unknown-checks-missing {a run that does not say its unknown checks fails} -body {
+    logic::summary [without $clean_icarus {^unknown_checks = }] $clean_verilator [power_up_clean]
+} -returnCodes error -result {icarus: no 'unknown_checks' line}
+
+test logic-unknown-checks-verilator {unknown checks from a two-state simulator fail} -body {
+    logic::summary $clean_icarus [string map {"unknown_checks = 0" "unknown_checks = 2"} $clean_verilator] [power_up_clean]
+} -returnCodes error -result {verilator: unknown_checks = 2, but a two-state simulator makes none}
+
+test logic-unknown-checks-icarus {an Icarus run with no unknown check fails} -body {
+    logic::summary [string map {"unknown_checks = 2" "unknown_checks = 0"} $clean_icarus] $clean_verilator [power_up_clean]
+} -returnCodes error -result {icarus: no check of an unknown output was made}
 
 test logic-count-short {a count below the failures listed fails} -body {
-    logic::summary [string map {"failures = 48" "failures = 0"} $fault_icarus] $clean_verilator [power_up_clean]
-} -returnCodes error -result {icarus: failures = 0, but 48 failures are listed}
+    logic::summary [string map {"failures = 52" "failures = 0"} $fault_icarus] $clean_verilator [power_up_clean]
+} -returnCodes error -result {icarus: failures = 0, but 52 failures are listed}
 
 test logic-count-long {a count above the failures listed fails} -body {
     logic::summary $clean_icarus [string map {"failures = 0" "failures = 2"} $clean_verilator] [power_up_clean]

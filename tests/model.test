@@ -61,11 +61,11 @@ proc model_source {} {
 }
 
 test defaults-current {defaults within 0.1 % of the fit are not stale} {
-    model::stale_defaults [model_source] [dict create HYSTERESIS_V 11.951e-3 STARTUP_S 8.325e-6]
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 11.951e-3 RELEASE_S 8.325e-6]
 } {}
 
 test defaults-stale {a default 1 % off the fit is stale} {
-    model::stale_defaults [model_source] [dict create HYSTERESIS_V 12.07e-3 STARTUP_S 8.325e-6]
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 12.07e-3 RELEASE_S 8.325e-6]
 } {HYSTERESIS_V}
 
 test defaults-missing {a fitted parameter with no default fails} -body {

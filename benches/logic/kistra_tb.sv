@@ -18,6 +18,12 @@ module kistra_tb;
     localparam int  EDGE_STEPS  = 100;
     localparam real SETTLE_NS   = 20.0e3;
 
+    // Wake limit of the design and the model's input bounds
+    localparam real WAKE_NS     = 50.0e3;
+    localparam real LOW_BOUND_V = 0.0;
+    localparam real HIGH_OVER_V = 0.3;
+    localparam real OUTSIDE_V   = 0.05;
+
     // Every input moves 5 ns off the model's 10 ns tick, so that no change
     // shares a time step with a tick and the order of the two never counts.
     localparam real PHASE_NS    = 5.0;
@@ -25,17 +31,22 @@ module kistra_tb;
     real        vdd;
     real        vin;
     logic [3:0] code;
+    logic       en;
     logic       out;
+    logic       ready;
 
     int         checks;
     int         failures;
+    int         unknown_checks;
 
     kistra dut (
-        .vdd  (vdd),
-        .vin  (vin),
-        .code (code),
-        .out  (out),
-        .idd  ()
+        .vdd   (vdd),
+        .vin   (vin),
+        .code  (code),
+        .en    (en),
+        .out   (out),
+        .ready (ready),
+        .idd   ()
     );
 
     // -----------------------------------------------------------------------
@@ -67,6 +78,45 @@ module kistra_tb;
         end
     endtask
 
+    task automatic check_level(input string what, input logic actual, input logic expected);
+        checks++;
+        if (actual !== expected) begin
+            failures++;
+            $display("FAIL %s: %b, expected %b", what, actual, expected);
+        end
+    endtask
+
+    // The model is unknown outside its input bounds, which only a four-state
+    // simulator can show, so these checks are counted apart.
+    task automatic check_unknown(input int value, input real target);
+        move_input(target);
+        #(SETTLE_NS);
+`ifndef VERILATOR
+        checks++;
+        unknown_checks++;
+        if (!$isunknown(out)) begin
+            failures++;
+            $display("FAIL code %0d, vin %.6f V outside the bounds: out %b, expected unknown", value, vin, out);
+        end
+`endif
+    endtask
+
+    // Ready must rise within the wake limit, and out stays low until it does.
+    // The samples fall half an edge off the enable, so that none shares a
+    // time step with the model's wake timer.
+    task automatic wake(input string what);
+        real enabled_ns;
+        enabled_ns = $realtime;
+        en = 1'b1;
+        #(EDGE_NS / 2.0);
+        while (ready !== 1'b1 && $realtime - enabled_ns < WAKE_NS) begin
+            #(EDGE_NS);
+            if (ready !== 1'b1)
+                check_level({what, ", out before ready"}, out, 1'b0);
+        end
+        check_level({what, ", ready within the wake limit"}, ready, 1'b1);
+    endtask
+
     task automatic check_select(input int value);
         logic [15:0] expected;
 
@@ -85,16 +135,22 @@ module kistra_tb;
     initial begin
         real half_step;
 
-        checks    = 0;
-        failures  = 0;
-        half_step = VDD_V / (2 * SEGMENTS);
-        vdd       = 0.0;
-        vin       = BOTTOM_V;
-        code      = '0;
+        checks         = 0;
+        failures       = 0;
+        unknown_checks = 0;
+        half_step      = VDD_V / (2 * SEGMENTS);
+        vdd            = 0.0;
+        vin            = BOTTOM_V;
+        code           = '0;
+        en             = 1'b0;
 
         #(PHASE_NS);
         ramp_supply(VDD_V);
         #(POWER_UP_NS);
+        check_level("en low after the supply ramp, out", out, 1'b0);
+        check_level("en low after the supply ramp, ready", ready, 1'b0);
+
+        wake("first enable");
 
         for (int value = 0; value < CODES; value++) begin
             code = value[3:0];
@@ -110,7 +166,31 @@ module kistra_tb;
             decide(value, "above first, above tap",  ideal_tap(value) + half_step);
         end
 
+        // Input bounds
+        code = 4'd0;
+        #(EDGE_NS);
+        decide(0, "at the lower bound", LOW_BOUND_V);
+        check_unknown(0, LOW_BOUND_V - OUTSIDE_V);
+        decide(0, "back inside, above tap", ideal_tap(0) + half_step);
+        code = 4'd15;
+        #(EDGE_NS);
+        decide(15, "at the upper bound", VDD_V + HIGH_OVER_V);
+        check_unknown(15, VDD_V + HIGH_OVER_V + OUTSIDE_V);
+        decide(15, "back inside, below tap", ideal_tap(15) - half_step);
+
+        // Enable toggled with vin above the tap
+        code = 4'd8;
+        decide(8, "before disable", ideal_tap(8) + half_step);
+        en = 1'b0;
+        #(EDGE_NS);
+        check_level("en low, out", out, 1'b0);
+        check_level("en low, ready", ready, 1'b0);
+        wake("second enable");
+        #(SETTLE_NS);
+        check_level("awake again, code 8 above tap", out, 1'b1);
+
         $display("checks = %0d", checks);
+        $display("unknown_checks = %0d", unknown_checks);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -18,11 +18,13 @@ module power_up_tb;
     localparam real TICK_NS     = 1.0;
     localparam int  LISTED      = 20;
 
-    // Supply range and start-up limit of the specification, so that the
-    // window owes nothing to the model's own parameters
-    localparam real VDD_MINIMUM = 0.95;
+    // Held supply, supply range and wake limit of the design, so that the
+    // window owes nothing to the model's own parameters. From a supply of
+    // 0.4 V up, out and ready are held low until the IP is awake, so both
+    // must be known there whenever en is.
+    localparam real HELD_SUPPLY = 0.4;
     localparam real VDD_MAXIMUM = 1.1;
-    localparam real STARTUP_NS  = 50.0e3;
+    localparam real WAKE_NS     = 50.0e3;
 
     // Inputs move 5 ns and the test's samples fall 0.5 ns off the model's
     // 10 ns tick, so that neither shares a time step with the tick.
@@ -32,34 +34,30 @@ module power_up_tb;
     real        vdd  = 0.0;
     real        vin  = 0.1;
     logic [3:0] code = 4'd8;
+    logic       en   = 1'b0;
     logic       out;
+    logic       ready;
 
-    real        in_range_ns     = -1.0;
     int         samples         = 0;
     int         unknown_outputs = 0;
     bit         finished        = 1'b0;
 
     kistra dut (
-        .vdd  (vdd),
-        .vin  (vin),
-        .code (code),
-        .out  (out),
-        .idd  ()
+        .vdd   (vdd),
+        .vin   (vin),
+        .code  (code),
+        .en    (en),
+        .out   (out),
+        .ready (ready),
+        .idd   ()
     );
 
     // -----------------------------------------------------------------------
-    // Supply window
+    // Window
     // -----------------------------------------------------------------------
 
-    always @(vdd) begin
-        if (vdd < VDD_MINIMUM || vdd > VDD_MAXIMUM)
-            in_range_ns = -1.0;
-        else if (in_range_ns < 0.0)
-            in_range_ns = $realtime;
-    end
-
-    function automatic bit started();
-        return in_range_ns >= 0.0 && $realtime - in_range_ns >= STARTUP_NS;
+    function automatic bit held();
+        return vdd >= HELD_SUPPLY && vdd <= VDD_MAXIMUM && !$isunknown(en);
     endfunction
 
     // -----------------------------------------------------------------------
@@ -87,11 +85,13 @@ module power_up_tb;
             end
         end
 
-        if (started() && $isunknown(out))
-            report($sformatf("out %b, vin %.6f V", out, vin));
+        if (held() && $isunknown(out))
+            report($sformatf("out %b, vin %.6f V, en %b", out, vin, en));
+        if (held() && $isunknown(ready))
+            report($sformatf("ready %b, en %b", ready, en));
     endfunction
 
-    always @(out or dut.sel)
+    always @(out or ready or dut.sel)
         if (!finished)
             sample();
 
@@ -109,13 +109,8 @@ module power_up_tb;
 
     `include "stimulus.svh"
 
-    initial begin
+    task automatic sweep_codes();
         real tap;
-
-        #(PHASE_NS);
-        ramp_supply(VDD_V);
-        #(STARTUP_NS + DWELL_NS);
-
         for (int value = 0; value < CODES; value++) begin
             code = value[3:0];
             tap  = VDD_V * (value + 1) / SEGMENTS;
@@ -124,10 +119,33 @@ module power_up_tb;
             move_input(tap - OVERDRIVE_V);
             #(DWELL_NS);
         end
-
-        code = 4'd0;
-        move_input(VDD_V / SEGMENTS + OVERDRIVE_V);
+        code = 4'd8;
+        move_input(0.1);
         #(DWELL_NS);
+    endtask
+
+    initial begin
+        #(PHASE_NS);
+
+        // Supply ramp with en low, then en rising
+        ramp_supply(VDD_V);
+        #(DWELL_NS);
+        en = 1'b1;
+        #(WAKE_NS + DWELL_NS);
+        sweep_codes();
+
+        // En toggled
+        en = 1'b0;
+        #(DWELL_NS);
+        en = 1'b1;
+        #(WAKE_NS + DWELL_NS);
+
+        // Supply down and up again with en high
+        ramp_supply(0.0);
+        #(DWELL_NS);
+        ramp_supply(VDD_V);
+        #(WAKE_NS + DWELL_NS);
+        sweep_codes();
 
         finished = 1'b1;
         $display("samples = %0d", samples);
