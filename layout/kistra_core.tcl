@@ -53,6 +53,7 @@ set pads(hyst) {
     outp 24.0   64.5
     outn 31.6   64.5
     hp   39.2   64.5
+    hold 43.0   64.5
     hn   46.8   64.5
 }
 set pads(outbuf) {
@@ -75,7 +76,7 @@ set track(hn)       80.0
 set shield_end      125.5
 
 # Core ports run up on met4 to the top edge
-set port_order      {vdd vss vbp inp inn out}
+set port_order      {vdd vss vbp inp inn hold out}
 
 # ---------------------------------------------------------------------------
 # Blocks

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# kistra_hyst.tcl: fold and latch of the hysteresis stage
+# kistra_hyst.tcl: fold, latch and reset of the hysteresis stage
 # ---------------------------------------------------------------------------
 
 units microns
@@ -66,6 +66,7 @@ set latch_length 8
 set unit(source) {sky130_fd_pr__pfet_01v8_lvt   8    6    3.47   4.31}
 set unit(fold)   {sky130_fd_pr__pfet_01v8_lvt   2    8    4.47   1.31}
 set unit(copy)   {sky130_fd_pr__nfet_01v8_lvt   4    2    1.29   2.13}
+set unit(reset)  {sky130_fd_pr__nfet_01v8       0.5  0.5  0.54   0.38}
 set latch(8)     {sky130_fd_pr__nfet_01v8       0.5  8    4.29   0.38}
 set latch(4)     {sky130_fd_pr__nfet_01v8       0.5  4    2.29   0.38}
 set unit(latch)  $latch($latch_length)
@@ -352,11 +353,13 @@ foreach net {fold_n fold_p} {
 }
 
 # ---------------------------------------------------------------------------
-# Channel tracks and pads
+# Pad row and buses
 # ---------------------------------------------------------------------------
 
-set ports  {vdd vss vbp outp outn hp hn}
-set pad_x  {1.2 8.8 16.4 24.0 31.6 39.2 46.8}
+# Ports in the schematic's order. The hold pad lies midway between the hp
+# and hn pads.
+set ports  {vdd vss vbp outp outn hold hp hn}
+set pad_x  {1.2 8.8 16.4 24.0 31.6 43.0 39.2 46.8}
 set pad_y  64.5
 set top    [expr {$pad_y + 1.0}]
 
@@ -368,6 +371,57 @@ set line(hp)    58.6
 set line(outn)  59.9
 set line(outp)  60.7
 set line(vbp)   61.5
+
+# ---------------------------------------------------------------------------
+# Reset pair
+# ---------------------------------------------------------------------------
+
+# MRP and MRN stand above the latch ring between the hp and hn pad feeds,
+# each the other's mirror about a tap strip under the hold feed, so that hp
+# and hn carry the same drain and stub. The drain stubs lie on the hp bus
+# line, where the hp stub meets the bus end.
+lassign $unit(reset) reset_device reset_w reset_l reset_width reset_height
+set reset_gate    [expr {$reset_l / 2.0}]
+set reset_edge    [expr {$reset_w / 2.0}]
+set reset_tap     [lindex $pad_x [lsearch $ports hold]]
+set reset_y       [expr {$line(hp) - [lindex $rows(latch) 2]}]
+set reset_offset  [expr {$tap_half + $diff_gap + $reset_width}]
+set line(hold)    [expr {$reset_y + $reset_edge + $gate_rise}]
+
+# Each drain faces its net's pad feed and each source the tap strip. MRN's
+# gate joins its source, MRP's runs to the hold feed.
+#                   net  side
+foreach {instance net side} {
+    MRP             hp   -1
+    MRN             hn    1
+} {
+    set x [expr {$reset_tap + $side * $reset_offset}]
+    box [um [expr {$x - $reset_width}]] [um [expr {$reset_y - $reset_height}]] \
+        [um [expr {$x - $reset_width}]] [um [expr {$reset_y - $reset_height}]]
+    magic::gencell sky130::$reset_device $instance w $reset_w l $reset_l nf 1 guard 0 topc 0 botc 0
+    tie $x $reset_y $reset_gate [expr {-$side}] local $reset_tap
+    stub $net [expr {$x + $side * ($reset_gate + $contact_inner)}] [lindex $pad_x [lsearch $ports $net]] \
+        [expr {$reset_y + [lindex $rows(latch) 2]}]
+    pad $x $reset_y $reset_gate $reset_edge [expr {-$side}]
+    if {$net eq "hn"} {
+        jumper $x $reset_y $reset_gate $reset_edge [expr {-$side}]
+    } else {
+        stub hold [expr {$x - $side * ($reset_gate - [lindex $pad(metal) 0 1])}] $reset_tap $line(hold)
+    }
+}
+
+# Tap strip of the pair, fed from the ring below. Its metal stops short of
+# the hold via above it.
+set tap_bottom [expr {$reset_y - 0.9}]
+tap_line $reset_tap $tap_bottom $reset_tap [expr {$reset_y + 0.1}] psd psc 1
+rect m2 [expr {$reset_tap - $track_width / 2}] $ring_top \
+    [expr {$reset_tap + $track_width / 2}] [expr {$tap_bottom + 0.18}]
+via1 $reset_tap $ring_top
+via1 $reset_tap $tap_bottom
+
+# ---------------------------------------------------------------------------
+# Channel tracks and pads
+# ---------------------------------------------------------------------------
 
 # fold_p and fold_n shields
 foreach x [list $track(source_strip,source) $track(copy_strip,copy)] {
