@@ -1,0 +1,78 @@
+KISTRA wake bench
+* ---------------------------------------------------------------------------
+* wake.sp: en rising to the first decision, code 8
+* ---------------------------------------------------------------------------
+
+.include $ROOT/spice/kistra_core.spice
+.include $ROOT/spice/kistra.spice
+.csparam supply = {vdd}
+
+* ---------------------------------------------------------------------------
+* Supplies, code, enable and signal
+* ---------------------------------------------------------------------------
+
+vdd     vdd     0  pwl(0 0 20u {vdd})
+vload   vload   0  pwl(0 0 20u {vdd})
+
+* code 8 (1000)
+vcode3  c3      0  pwl(0 0 20u {vdd})
+vcode2  c2      0  0
+vcode1  c1      0  0
+vcode0  c0      0  0
+rcode3  c3      code[3]  1k
+rcode2  c2      code[2]  1k
+rcode1  c1      code[1]  1k
+rcode0  c0      code[0]  1k
+
+* en rises at 50 us, its midpoint at 50.5 us
+ven     enable  0  pwl(0 0 50u 0 51u {vdd})
+ren     enable  en  1k
+
+* 30 mV above the code 8 tap
+vsig    sig     0  {vdd*9/48 + 0.03}
+rsig    sig     vin  100k
+
+* ---------------------------------------------------------------------------
+* Device under test and its load
+* ---------------------------------------------------------------------------
+
+xdut   vdd 0 vin code[3] code[2] code[1] code[0] en out ready  kistra
+xload  out 0 0 vload vload outb                       sky130_fd_sc_hd__inv_1
+xready ready 0 0 vload vload readyb                 sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(out) v(ready) v(en)
+tran 0.1u 150u 0 0.2u
+
+* Each figure starts from a failing mark, since a failed measure keeps its old value.
+let half      = supply/2
+let t_en      = 1
+let t_out     = 2
+let t_ready   = 2
+let out_after = 0
+meas tran t_en    when v(en)=half    rise=1
+meas tran t_out   when v(out)=half   rise=1 from=20u
+meas tran t_ready when v(ready)=half rise=1 from=20u
+meas tran out_after min v(out) from=$&t_ready to=150u
+
+let wake_us  = 1e6*(t_out - t_en)
+let ready_us = 1e6*(t_ready - t_en)
+
+* out must already be high when ready crosses half the supply, and stay so.
+let ready_error = 1
+if t_ready lt 1
+  if out_after gt half
+    let ready_error = 0
+  end
+end
+echo "wake_us = $&wake_us"
+echo "ready_us = $&ready_us"
+echo "ready_error = $&ready_error"
+.endc
+
+.end
