@@ -172,11 +172,40 @@ C {lab_pin.sym} 1600 -180 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {half a unit, so sense rises again
 only below two thirds of the
 current at which it fell} 1520 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -20 0 0 {name=MHP3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 600 -50 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 10 0 1 {name=l212 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 560 -20 0 0 {name=l213 sig_type=std_logic lab=supply_good}
+C {lab_pin.sym} 600 -20 0 1 {name=l214 sig_type=std_logic lab=vdd}
+T {as MHP1} 640 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 700 0 0 {name=MHN3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 600 670 0 1 {name=l215 sig_type=std_logic lab=hold_series2}
+C {lab_pin.sym} 600 730 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 700 0 0 {name=l217 sig_type=std_logic lab=supply_good}
+C {lab_pin.sym} 600 700 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {as MIN} 520 745 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -180 0 0 {name=MGU W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1860 -210 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 -150 0 1 {name=l220 sig_type=std_logic lab=supply_good}
+C {lab_pin.sym} 1820 -180 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 -180 0 1 {name=l222 sig_type=std_logic lab=vdd}
+T {standard Vt, whose current grows
+steeply with vdd: it outruns MGD only
+above about 0.6 V at ff_hot and
+0.82 V at ss_cold, where the core
+can decide} 1780 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -180 0 0 {name=MGD W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -210 0 1 {name=l223 sig_type=std_logic lab=supply_good}
+C {lab_pin.sym} 2120 -150 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 -180 0 0 {name=l225 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2120 -180 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {a quarter unit of vbn, so the
+check draws 9 to 15 nA} 2040 -135 0 0 0.25 0.25 {}
 T {Delay} 5400 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -500 0 0 {name=MDC W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5480 -530 0 1 {name=l61 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 5480 -470 0 1 {name=l62 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 5440 -500 0 0 {name=l63 sig_type=std_logic lab=vbp_slow}
+C {lab_pin.sym} 5480 -470 0 1 {name=l62 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 5440 -500 0 0 {name=l63 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 5480 -500 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {one mirror unit of vbp, so the
 delay scales as 1/I like the
@@ -195,20 +224,15 @@ C {lab_pin.sym} 5780 -150 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {0.8 pF, about 10 us to half the
 supply at ss_cold; bottom plate
 (c1) on vss} 5720 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5720 -500 0 0 {name=MDF W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5740 -530 0 1 {name=l201 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 5740 -470 0 1 {name=l202 sig_type=std_logic lab=vbp_slow}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5720 -500 0 0 {name=MDL W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5740 -530 0 1 {name=l201 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 5740 -470 0 1 {name=l202 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 5700 -500 0 0 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5740 -500 0 1 {name=l204 sig_type=std_logic lab=vdda}
-T {about 5 MOhm, with CF a filter of
-some us, so the reference's start-up
-kick does not cut the delay short} 5660 -455 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6040 -500 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 6040 -530 0 1 {name=l205 sig_type=std_logic lab=vbp_slow}
-C {lab_pin.sym} 6040 -470 0 1 {name=l206 sig_type=std_logic lab=vdda}
-T {0.2 pF to vdda, so vbp_slow follows
-vdda up as the switch closes and MDC
-starts off; bottom plate (c1) on vdda} 5980 -455 0 0 0.25 0.25 {}
+T {clips the charge at 1.7 to 5.4 times
+MDC's current, so the reference's
+start-up kick, some tens of times its
+current, does not cut the delay short} 5660 -455 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -180 0 0 {name=MED W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -210 0 1 {name=l207 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 860 -150 0 1 {name=l208 sig_type=std_logic lab=vss}
@@ -237,8 +261,9 @@ C {lab_pin.sym} 340 190 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 250 0 1 {name=l80 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 300 220 0 0 {name=l81 sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 220 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {hold is high while en is low
-or the detector is not running} 260 265 0 0 0.25 0.25 {}
+T {hold is high while en is low,
+the detector is not running or
+the supply is too low} 260 265 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 220 0 0 {name=MHP2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 190 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 250 0 1 {name=l84 sig_type=std_logic lab=hold}
@@ -253,7 +278,7 @@ C {lab_pin.sym} 340 540 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {as MIN} 260 585 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 540 0 0 {name=MHN2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 510 0 1 {name=l91 sig_type=std_logic lab=hold_series}
-C {lab_pin.sym} 600 570 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 570 0 1 {name=l92 sig_type=std_logic lab=hold_series2}
 C {lab_pin.sym} 560 540 0 0 {name=l93 sig_type=std_logic lab=running}
 C {lab_pin.sym} 600 540 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {as MIN} 520 585 0 0 0.25 0.25 {}
