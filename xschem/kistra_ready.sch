@@ -351,6 +351,22 @@ C {lab_pin.sym} 2540 570 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 540 0 0 {name=l141 sig_type=std_logic lab=waiting}
 C {lab_pin.sym} 2540 540 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {as MOH, while the delay runs} 2460 585 0 0 0.25 0.25 {}
+T {Power-up coupling} 3400 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 220 0 0 {name=CSU model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3460 190 0 1 {name=l227 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 3460 250 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {50 fF to vdd each, so sense, hold and
+waiting follow a supply ramp of 10 us
+where subthreshold logic at 0.4 V is too
+slow; bottom plate (c1) on vdd} 3400 265 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 220 0 0 {name=CHU model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3660 190 0 1 {name=l229 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3660 250 0 1 {name=l230 sig_type=std_logic lab=vdd}
+T {as CSU} 3620 265 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3860 220 0 0 {name=CWU model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3860 190 0 1 {name=l231 sig_type=std_logic lab=waiting}
+C {lab_pin.sym} 3860 250 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {as CSU} 3820 265 0 0 0.25 0.25 {}
 T {Wire estimates} 2800 100 0 0 0.4 0.4 {}
 C {capa.sym} 2860 220 0 0 {name=Cwire_enable_n m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2860 190 0 1 {name=l143 sig_type=std_logic lab=enable_n}
