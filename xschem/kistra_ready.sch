@@ -191,16 +191,15 @@ C {lab_pin.sym} 1820 -180 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 -180 0 1 {name=l222 sig_type=std_logic lab=vdd}
 T {standard Vt, whose current grows
 steeply with vdd: it outruns MGD only
-above about 0.6 V at ff_hot and
-0.82 V at ss_cold, where the core
-can decide} 1780 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -180 0 0 {name=MGD W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+above about 0.6 V at ff_hot, where
+the core can decide} 1780 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -180 0 0 {name=MGD W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -210 0 1 {name=l223 sig_type=std_logic lab=supply_good}
 C {lab_pin.sym} 2120 -150 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -180 0 0 {name=l225 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2120 -180 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {a quarter unit of vbn, so the
-check draws 9 to 15 nA} 2040 -135 0 0 0.25 0.25 {}
+T {a small, long copy of vbn, so
+the check draws 3 to 10 nA} 2040 -135 0 0 0.25 0.25 {}
 T {Delay} 5400 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -500 0 0 {name=MDC W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5480 -530 0 1 {name=l61 sig_type=std_logic lab=vdda}
