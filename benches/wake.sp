@@ -51,6 +51,7 @@ tran 0.1u 150u 0 0.2u
 
 * Each figure starts from a failing mark, since a failed measure keeps its old value.
 let half      = supply/2
+let high      = 0.8*supply
 let t_en      = 1
 let t_out     = 2
 let t_ready   = 2
@@ -63,10 +64,11 @@ meas tran out_after min v(out) from=$&t_ready to=150u
 let wake_us  = 1e6*(t_out - t_en)
 let ready_us = 1e6*(t_ready - t_en)
 
-* out must already be high when ready crosses half the supply, and stay so.
+* out must already be a logic high, above 80 % of the supply, when ready
+* crosses half the supply, and stay so.
 let ready_error = 1
 if t_ready lt 1
-  if out_after gt half
+  if out_after gt high
     let ready_error = 0
   end
 end
