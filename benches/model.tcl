@@ -4,8 +4,8 @@
 
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
-# The model's records name a state and a ramp in words.
-lappend figures::words state ramp
+# The model's records name a state in words.
+lappend figures::words state
 
 namespace eval model {
     variable root                 [file dirname [file dirname [file normalize [info script]]]]
@@ -43,13 +43,17 @@ namespace eval model {
     variable search_tolerance     1.0e-4
     variable start_tolerance      1.0e-3
 
-    # reference settling
+    # reference against its forced start
     variable settle_share         0.05
     variable least_reference      10.0e-9
 
+    # input bounds of the model, shown on the transistors by the whole-IP run
+    variable vin_minimum          0.0
+    variable vin_above_vdd        0.3
+
     variable load_cell            sky130_fd_sc_hd__inv_1
     variable load_library         sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    variable decks                {core ladder reference ip}
+    variable decks                {core ladder wake ip}
 
     variable units {
         OFFSET_V          V
@@ -70,8 +74,12 @@ namespace eval model {
         FALL_FAR_DEPTH_V  V
         LOW_EDGE_V        V
         HEADROOM_V        V
-        STARTUP_S         s
+        VIN_MINIMUM_V     V
+        VIN_ABOVE_VDD_V   V
+        RELEASE_S         s
+        WAKE_S            s
         CORE_CURRENT_A    A
+        STANDBY_CURRENT_A A
         SEGMENT_OHM       ohm
         SWITCH_OHM        ohm
         INPUT_CURRENT_A   A
@@ -513,7 +521,26 @@ proc model::taps {text} {
     }
     lassign [string_current $text] current string_vdd
     lassign [ladder_fit $ks $resistances $current $string_vdd] segment switch
-    return [dict create segment $segment switch $switch current $current error_v $worst taps $taps]
+    return [dict create segment $segment switch $switch current $current error_v $worst taps $taps \
+        leakage [leakage $text]]
+}
+
+# Standby leakage of the string and the decoder with en low
+proc model::leakage {text} {
+    set records [records $text leakage ladder.log]
+    if {[llength $records] != 1} {
+        error "ladder.log: [llength $records] standby leakages are reported, not one"
+    }
+    set record [lindex $records 0]
+    set total 0.0
+    foreach part {string decoder} {
+        set current [number $record $part ladder.log]
+        if {$current < 0} {
+            error "ladder.log line [dict get $record line]: the $part leaks $current A out of the supply"
+        }
+        set total [expr {$total + $current}]
+    }
+    return $total
 }
 
 proc model::string_current {text} {
@@ -529,50 +556,107 @@ proc model::string_current {text} {
     return [list $current [figures::field $record vdd]]
 }
 
-# Settling is the later of the two ramps, and both must reach the current of
-# a start forced from outside, or the reference has settled in its zero state.
+# A reference stuck in its zero state never lets ready rise, and one that
+# settles elsewhere misses the current of a start forced from outside.
 proc model::reference {text} {
     variable settle_share
     variable least_reference
     set runs [dict create]
-    foreach record [records $text reference reference.log] {
-        set ramp [figures::field $record ramp]
-        if {$ramp ni {fast slow forced}} {
-            error "reference.log line [dict get $record line]: ramp '$ramp' is none of fast, slow, forced"
+    foreach record [records $text reference wake.log] {
+        set start [figures::field $record start]
+        if {$start ni {natural forced}} {
+            error "wake.log line [dict get $record line]: start '$start' is neither natural nor forced"
         }
-        dict set runs $ramp [list [number $record current reference.log] [number $record settle reference.log]]
+        if {[dict exists $runs $start]} {
+            error "wake.log: the $start start is reported twice"
+        }
+        dict set runs $start [number $record current wake.log]
     }
-    foreach ramp {fast slow forced} {
-        if {![dict exists $runs $ramp]} {
-            error "reference.log: no $ramp ramp"
+    foreach start {natural forced} {
+        if {![dict exists $runs $start]} {
+            error "wake.log: no $start start"
         }
     }
-    set forced [lindex [dict get $runs forced] 0]
+    set forced  [dict get $runs forced]
+    set natural [dict get $runs natural]
     if {$forced < $least_reference} {
-        error [format "reference.log: the forced start holds %.3g A, so there is no current to compare with" $forced]
+        error [format "wake.log: the forced start holds %.3g A, so there is no current to compare with" $forced]
     }
-    set settle 0.0
-    foreach ramp {fast slow} {
-        lassign [dict get $runs $ramp] current time
-        if {abs($current - $forced) > $settle_share * $forced} {
-            error [format "reference.log: the %s ramp settles at %.4g A, not at the forced start's %.4g A" $ramp $current $forced]
+    if {abs($natural - $forced) > $settle_share * $forced} {
+        error [format "wake.log: the reference settles at %.4g A, not at the forced start's %.4g A" $natural $forced]
+    }
+    return $natural
+}
+
+# Release and wake from en's midpoint, and the standby and running currents
+proc model::wake {text} {
+    set records [records $text wake wake.log]
+    if {[llength $records] != 1} {
+        error "wake.log: [llength $records] wake lines are reported, not one"
+    }
+    set record [lindex $records 0]
+    set vdd [field $record vdd wake.log]
+    foreach {name wanted} {hold_before 1 ready_before 0} {
+        if {[named wake.log {figures::level [field $record $name wake.log] $vdd}] ne $wanted} {
+            error "wake.log: [lindex [split $name _] 0] was not [expr {$wanted ? {high} : {low}}] before en rose"
         }
-        set settle [expr {max($settle, $time)}]
     }
-    return $settle
+    set times [dict create]
+    foreach name {release wake} {
+        set time [number $record $name wake.log]
+        if {$time <= 0} {
+            error [format "wake.log: the %s comes %.4g s after en's midpoint" $name $time]
+        }
+        dict set times $name $time
+    }
+    if {[number $record ready_at wake.log] >= [number $record late wake.log]} {
+        error "wake.log: ready rose after the running currents' window opened"
+    }
+
+    set currents [dict create]
+    foreach current [records $text current wake.log] {
+        set state [figures::field $current state]
+        if {$state ni {standby running}} {
+            error "wake.log line [dict get $current line]: state '$state' is neither standby nor running"
+        }
+        if {[dict exists $currents $state]} {
+            error "wake.log: the $state current is reported twice"
+        }
+        dict set currents $state $current
+    }
+    foreach state {standby running} {
+        if {![dict exists $currents $state]} {
+            error "wake.log: no $state current"
+        }
+    }
+    set running [dict get $currents running]
+    if {[named wake.log {figures::wrong $running}]} {
+        error "wake.log: the output did not stay low while running, so the running current is not that of the low state"
+    }
+    set standby [number [dict get $currents standby] idd wake.log]
+    set leaf    [number $running leaf wake.log]
+    foreach {name value} [list standby $standby leaf $leaf] {
+        if {$value < 0} {
+            error "wake.log: the $name current is $value A"
+        }
+    }
+    return [dict merge $times [dict create standby $standby leaf $leaf \
+        running [number $running idd wake.log] reference [reference $text]]]
 }
 
 # ---------------------------------------------------------------------------
 # Parameters
 # ---------------------------------------------------------------------------
 
-proc model::parameters {core ladder reference vdd} {
+proc model::parameters {core ladder wake vdd} {
     variable fit_shares
     variable held_out_code
     variable segments
     variable fit_overdrives
     variable far_fit_overdrive
     variable set_margin
+    variable vin_minimum
+    variable vin_above_vdd
 
     set trips [static_trips $core $vdd]
     set xs {}
@@ -622,6 +706,7 @@ proc model::parameters {core ladder reference vdd} {
     set edges    [input_range $core]
     set currents [currents $core]
     set ladder   [taps $ladder]
+    set wake     [wake $wake]
 
     set parameters [dict create \
         OFFSET_V          $offset_v \
@@ -642,14 +727,18 @@ proc model::parameters {core ladder reference vdd} {
         FALL_FAR_DEPTH_V  $depth(fall) \
         LOW_EDGE_V        [dict get $edges low_edge_v] \
         HEADROOM_V        [dict get $edges headroom_v] \
-        STARTUP_S         [reference $reference] \
-        CORE_CURRENT_A    [dict get $currents supply] \
+        VIN_MINIMUM_V     $vin_minimum \
+        VIN_ABOVE_VDD_V   $vin_above_vdd \
+        RELEASE_S         [dict get $wake release] \
+        WAKE_S            [dict get $wake wake] \
+        CORE_CURRENT_A    [expr {[dict get $currents supply] + [dict get $wake leaf]}] \
+        STANDBY_CURRENT_A [expr {[dict get $wake standby] + [dict get $ladder leakage]}] \
         SEGMENT_OHM       [dict get $ladder segment] \
         SWITCH_OHM        [dict get $ladder switch] \
         INPUT_CURRENT_A   [dict get $currents input]]
     return [dict create parameters $parameters trips $trips \
         delays [dict create near $near far $far] \
-        currents $currents ladder $ladder held_out $held_out]
+        currents $currents ladder $ladder wake $wake held_out $held_out vdd $vdd]
 }
 
 # ---------------------------------------------------------------------------
@@ -717,6 +806,7 @@ proc model::model_trips {text} {
     return $trips
 }
 
+# Every search must run with ready high throughout.
 proc model::ip_trips {text} {
     variable codes
     set records [records $text trip ip.log]
@@ -727,10 +817,67 @@ proc model::ip_trips {text} {
             error "ip.log: no trip points at code $code"
         }
         foreach edge {rise fall} {
-            dict set trips $code $edge [figures::field [dict get $pairs $code $edge] value]
+            set record [dict get $pairs $code $edge]
+            if {[named ip.log {figures::level [field $record ready ip.log] [field $record vdd ip.log]}] ne 1} {
+                error "ip.log: code $code $edge: ready fell during the search"
+            }
+            dict set trips $code $edge [figures::field $record value]
         }
     }
     return $trips
+}
+
+# Ready's rise before the first decision
+proc model::ready_time {text source} {
+    set records [records $text wake $source]
+    if {[llength $records] != 1} {
+        error "$source: [llength $records] wake lines are reported, not one"
+    }
+    return [number [lindex $records 0] ready_at $source]
+}
+
+# Decisions at the input bounds: code 15 rising to VDD + VIN_ABOVE_VDD_V and
+# code 0 falling to VIN_MINIMUM_V, each from the opposite state and with
+# ready high.
+proc model::bounds {text source vdd} {
+    variable vin_minimum
+    variable vin_above_vdd
+    set wanted [dict create 15 [list rise [expr {$vdd + $vin_above_vdd}]] 0 [list fall $vin_minimum]]
+    set found [dict create]
+    foreach record [records $text bound $source] {
+        set code [expr {int([field $record code $source])}]
+        if {![dict exists $wanted $code]} {
+            error "$source line [dict get $record line]: code $code is no bound"
+        }
+        if {[dict exists $found $code]} {
+            error "$source: the bound of code $code is reported twice"
+        }
+        lassign [dict get $wanted $code] edge level
+        set value [number $record value $source]
+        if {[field $record edge $source] ne $edge || ![same $value $level]} {
+            error [format "%s: code %d steps %s to %.4f V, not %s to the bound %.4f V" \
+                $source $code [field $record edge $source] $value $edge $level]
+        }
+        set record_vdd [field $record vdd $source]
+        if {[named $source {figures::level [field $record ready $source] $record_vdd}] ne 1} {
+            error "$source: code $code at the bound: ready was not high"
+        }
+        named $source {figures::opposite_before $record code $code $edge before}
+        set expect [expr {$edge eq "rise" ? 1 : 0}]
+        set got [named $source {figures::level [field $record out $source] $record_vdd}]
+        if {$got ne $expect} {
+            error [format "%s: code %d at vin = %.4f V decides %s, not %s" $source $code $value \
+                [expr {$got eq "undecided" ? "nothing" : ($got ? "high" : "low")}] \
+                [expr {$expect ? "high" : "low"}]]
+        }
+        dict set found $code $value
+    }
+    foreach code [dict keys $wanted] {
+        if {![dict exists $found $code]} {
+            error "$source: no decision at the bound of code $code"
+        }
+    }
+    return $found
 }
 
 # The search waits a limited time at each probe and so reads slightly
@@ -747,6 +894,12 @@ proc model::search_check {statics searched} {
             }
         }
     }
+}
+
+# The model's hysteresis at a common mode, from its fitted quadratic
+proc model::fitted_hysteresis {parameters cm} {
+    return [expr {[dict get $parameters HYSTERESIS_V] + [dict get $parameters HYSTERESIS_SLOPE] * $cm
+        + [dict get $parameters HYSTERESIS_CURVE] * $cm * $cm}]
 }
 
 proc model::compare {fitted ip model} {
@@ -780,8 +933,20 @@ proc model::compare {fitted ip model} {
     set core_hysteresis  [expr {[dict get $fitted trips $held_out rise] - [dict get $fitted trips $held_out fall]}]
     set model_hysteresis [expr {[dict get $statics $held_out_code rise] - [dict get $statics $held_out_code fall]}]
     set hyst_error [expr {1e3 * abs($model_hysteresis - $core_hysteresis)}]
-    lappend lines [format "code %d  hysteresis  core %.3f mV  model %.3f mV" $held_out_code \
-        [expr {1e3 * $core_hysteresis}] [expr {1e3 * $model_hysteresis}]]
+    set hyst_fit [fitted_hysteresis [dict get $fitted parameters] $held_out]
+    lappend lines [format "code %d  hysteresis  core %.3f mV  model %.3f mV  fit %.3f mV" $held_out_code \
+        [expr {1e3 * $core_hysteresis}] [expr {1e3 * $model_hysteresis}] [expr {1e3 * $hyst_fit}]]
+
+    set vdd [dict get $fitted vdd]
+    set ip_ready    [ready_time $ip ip.log]
+    set model_ready [ready_time $model model.log]
+    lappend lines [format "ready  whole IP %.2f us  model %.2f us" [expr {1e6 * $ip_ready}] [expr {1e6 * $model_ready}]]
+    set ip_bounds    [bounds $ip ip.log $vdd]
+    set model_bounds [bounds $model model.log $vdd]
+    foreach code [lsort -integer -decreasing [dict keys $ip_bounds]] {
+        lappend lines [format "bound code %2d  vin %.4f V  whole IP and model %s" $code \
+            [dict get $ip_bounds $code] [expr {$code > 0 ? "high" : "low"}]]
+    }
 
     set delay_error 0.0
     foreach start {near far} check [list $check_overdrive $far_check_overdrive] {
@@ -811,6 +976,7 @@ proc model::compare {fitted ip model} {
 
     lappend lines "trip_error_mv = [figures::format_value $trip_error]"
     lappend lines "hyst_error_mv = [figures::format_value $hyst_error]"
+    lappend lines "hyst_fit_mv = [figures::format_value [expr {1e3 * $hyst_fit}]]"
     lappend lines "delay_error_pct = [figures::format_value $delay_error]"
     lappend lines "tap_error_mv = [figures::format_value [expr {1e3 * [dict get $fitted ladder error_v]}]]"
     return $lines
@@ -926,6 +1092,8 @@ proc model::main {} {
     variable codes
     variable overdrives
     variable far_overdrives
+    variable vin_minimum
+    variable vin_above_vdd
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq {}} {
             error "$name is not set"
@@ -937,7 +1105,8 @@ proc model::main {} {
 
     write_text load.spice [load_cell [read_text $env(SIGNOFF_NETLIST)] $env(PDK_ROOT)]
     set map [list @header@ $env(SIGNOFF_HEADER) @cells@ $env(SIGNOFF_NETLIST) \
-        @load@ [file join $dir load.spice] @root@ $root]
+        @load@ [file join $dir load.spice] @root@ $root \
+        @vin_minimum@ $vin_minimum @vin_above_vdd@ $vin_above_vdd]
     foreach deck $decks {
         write_text $deck.sp [string map $map [read_text [file join $root benches model $deck.sp]]]
     }
@@ -948,7 +1117,7 @@ proc model::main {} {
         simulator_errors $log($deck) $deck.log
     }
 
-    set fitted [parameters $log(core) $log(ladder) $log(reference) $vdd]
+    set fitted [parameters $log(core) $log(ladder) $log(wake) $vdd]
     set parameters [dict get $fitted parameters]
     write_text model_parameters.txt "[join [parameter_lines $parameters] \n]\n"
 
@@ -971,6 +1140,13 @@ proc model::main {} {
             [expr {1e9 * [lindex $values 0]}] [expr {1e6 * [lindex $values 1]}]]
     }
     puts [format "string current %.4g uA" [expr {1e6 * [dict get $fitted ladder current]}]]
+    set wake [dict get $fitted wake]
+    puts [format "wake  release %.3f us  ready %.3f us  reference %.4g nA" \
+        [expr {1e6 * [dict get $wake release]}] [expr {1e6 * [dict get $wake wake]}] \
+        [expr {1e9 * [dict get $wake reference]}]]
+    puts [format "supply  standby %.4g nA with the string and decoder %.4g nA  running %.4g uA with the leaf %.4g nA" \
+        [expr {1e9 * [dict get $wake standby]}] [expr {1e9 * [dict get $fitted ladder leakage]}] \
+        [expr {1e6 * [dict get $wake running]}] [expr {1e9 * [dict get $wake leaf]}]]
     foreach line [compare $fitted $log(ip) $log(model)] {
         puts $line
     }

@@ -8,26 +8,26 @@ module kistra #(
     // Defaults are the tt fit of signoff sim signoff/kistra.toml model --corner tt.
 
     // Offset and hysteresis against the tap voltage, a quadratic in it
-    parameter real OFFSET_V          = -2.725e-8,
-    parameter real OFFSET_SLOPE      = -1.734e-5,
-    parameter real OFFSET_CURVE      =  3.912e-5,
+    parameter real OFFSET_V          =  0.6428e-6,
+    parameter real OFFSET_SLOPE      =  1.642e-5,
+    parameter real OFFSET_CURVE      = -6.328e-5,
     parameter real HYSTERESIS_V      =  11.95e-3,
-    parameter real HYSTERESIS_SLOPE  = -7.303e-5,
-    parameter real HYSTERESIS_CURVE  =  4.987e-4,
+    parameter real HYSTERESIS_SLOPE  = -5.480e-5,
+    parameter real HYSTERESIS_CURVE  =  4.670e-4,
 
     // Delay against overdrive, t = minimum + scale * (10 mV / overdrive)^exponent
     parameter real RISE_MINIMUM_S    =  0.7813e-6,
-    parameter real RISE_SCALE_S      =  1.568e-6,
-    parameter real RISE_EXPONENT     =  0.8663,
-    parameter real FALL_MINIMUM_S    =  0.6834e-6,
-    parameter real FALL_SCALE_S      =  1.680e-6,
-    parameter real FALL_EXPONENT     =  0.8350,
+    parameter real RISE_SCALE_S      =  1.571e-6,
+    parameter real RISE_EXPONENT     =  0.8659,
+    parameter real FALL_MINIMUM_S    =  0.6832e-6,
+    parameter real FALL_SCALE_S      =  1.683e-6,
+    parameter real FALL_EXPONENT     =  0.8349,
 
     // Delay stretch against the depth of the state before, from 30 mV to
     // the far depth
     parameter real RISE_FAR_SHARE    =  0.2072,
     parameter real RISE_FAR_DEPTH_V  =  0.1815,
-    parameter real FALL_FAR_SHARE    =  0.2752,
+    parameter real FALL_FAR_SHARE    =  0.2748,
     parameter real FALL_FAR_DEPTH_V  =  0.2565,
 
     // Input range, lower edge and distance of the upper edge below VDD
@@ -42,14 +42,16 @@ module kistra #(
     // Supply, enable and wake. Below the supply range and down to
     // HELD_SUPPLY_V the output and ready are held low, as the power-up
     // bench shows; the latch is released RELEASE_S and ready rises WAKE_S
-    // after en or the supply, whichever comes later.
+    // after en or the supply, whichever comes later. CORE_CURRENT_A holds
+    // the ready leaf's running current, and STANDBY_CURRENT_A the string's
+    // and decoder's leakage beside that of the reference, leaf and core.
     parameter real VDD_MINIMUM_V     =  0.95,
     parameter real VDD_MAXIMUM_V     =  1.1,
     parameter real HELD_SUPPLY_V     =  0.4,
-    parameter real RELEASE_S         =  8.325e-6,
-    parameter real WAKE_S            =  20.0e-6,
-    parameter real CORE_CURRENT_A    =  2.035e-6,
-    parameter real STANDBY_CURRENT_A =  1.0e-9,
+    parameter real RELEASE_S         =  0.8934e-6,
+    parameter real WAKE_S            =  14.90e-6,
+    parameter real CORE_CURRENT_A    =  2.044e-6,
+    parameter real STANDBY_CURRENT_A =  0.1167e-9,
 
     // Ladder, one segment from the string current and the closed tap switch
     // as its mean over the 16 codes, both from signoff sim signoff/kistra.toml
@@ -57,7 +59,7 @@ module kistra #(
     // voltage, which the constant term leaves out, since at the input's few
     // pA it moves a trip point by less than 0.1 uV.
     parameter real SEGMENT_OHM       =  103.2e3,
-    parameter real SWITCH_OHM        =  4.829e3,
+    parameter real SWITCH_OHM        =  5.412e3,
 
     // Input current into the tap side of the pair
     parameter real INPUT_CURRENT_A   = -5.552e-12,

@@ -94,8 +94,8 @@ proc records::supply {path} {
 # Records
 # ---------------------------------------------------------------------------
 
-# Trip, static and delay records, closed by the $finish of vvp
-proc records::check {text source overdrives} {
+# Wake, trip, static, delay and bound records, closed by the $finish of vvp
+proc records::check {text source overdrives vdd} {
     variable codes
     set finished 0
     set number 0
@@ -109,7 +109,7 @@ proc records::check {text source overdrives} {
         }
         if {[regexp {^\S+:\d+: \$finish called at \d+ \(\S+\)$} $line]} {
             set finished 1
-        } elseif {![regexp {^(trip|static|delay) } $line]} {
+        } elseif {![regexp {^(wake|trip|static|delay|bound) } $line]} {
             error "$source line $number: unparsed line '$line'"
         }
     }
@@ -126,6 +126,8 @@ proc records::check {text source overdrives} {
         model::search_check $statics $trips
         set near    [model::delays $text $source near]
         set far     [model::delays $text $source far]
+        model::ready_time $text model.log
+        model::bounds $text model.log $vdd
     } on error {message} {
         error [string map [list model.log $source] $message]
     } finally {
@@ -159,7 +161,7 @@ proc records::corner {corner runs output overdrives} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set text [model::read_text $raw]
-    lassign [check $text $raw $overdrives] trip_count delay_count
+    lassign [check $text $raw $overdrives $vdd] trip_count delay_count
     model::write_text $log $text
     puts [format "records  %-8s %4s V  %d trip points  %d delays  %5.0f s  %s" \
         $corner $vdd $trip_count $delay_count $seconds $log]

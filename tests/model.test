@@ -37,7 +37,7 @@ proc fitted {{core {}}} {
     if {$core eq {}} {
         set core [case model_core.log]
     }
-    return [model::parameters $core [case model_ladder.log] [case model_reference.log] 1.0]
+    return [model::parameters $core [case model_ladder.log] [case model_wake.log] 1.0]
 }
 
 # Swaps two strings in the lines of a text that start with a keyword.
@@ -61,12 +61,16 @@ proc model_source {} {
 }
 
 test defaults-current {defaults within 0.1 % of the fit are not stale} {
-    model::stale_defaults [model_source] [dict create HYSTERESIS_V 11.951e-3 RELEASE_S 8.325e-6]
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 11.951e-3 RELEASE_S 0.8934e-6]
 } {}
 
 test defaults-stale {a default 1 % off the fit is stale} {
-    model::stale_defaults [model_source] [dict create HYSTERESIS_V 12.07e-3 RELEASE_S 8.325e-6]
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 12.07e-3 RELEASE_S 0.8934e-6]
 } {HYSTERESIS_V}
+
+test defaults-stale-wake {a wake default twice the fit is stale} {
+    model::stale_defaults [model_source] [dict create HYSTERESIS_V 11.951e-3 WAKE_S 7.45e-6]
+} {WAKE_S}
 
 test defaults-missing {a fitted parameter with no default fails} -body {
     model::stale_defaults [model_source] [dict create NO_SUCH_PARAMETER 1.0]
@@ -295,19 +299,30 @@ test parameters-start-missing {a delay step without its start fails} -body {
     fitted [string map {"overdrive=0.05 start=near edge=rise" "overdrive=0.05 edge=rise"} [case model_core.log]]
 } -returnCodes error -match glob -result {core.log line *: no field 'start'}
 
-test parameters-others {range, start-up, currents and ladder} {
+test parameters-others {range, bounds, wake, currents and ladder} {
     set parameters [dict get [fitted] parameters]
     set values {}
-    foreach name {LOW_EDGE_V HEADROOM_V STARTUP_S CORE_CURRENT_A INPUT_CURRENT_A SEGMENT_OHM SWITCH_OHM} {
+    foreach name {LOW_EDGE_V HEADROOM_V VIN_MINIMUM_V VIN_ABOVE_VDD_V RELEASE_S WAKE_S INPUT_CURRENT_A SEGMENT_OHM SWITCH_OHM} {
         lappend values [dict get $parameters $name]
     }
     rounded $values
-} {-0.02 0.96 8.3e-06 2.04e-06 -5.5e-12 1e+05 2000}
+} {-0.02 0.96 0 0.3 8.934e-07 1.49e-05 -5.5e-12 1e+05 2000}
+
+# The core's larger state draws 2.04 uA and the ready leaf 8.63 nA.
+test parameters-core-current {the core's current holds the ready leaf's running current} {
+    rounded [dict get [fitted] parameters CORE_CURRENT_A]
+} 2.049e-06
+
+# The reference, leaf and core leak 13.8 pA, the string 38.4 pA and the
+# decoder 64.4 pA.
+test parameters-standby {the standby current adds the string's and decoder's leakage} {
+    rounded [dict get [fitted] parameters STANDBY_CURRENT_A]
+} 1.167e-10
 
 test parameters-supply-order {the larger state's supply current is taken in either order} {
     set text [string map {idd=2.04e-06 idd=1.95e-06 idd=1.95e-06 idd=2.04e-06} [case model_core.log]]
     rounded [dict get [fitted $text] parameters CORE_CURRENT_A]
-} 2.04e-06
+} 2.049e-06
 
 test parameters-lost-trip {a trip point never found fails} -body {
     fitted [regsub {(cm=0.25 edge=fall [^\n]*value_half=)\S+} [case model_core.log] {\11e+09}]
@@ -385,22 +400,83 @@ test ladder-tap-error {the largest open tap error against VDD k / 48} {
     format %.3f [expr {1e3 * [dict get [model::taps [case model_ladder.log]] error_v]}]
 } 0.300
 
-test reference-later-ramp {the settling time is the later ramp's} {
-    set text [string map {settle=8.3e-06 settle=2e-06 settle=-1.3e-04 settle=1.1e-05} [case model_reference.log]]
-    format %.3g [model::reference $text]
-} 1.1e-05
+test ladder-leakage {the string's and decoder's leakage add up} {
+    format %.4g [dict get [model::taps [case model_ladder.log]] leakage]
+} 1.028e-10
 
-test reference-zero-state {a ramp that settles away from the forced start fails} -body {
-    model::reference [string map {"ramp=slow current=2.65e-07" "ramp=slow current=1.0e-11"} [case model_reference.log]]
-} -returnCodes error -match glob -result {reference.log: the slow ramp settles at 1e-11 A*}
+test ladder-leakage-missing {a ladder log without the standby leakage fails} -body {
+    model::taps [regsub {leakage [^\n]*\n} [case model_ladder.log] {}]
+} -returnCodes error -result {ladder.log holds no 'leakage' line}
+
+test ladder-leakage-unmeasured {a leakage from a failed measure fails} -body {
+    model::taps [string map {decoder=6.4412E-11 decoder=-1e+09} [case model_ladder.log]]
+} -returnCodes error -match glob -result {ladder.log line 19: decoder was never measured*}
+
+test ladder-leakage-negative {a string that returns current to the supply fails} -body {
+    model::taps [string map {string=3.8413E-11 string=-3.8413E-11} [case model_ladder.log]]
+} -returnCodes error -result {ladder.log line 19: the string leaks -3.8413E-11 A out of the supply}
+
+test wake-known {release and wake from en's midpoint, currents of the leaf} {
+    set wake [model::wake [case model_wake.log]]
+    rounded [list [dict get $wake release] [dict get $wake wake] [dict get $wake standby] [dict get $wake leaf] [dict get $wake reference]]
+} {8.934e-07 1.49e-05 1.383e-11 8.63e-09 2.643e-07}
+
+test wake-order {release and wake are not swapped} {
+    set wake [model::wake [string map {release=8.934E-07 release=2.0E-06} [case model_wake.log]]]
+    rounded [list [dict get $wake release] [dict get $wake wake]]
+} {2e-06 1.49e-05}
+
+test wake-never-ready {a ready that never rose fails} -body {
+    model::wake [string map {wake=1.48985E-05 wake=9.99999699e+08} [case model_wake.log]]
+} -returnCodes error -match glob -result {wake.log line 2: wake was never measured*}
+
+test wake-hold-low {a hold that was low before en rose fails} -body {
+    model::wake [string map {hold_before=1 hold_before=0.002} [case model_wake.log]]
+} -returnCodes error -result {wake.log: hold was not high before en rose}
+
+test wake-ready-high {a ready that was high before en rose fails} -body {
+    model::wake [string map {ready_before=1.62577E-08 ready_before=0.99} [case model_wake.log]]
+} -returnCodes error -result {wake.log: ready was not low before en rose}
+
+test wake-release-early {a hold that fell before en's midpoint fails} -body {
+    model::wake [string map {release=8.934E-07 release=-2.0E-07} [case model_wake.log]]
+} -returnCodes error -result {wake.log: the release comes -2e-07 s after en's midpoint}
+
+test wake-late {a ready later than the running window fails} -body {
+    model::wake [string map {ready_at=0.000315398 ready_at=0.000435} [case model_wake.log]]
+} -returnCodes error -result {wake.log: ready rose after the running currents' window opened}
+
+test wake-garbled {a release that is not a number fails} -body {
+    model::wake [string map {release=8.934E-07 release=8.934E-0.7} [case model_wake.log]]
+} -returnCodes error -match glob -result {wake.log line 2: 'release' is not a number*}
+
+test wake-missing {a log without the wake line fails} -body {
+    model::wake [regsub {wake [^\n]*\n} [case model_wake.log] {}]
+} -returnCodes error -result {wake.log holds no 'wake' line}
+
+test wake-standby-missing {a log without the standby current fails} -body {
+    model::wake [regsub {current state=standby [^\n]*\n} [case model_wake.log] {}]
+} -returnCodes error -result {wake.log: no standby current}
+
+test wake-output-high {a running current taken with the output high fails} -body {
+    model::wake [string map {out=1.26286E-05 out=0.98} [case model_wake.log]]
+} -returnCodes error -match glob -result {wake.log: the output did not stay low while running*}
+
+test reference-zero-state {a reference that settles away from the forced start fails} -body {
+    model::reference [string map {"start=natural current=2.64339E-07" "start=natural current=1.0e-11"} [case model_wake.log]]
+} -returnCodes error -match glob -result {wake.log: the reference settles at 1e-11 A*}
 
 test reference-no-forced {a forced start that holds no current fails} -body {
-    model::reference [string map {"ramp=forced current=2.64e-07" "ramp=forced current=2e-12"} [case model_reference.log]]
-} -returnCodes error -match glob -result {reference.log: the forced start holds 2e-12 A*}
+    model::reference [string map {"start=forced current=2.64339E-07" "start=forced current=2e-12"} [case model_wake.log]]
+} -returnCodes error -match glob -result {wake.log: the forced start holds 2e-12 A*}
 
-test reference-missing {a log without the slow ramp fails} -body {
-    model::reference [regsub {reference ramp=slow [^\n]*\n} [case model_reference.log] {}]
-} -returnCodes error -result {reference.log: no slow ramp}
+test reference-missing {a log without the forced start fails} -body {
+    model::reference [regsub {reference start=forced [^\n]*\n} [case model_wake.log] {}]
+} -returnCodes error -result {wake.log: no forced start}
+
+test reference-unknown {a start that is neither natural nor forced fails} -body {
+    model::reference [string map {start=forced start=slow} [case model_wake.log]]
+} -returnCodes error -match glob -result {wake.log line *: start 'slow' is neither natural nor forced}
 
 # ---------------------------------------------------------------------------
 # Comparison
@@ -410,6 +486,75 @@ test compare-figures {trip, hysteresis, delay and tap figures} {
     set lines [model::compare [fitted] [case model_ip.log] [case model_run.log]]
     list [figure $lines trip_error_mv] [figure $lines hyst_error_mv] [figure $lines delay_error_pct] [figure $lines tap_error_mv]
 } {0.25 0.05 3 0.3}
+
+# The canned fit is 12 + 4 x + 8 x^2 mV at the code 8 tap, x = 0.1875 V.
+test compare-hysteresis-fit {the fitted hysteresis at the code 8 tap} {
+    figure [model::compare [fitted] [case model_ip.log] [case model_run.log]] hyst_fit_mv
+} 13.03
+
+# A latch three times as wide at every common mode triples the fit.
+test hysteresis-fit-tripled {trip points three times as far apart triple the fitted hysteresis} {
+    set lines {}
+    foreach line [split [case model_core.log] \n] {
+        if {[regexp {^trip cm=(\S+) } $line -> cm]} {
+            foreach key {value value_half} {
+                regexp " $key=(\\S+)" $line -> value
+                set line [string map [list " $key=$value " [format " %s=%.9g " $key [expr {$cm + 3.0 * ($value - $cm)}]]] $line]
+            }
+        }
+        lappend lines $line
+    }
+    set parameters [dict get [fitted [join $lines \n]] parameters]
+    format %.2f [expr {1e3 * [model::fitted_hysteresis $parameters 0.1875]}]
+} 39.09
+
+test compare-ready-fell {a whole-IP search during which ready fell fails} -body {
+    model::compare [fitted] [string map {"ideal=0.1875 ready=0.998152" "ideal=0.1875 ready=0.3"} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -result {ip.log: code 8 rise: ready fell during the search}
+
+test compare-ready-missing {a whole-IP log without ready's rise fails} -body {
+    model::compare [fitted] [regsub {wake [^\n]*\n} [case model_ip.log] {}] [case model_run.log]
+} -returnCodes error -result {ip.log holds no 'wake' line}
+
+test compare-model-never-ready {a model that never became ready fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {ready_at=3.38985e-05 ready_at=1e+09} [case model_run.log]]
+} -returnCodes error -match glob -result {model.log line 1: ready_at was never measured*}
+
+test bound-wrong-top {a whole IP that decides low at the top bound fails} -body {
+    model::compare [fitted] [string map {out=0.998001 out=0.0013} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -result {ip.log: code 15 at vin = 1.3000 V decides low, not high}
+
+test bound-wrong-bottom {a whole IP that decides high at the bottom bound fails} -body {
+    model::compare [fitted] [string map {out=0.000151533 out=0.97} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -result {ip.log: code 0 at vin = 0.0000 V decides high, not low}
+
+test bound-model-unknown {a model unknown at its bound fails} -body {
+    model::compare [fitted] [case model_ip.log] [string map {"before=0 out=1" "before=0 out=0.5"} [case model_run.log]]
+} -returnCodes error -result {model.log: code 15 at vin = 1.3000 V decides nothing, not high}
+
+test bound-not-set {a bound decision whose opposite state was never set fails} -body {
+    model::compare [fitted] [string map {before=1.00233 before=0.0002} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -match glob -result {ip.log: code 0 fall: the output was not at the opposite level*}
+
+test bound-elsewhere {a decision short of the bound fails} -body {
+    model::compare [fitted] [string map {value=1.3 value=1.2} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -result {ip.log: code 15 steps rise to 1.2000 V, not rise to the bound 1.3000 V}
+
+test bound-not-ready {a bound decided with ready low fails} -body {
+    model::compare [fitted] [string map {ready=0.99997 ready=0.01} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -result {ip.log: code 0 at the bound: ready was not high}
+
+test bound-missing {a model log without the bottom bound fails} -body {
+    model::compare [fitted] [case model_ip.log] [regsub {bound code=0 [^\n]*\n} [case model_run.log] {}]
+} -returnCodes error -result {model.log: no decision at the bound of code 0}
+
+test bound-twice {a bound reported twice fails} -body {
+    model::compare [fitted] "[case model_ip.log]bound code=0 edge=fall before=1.0 out=0.0 value=0 ready=1.0 vdd=1\n" [case model_run.log]
+} -returnCodes error -result {ip.log: the bound of code 0 is reported twice}
+
+test bound-garbled {a bound whose output is not a number fails} -body {
+    model::compare [fitted] [string map {out=0.998001 out=0.99.8} [case model_ip.log]] [case model_run.log]
+} -returnCodes error -match glob -result {ip.log line *: 'out' is not a number*}
 
 test compare-static-trips {the figures take the static trip points, not the search} {
     set text [string map {value=0.327547333 value=0.327497333 value=0.1957515 value=0.1958015} [case model_run.log]]
@@ -432,7 +577,7 @@ test compare-static-missing {a model log without the static trip points of code 
 
 test compare-static-unread {a static trip point the testbench could not read fails} -body {
     model::compare [fitted] [case model_ip.log] [string map {"static code=8 edge=fall value=0.18264025" "static code=8 edge=fall value=1e+09"} [case model_run.log]]
-} -returnCodes error -result {model.log line 12: value was never measured (mark 1e+09)}
+} -returnCodes error -result {model.log line 13: value was never measured (mark 1e+09)}
 
 test compare-static-twice {a static trip point reported twice fails} -body {
     model::compare [fitted] [case model_ip.log] "[case model_run.log]static code=8 edge=rise value=0.1957215 vdd=1\n"

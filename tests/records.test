@@ -15,11 +15,11 @@ proc case {name} {
     return $text
 }
 
-# Sixteen codes 5 mV either side of the tap at 1.0 V, searched 20 uV
-# outward, a near delay at each overdrive, the far delays, and the closing
-# line of vvp
+# Ready at 34 us, sixteen codes 5 mV either side of the tap at 1.0 V,
+# searched 20 uV outward, a near delay at each overdrive, the far delays, the
+# two bounds and the closing line of vvp
 proc records_log {} {
-    set lines {}
+    set lines {{wake ready_at=3.38985e-05 vdd=1}}
     foreach code $records::codes {
         set tap [expr {($code + 1) / 48.0}]
         foreach {edge shift} {rise 0.005 fall -0.005} {
@@ -39,12 +39,14 @@ proc records_log {} {
         lappend lines "delay overdrive=$overdrive start=far edge=rise before=0.0 value=$delay from=0 vdd=1"
         lappend lines "delay overdrive=$overdrive start=far edge=fall before=1.0 value=$delay from=0.45 vdd=1"
     }
+    lappend lines {bound code=15 edge=rise before=0 out=1 value=1.3 ready=1 vdd=1}
+    lappend lines {bound code=0 edge=fall before=1 out=0 value=0 ready=1 vdd=1}
     lappend lines {testbench.sv:227: $finish called at 71783370000 (1ps)}
     return "[join $lines \n]\n"
 }
 
 proc check {text} {
-    return [records::check $text vvp.log [records::overdrives]]
+    return [records::check $text vvp.log [records::overdrives] 1.0]
 }
 
 proc parameter_file {text} {
@@ -94,7 +96,7 @@ test overdrives-printed {the testbench's four digits print each overdrive as lis
 test parameters-read {every parameter of the model is read} {
     set parameters [records::parameters [parameter_file [good_parameters]]]
     list [dict size $parameters] [dict get $parameters SWITCH_OHM]
-} {23 1.000000e+00}
+} {27 1.000000e+00}
 
 test parameters-missing-file {a corner without its parameter file fails} -body {
     records::parameters /nonexistent/model_parameters.txt
@@ -102,19 +104,19 @@ test parameters-missing-file {a corner without its parameter file fails} -body {
 
 test parameters-unparsed {a line that is no parameter fails} -body {
     records::parameters [parameter_file "[good_parameters]fit ended early\n"]
-} -returnCodes error -match glob -result {*model_parameters.txt line 24: unparsed line 'fit ended early'}
+} -returnCodes error -match glob -result {*model_parameters.txt line 28: unparsed line 'fit ended early'}
 
 test parameters-missing {a parameter left out fails} -body {
     records::parameters [parameter_file [regsub -line {^HEADROOM_V .*$} [good_parameters] {}]]
 } -returnCodes error -match glob -result {*model_parameters.txt: no HEADROOM_V}
 
 test parameters-unit {a parameter in another unit fails} -body {
-    records::parameters [parameter_file [regsub -line {^(STARTUP_S .*)  s$} [good_parameters] {\1  us}]]
-} -returnCodes error -match glob -result {*model_parameters.txt line 19: STARTUP_S is given in us, not s}
+    records::parameters [parameter_file [regsub -line {^(WAKE_S .*)  s$} [good_parameters] {\1  us}]]
+} -returnCodes error -match glob -result {*model_parameters.txt line 22: WAKE_S is given in us, not s}
 
 test parameters-twice {a parameter given twice fails} -body {
     records::parameters [parameter_file "[good_parameters]OFFSET_V 1.0 V\n"]
-} -returnCodes error -match glob -result {*model_parameters.txt line 24: OFFSET_V is given twice}
+} -returnCodes error -match glob -result {*model_parameters.txt line 28: OFFSET_V is given twice}
 
 test supply-core {the supply is that of the core's trip lines} {
     records::supply [makeFile [case model_core.log] core.log]
@@ -139,7 +141,7 @@ test check-restores {the model bench's lists are left as they were} {
 
 test check-unparsed {a line that is no record fails} -body {
     check [string map {"trip code=3 edge=fall" "WARNING: step\ntrip code=3 edge=fall"} [records_log]]
-} -returnCodes error -result {vvp.log line 15: unparsed line 'WARNING: step'}
+} -returnCodes error -result {vvp.log line 16: unparsed line 'WARNING: step'}
 
 test check-unfinished {a run without its closing line fails} -body {
     check [regsub {testbench.sv:\d+: [^\n]*\n} [records_log] {}]
@@ -147,7 +149,7 @@ test check-unfinished {a run without its closing line fails} -body {
 
 test check-after-finish {a line after the closing line fails} -body {
     check "[records_log]trip code=3 edge=rise\n"
-} -returnCodes error -match glob -result {vvp.log line 94: 'trip code=3 edge=rise' follows the $finish}
+} -returnCodes error -match glob -result {vvp.log line 97: 'trip code=3 edge=rise' follows the $finish}
 
 test check-lost-state {a search whose probes lost their set state fails} -body {
     check [string map {"code=12 edge=rise failures=0" "code=12 edge=rise failures=3"} [records_log]]
@@ -172,6 +174,18 @@ test check-missing-far {a log without the far steps fails} -body {
 test check-missing-static {a log without the static trip points of code 11 fails} -body {
     check [regsub -all {static code=11 [^\n]*\n} [records_log] {}]
 } -returnCodes error -result {vvp.log: no static rise trip point at code 11}
+
+test check-never-ready {a model that never became ready fails} -body {
+    check [string map {ready_at=3.38985e-05 ready_at=1e+09} [records_log]]
+} -returnCodes error -match glob -result {vvp.log line 1: ready_at was never measured*}
+
+test check-bound-unknown {a model unknown at its top bound fails} -body {
+    check [string map {"before=0 out=1 value=1.3" "before=0 out=0.5 value=1.3"} [records_log]]
+} -returnCodes error -result {vvp.log: code 15 at vin = 1.3000 V decides nothing, not high}
+
+test check-bound-missing {a log without the top bound fails} -body {
+    check [regsub {bound code=15 [^\n]*\n} [records_log] {}]
+} -returnCodes error -result {vvp.log: no decision at the bound of code 15}
 
 test check-search-off {a search more than 0.1 mV from the static trip point fails} -body {
     check [regsub {(trip code=5 edge=fall failures=0 value=)\S+} [records_log] {\10.1}]

@@ -1,6 +1,6 @@
 KISTRA model whole IP runs
 * ---------------------------------------------------------------------------
-* ip.sp: whole-IP trip points at codes 0, 8 and 15
+* ip.sp: whole-IP trip points at codes 0, 8 and 15, and bounds
 * ---------------------------------------------------------------------------
 
 .include @header@
@@ -43,6 +43,9 @@ xready ready 0 0 vload vload readyb                 sky130_fd_sc_hd__inv_1
 * Run
 * ---------------------------------------------------------------------------
 
+* A first run finds ready's rise after the supply and en ramp, and every
+* later run holds the signal still until ready has risen and 20 us more.
+*
 * Codes 0, 8 and 15 are searched as the transfer bench searches every code.
 * Each code is a run of its own, in which the signal finds each trip point in
 * three passes of falling rate. The coarse pass ramps 60 mV either side of the
@@ -51,10 +54,15 @@ xready ready 0 0 vload vload readyb                 sky130_fd_sc_hd__inv_1
 * its own trip point. The medium pass starts at the other coarse trip point.
 * The final pass starts inside the medium trip point by 0.3 mV plus half the
 * coarse to medium shift, which exceeds the lag left at the medium rate, and
-* is repeated from a fresh reset at half the rate.
+* is repeated from a fresh reset at half the rate. ready must stay high from
+* the first approach to the end of every pass.
+*
+* Two runs then decide at the bounds of the model's input: code 15 with the
+* signal stepped from 60 mV below the tap to VDD + VIN_ABOVE_VDD_V, and code 0
+* with it stepped from 60 mV above the tap to VIN_MINIMUM_V.
 .control
 set num_threads=1
-save v(out) v(sig)
+save v(out) v(sig) v(ready)
 
 * rates in V/s
 let coarse_rate = 500
@@ -74,6 +82,12 @@ let coarse_step = 1u
 let fine_step   = 3u
 
 let half = supply/2
+
+* wake and bounds
+let wake_run    = 1200u
+let bound_hold  = 40u
+let above_vdd   = @vin_above_vdd@
+let vin_minimum = @vin_minimum@
 
 * Vectors made here live in the constant plot, so every later pass sees them.
 let previous_rise = 0
@@ -96,9 +110,26 @@ let ramp_from     = vector(4)
 let ramp_to       = vector(4)
 let before        = vector(4)
 let trip          = vector(4)
+let ready_low     = 1e9
+let found_ready   = 1e9
+let set_level     = 0
+let bound_level   = 0
+let t_step        = 0
+let t_bound       = 0
+let t_read        = 0
 
-let code = 0
-let tap  = 0
+let code          = 0
+let tap           = 0
+
+* wake
+tran 0.2u $&wake_run 0 1u
+let t_ready = 1e9
+meas tran t_ready when v(ready)=$&half rise=1
+if t_ready lt 1
+  let settle = max(settle, t_ready + hold)
+end
+echo "wake ready_at=$&t_ready settle=$&settle vdd=$&supply"
+
 foreach selected 0 8 15
   let code = $selected
   let b3 = floor(code/8)
@@ -118,6 +149,7 @@ foreach selected 0 8 15
   let previous_fall = tap - window
   let before        = vector(4)*0 + 1e9
   let trip          = vector(4)*0 + 1e9
+  let ready_low     = 1e9
 
   * passes 1 coarse, 2 medium, 3 final
   foreach pass 1 2 3
@@ -168,6 +200,9 @@ foreach selected 0 8 15
     end
     alter @vsig[pwl] = [ $points ]
     tran 0.2u $&t 0 $&step
+    let found_ready = -1e9
+    meas tran found_ready min v(ready) from=$&settle to=$&t
+    let ready_low = min(ready_low, found_ready)
 
     * trip point of each approach
     foreach approach $approaches
@@ -209,8 +244,48 @@ foreach selected 0 8 15
   let fall_trip        = trip[1]
   let fall_before_half = before[3]
   let fall_trip_half   = trip[3]
-  echo "trip code=$&code edge=rise before=$&rise_before value=$&rise_trip before_half=$&rise_before_half value_half=$&rise_trip_half ideal=$&tap vdd=$&supply"
-  echo "trip code=$&code edge=fall before=$&fall_before value=$&fall_trip before_half=$&fall_before_half value_half=$&fall_trip_half ideal=$&tap vdd=$&supply"
+  echo "trip code=$&code edge=rise before=$&rise_before value=$&rise_trip before_half=$&rise_before_half value_half=$&rise_trip_half ideal=$&tap ready=$&ready_low vdd=$&supply"
+  echo "trip code=$&code edge=fall before=$&fall_before value=$&fall_trip before_half=$&fall_before_half value_half=$&fall_trip_half ideal=$&tap ready=$&ready_low vdd=$&supply"
+end
+
+* bounds, code 15 rising to the top and code 0 falling to the bottom
+foreach selected 15 0
+  let code = $selected
+  let b3 = floor(code/8)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  let v3 = b3*supply
+  let v2 = b2*supply
+  let v1 = b1*supply
+  let v0 = b0*supply
+  alter @vcode3[pwl] = [ 0 0 20u $&v3 ]
+  alter @vcode2[pwl] = [ 0 0 20u $&v2 ]
+  alter @vcode1[pwl] = [ 0 0 20u $&v1 ]
+  alter @vcode0[pwl] = [ 0 0 20u $&v0 ]
+  let tap = supply*(code + 1)/48
+  if code > 0
+    set edge_name = rise
+    let set_level   = tap - window
+    let bound_level = supply + above_vdd
+  else
+    set edge_name = fall
+    let set_level   = tap + window
+    let bound_level = vin_minimum
+  end
+  let t_step  = settle
+  let t_bound = t_step + edge
+  let t_read  = t_bound + bound_hold
+  let t       = t_read + edge
+  alter @vsig[pwl] = [ 0 0 20u $&set_level $&t_step $&set_level $&t_bound $&bound_level $&t $&bound_level ]
+  tran 0.2u $&t 0 1u
+  let found_before = 1e9
+  let found_out    = 1e9
+  let found_ready  = -1e9
+  meas tran found_before find v(out) at=$&t_step
+  meas tran found_out    find v(out) at=$&t_read
+  meas tran found_ready  min v(ready) from=$&t_step to=$&t_read
+  echo "bound code=$&code edge=$edge_name before=$&found_before out=$&found_out value=$&bound_level ready=$&found_ready vdd=$&supply"
 end
 .endc
 

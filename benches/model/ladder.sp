@@ -1,6 +1,6 @@
 KISTRA model ladder runs
 * ---------------------------------------------------------------------------
-* ladder.sp: string current, open taps and tap resistances
+* ladder.sp: string current, taps, resistances and standby leakage
 * ---------------------------------------------------------------------------
 
 .include @header@
@@ -8,7 +8,7 @@ KISTRA model ladder runs
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------
-* Supply, code and test current
+* Supply, code, enable and test current
 * ---------------------------------------------------------------------------
 
 vdd     vdd     0  pwl(0 0 20u {vdd})
@@ -23,6 +23,9 @@ rcode2  c2      code[2]  1k
 rcode1  c1      code[1]  1k
 rcode0  c0      code[0]  1k
 
+ven     enable  0  pwl(0 0 20u {vdd})
+ren     enable  en  1k
+
 itest   0       vref  pwl(0 0 1u 0)
 
 * ---------------------------------------------------------------------------
@@ -32,7 +35,7 @@ itest   0       vref  pwl(0 0 1u 0)
 xdecoder  vlogic 0 code[3] code[2] code[1] code[0]
 +         sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8]
 +         sel[7]  sel[6]  sel[5]  sel[4]  sel[3]  sel[2]  sel[1] sel[0]   kistra_decoder
-xladder   vdd 0 vdd
+xladder   vdd 0 en
 +         sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8]
 +         sel[7]  sel[6]  sel[5]  sel[4]  sel[3]  sel[2]  sel[1] sel[0]
 +         vref                                                kistra_ladder
@@ -45,10 +48,12 @@ cwire_vref  vref  0  15f
 * The codes follow one another, each held 60 us with 1 us edges on its pins.
 * In each code the test current into vref is 0, then +2 nA, then -2 nA, each
 * held 20 us, and vref is the mean of the last 5 us of each. The two signs
-* cancel the bend of the switch's resistance with vref.
+* cancel the bend of the switch's resistance with vref. After code 15 en
+* falls, and the string's and decoder's leakage is the mean of the last
+* 50 us of the 150 us that follow.
 .control
 set num_threads=1
-save v(vref) i(vdd)
+save v(vref) i(vdd) i(vlogic)
 
 let opening  = 100u
 let period   = 60u
@@ -56,6 +61,8 @@ let edge     = 1u
 let average  = 5u
 let current  = 2n
 let negative = -current
+let quiet    = 150u
+let leak     = 50u
 
 * code pins and test current
 let code = 0
@@ -96,7 +103,10 @@ alter @vcode2[pwl] = [ $points_2 ]
 alter @vcode1[pwl] = [ $points_1 ]
 alter @vcode0[pwl] = [ $points_0 ]
 alter @itest[pwl]  = [ $points_i ]
-tran 0.5u $&t 0 2u
+let t_off  = t + edge
+let finish = t + quiet
+alter @ven[pwl] = [ 0 0 20u $&supply $&t $&supply $&t_off 0 ]
+tran 0.5u $&finish 0 2u
 
 * tap of each code
 let code = 0
@@ -129,6 +139,16 @@ let supply_current = 1e9
 meas tran supply_current avg i(vdd) from=$&quiet_from to=$&quiet_to
 let string_current = -supply_current
 echo "string current=$&string_current vdd=$&supply"
+
+* standby leakage, en low
+let leak_from = finish - leak
+let string_leak  = 1e9
+let decoder_leak = 1e9
+meas tran string_leak  avg i(vdd)    from=$&leak_from to=$&finish
+meas tran decoder_leak avg i(vlogic) from=$&leak_from to=$&finish
+let into_string  = -string_leak
+let into_decoder = -decoder_leak
+echo "leakage string=$&into_string decoder=$&into_decoder vdd=$&supply"
 .endc
 
 .end

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// testbench.sv: trip points and delays of the model
+// testbench.sv: wake, trip points, delays and bounds of the model
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -27,6 +27,7 @@ module testbench;
     localparam real FAR_HEADROOM_V  = 0.55;
     localparam real SET_WAIT_NS     = 40.0e3;
     localparam real STEP_WAIT_NS    = 200.0e3;
+    localparam real WAKE_LIMIT_NS   = 1.0e6;
     localparam real COARSE_V        = 1.0e-3;
     localparam int  COARSE_HALVINGS = 7;
     localparam real FINE_V          = 50.0e-6;
@@ -35,7 +36,9 @@ module testbench;
     real        vdd;
     real        vin;
     logic [3:0] code;
+    logic       en;
     logic       out;
+    logic       ready;
     real        idd;
 
     kistra #(
@@ -57,8 +60,12 @@ module testbench;
         .FALL_FAR_DEPTH_V  (FALL_FAR_DEPTH_V),
         .LOW_EDGE_V        (LOW_EDGE_V),
         .HEADROOM_V        (HEADROOM_V),
-        .STARTUP_S         (STARTUP_S),
+        .VIN_MINIMUM_V     (VIN_MINIMUM_V),
+        .VIN_ABOVE_VDD_V   (VIN_ABOVE_VDD_V),
+        .RELEASE_S         (RELEASE_S),
+        .WAKE_S            (WAKE_S),
         .CORE_CURRENT_A    (CORE_CURRENT_A),
+        .STANDBY_CURRENT_A (STANDBY_CURRENT_A),
         .SEGMENT_OHM       (SEGMENT_OHM),
         .SWITCH_OHM        (SWITCH_OHM),
         .INPUT_CURRENT_A   (INPUT_CURRENT_A)
@@ -66,7 +73,9 @@ module testbench;
         .vdd   (vdd),
         .vin   (vin),
         .code  (code),
+        .en    (en),
         .out   (out),
+        .ready (ready),
         .idd   (idd)
     );
 
@@ -92,12 +101,14 @@ module testbench;
         return 2.0e9 * ((rise > fall) ? rise : fall);
     endfunction
 
+    // The last step lands on the target exactly, since a bound one rounding
+    // step beyond it leaves the model unknown.
     task automatic move(input real target);
         real from;
         from = vin;
         for (int i = 1; i <= EDGE_STEPS; i++) begin
             #(EDGE_NS / EDGE_STEPS);
-            vin = from + (target - from) * i / EDGE_STEPS;
+            vin = (i == EDGE_STEPS) ? target : from + (target - from) * i / EDGE_STEPS;
         end
     endtask
 
@@ -114,6 +125,15 @@ module testbench;
         join
     endtask
 
+    // Probes and windows stay inside the input bounds, where the model decides.
+    function automatic real bounded(input real level);
+        if (level < VIN_MINIMUM_V)
+            return VIN_MINIMUM_V;
+        if (level > SUPPLY_V + VIN_ABOVE_VDD_V)
+            return SUPPLY_V + VIN_ABOVE_VDD_V;
+        return level;
+    endfunction
+
     // One probe sets the opposite state beyond the window, steps to the
     // middle of the bracket and waits for a decision. A rise that decides, or
     // a fall that does not, puts the trip point below the level.
@@ -122,7 +142,7 @@ module testbench;
         real  level;
         logic tripped;
         level = (low + high) / 2.0;
-        move(rising ? tap - WINDOW_V - RESET_V : tap + WINDOW_V + RESET_V);
+        move(bounded(rising ? tap - WINDOW_V - RESET_V : tap + WINDOW_V + RESET_V));
         settle(!rising, SET_WAIT_NS);
         if (out !== !rising)
             failures++;
@@ -146,20 +166,20 @@ module testbench;
         real low;
         real high;
         tap      = SUPPLY_V * (selected + 1) / 48.0;
-        low      = tap - WINDOW_V;
-        high     = tap + WINDOW_V;
+        low      = bounded(tap - WINDOW_V);
+        high     = bounded(tap + WINDOW_V);
         failures = 0;
         code     = selected;
         for (int i = 0; i < COARSE_HALVINGS; i++)
             probe(tap, rising, probe_wait_ns(COARSE_V), low, high, failures);
-        low  -= COARSE_V;
-        high += COARSE_V;
+        low  = bounded(low - COARSE_V);
+        high = bounded(high + COARSE_V);
         for (int i = 0; i < FINE_HALVINGS; i++)
             probe(tap, rising, probe_wait_ns(FINE_V), low, high, failures);
         trip = (low + high) / 2.0;
         $display("trip code=%0d edge=%s failures=%0d value=%.9g low=%.9g high=%.9g vdd=%.6g",
                  selected, rising ? "rise" : "fall", failures, trip,
-                 tap - WINDOW_V, tap + WINDOW_V, SUPPLY_V);
+                 bounded(tap - WINDOW_V), bounded(tap + WINDOW_V), SUPPLY_V);
     endtask
 
     // The model's own trip points are read once its output has decided at
@@ -213,6 +233,46 @@ module testbench;
                  delay, from, SUPPLY_V);
     endtask
 
+    function automatic real level(input logic value);
+        return (value === 1'b1) ? SUPPLY_V : (value === 1'b0) ? 0.0 : SUPPLY_V / 2.0;
+    endfunction
+
+    // As in the whole-IP run, code 15 steps from below its tap to the top
+    // bound and code 0 from above its tap to the bottom one.
+    task automatic bound(input int selected);
+        logic rising;
+        real  tap;
+        real  target;
+        logic held_level;
+        rising = selected > 0;
+        tap    = SUPPLY_V * (selected + 1) / 48.0;
+        target = rising ? SUPPLY_V + VIN_ABOVE_VDD_V : VIN_MINIMUM_V;
+        code   = selected;
+        move(rising ? tap - WINDOW_V : tap + WINDOW_V);
+        settle(!rising, SET_WAIT_NS);
+        held_level = out;
+        move(target);
+        settle(rising, STEP_WAIT_NS);
+        $display("bound code=%0d edge=%s before=%.4g out=%.4g value=%.9g ready=%.4g vdd=%.6g",
+                 selected, rising ? "rise" : "fall", level(held_level), level(out), target,
+                 level(ready), SUPPLY_V);
+    endtask
+
+    task automatic wake();
+        fork : watch
+            begin
+                #(WAKE_LIMIT_NS);
+                disable watch;
+            end
+            begin
+                wait (ready === 1'b1);
+                disable watch;
+            end
+        join
+        $display("wake ready_at=%.9g vdd=%.6g",
+                 (ready === 1'b1) ? $realtime * 1.0e-9 : 1.0e9, SUPPLY_V);
+    endtask
+
     // -----------------------------------------------------------------------
     // Run
     // -----------------------------------------------------------------------
@@ -224,17 +284,20 @@ module testbench;
     real fall_trip;
     int  failures;
 
-    // The last code's static trip points set the steps.
+    // en rises with the supply, as in the whole-IP run. The ramp ends on the
+    // supply exactly, since at ss_cold it equals the model's lowest one. The
+    // last code's static trip points set the steps.
     initial begin
         vdd  = 0.0;
         vin  = 0.0;
         code = 4'd0;
+        en   = 1'b1;
 
         for (int i = 1; i <= RAMP_STEPS; i++) begin
             #(RAMP_NS / RAMP_STEPS);
-            vdd = SUPPLY_V * i / RAMP_STEPS;
+            vdd = (i == RAMP_STEPS) ? SUPPLY_V : SUPPLY_V * i / RAMP_STEPS;
         end
-        #(STARTUP_S * 1.0e9 + 10.0e3);
+        wake();
 
         foreach (selected_codes[i]) begin
             search(selected_codes[i], 1'b1, rise_trip, failures);
@@ -250,6 +313,8 @@ module testbench;
             step(1'b1, 1'b1, rise_trip, fall_trip, far_overdrives[i]);
             step(1'b0, 1'b1, rise_trip, fall_trip, far_overdrives[i]);
         end
+        bound(15);
+        bound(0);
         $finish;
     end
 
