@@ -847,7 +847,7 @@ proc model::bounds {text source vdd} {
     foreach record [records $text bound $source] {
         set code [expr {int([field $record code $source])}]
         if {![dict exists $wanted $code]} {
-            error "$source line [dict get $record line]: code $code is no bound"
+            error "$source line [dict get $record line]: code $code has no bound"
         }
         if {[dict exists $found $code]} {
             error "$source: the bound of code $code is reported twice"
