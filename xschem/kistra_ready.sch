@@ -379,3 +379,20 @@ C {capa.sym} 3260 220 0 0 {name=Cwire_waiting m=1 value=2f footprint=1206 device
 C {lab_pin.sym} 3260 190 0 1 {name=l147 sig_type=std_logic lab=waiting}
 C {lab_pin.sym} 3260 250 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {wire estimate} 3220 265 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 -180 0 0 {name=MEV W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 -210 0 1 {name=l233 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 6320 -150 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6280 -180 0 0 {name=l235 sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 6320 -180 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {holds vbp at vss while en is low, so
+that the 3.2 pF from vbp to vdda cannot
+drag it below ground as vdda discharges
+and a quick re-enable starts from zero} 6240 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6300 -500 0 0 {name=MES W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6320 -530 0 1 {name=l237 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6320 -470 0 1 {name=l238 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 6280 -500 0 0 {name=l239 sig_type=std_logic lab=en}
+C {lab_pin.sym} 6320 -500 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {sets sense high while en is low, so
+that the detector restarts from not
+running; size as the logic pull-ups} 6240 -455 0 0 0.25 0.25 {}
