@@ -613,6 +613,22 @@ proc model::wake {text} {
         error "wake.log: ready rose after the running currents' window opened"
     }
 
+    # A supply ramp with en high wakes on its own time, counted from where
+    # the ramp passes the lowest supply, and the model takes the later of
+    # the two, so that it is never ready before the transistors. On the
+    # ramp the latch may be released before that point, which the en time
+    # then covers.
+    set ramps [records $text ramp wake.log]
+    if {[llength $ramps] != 1} {
+        error "wake.log: [llength $ramps] ramp lines are reported, not one"
+    }
+    foreach name {release wake} {
+        set time [number [lindex $ramps 0] $name wake.log]
+        if {$time > [dict get $times $name]} {
+            dict set times $name $time
+        }
+    }
+
     set currents [dict create]
     foreach current [records $text current wake.log] {
         set state [figures::field $current state]

@@ -421,6 +421,20 @@ test wake-known {release and wake from en's midpoint, currents of the leaf} {
     rounded [list [dict get $wake release] [dict get $wake wake] [dict get $wake standby] [dict get $wake leaf] [dict get $wake reference]]
 } {8.934e-07 1.49e-05 1.383e-11 8.63e-09 2.643e-07}
 
+test wake-ramp-later {a ramp that wakes later than en sets the wake} {
+    set wake [model::wake [string map {wake=8.51496E-06 wake=2.5E-05} [case model_wake.log]]]
+    rounded [list [dict get $wake release] [dict get $wake wake]]
+} [rounded {8.934e-07 2.5e-05}]
+
+test wake-ramp-release {a ramp release later than en's sets the release} {
+    set wake [model::wake [string map {release=-8.5336E-07 release=1.5E-06} [case model_wake.log]]]
+    rounded [list [dict get $wake release] [dict get $wake wake]]
+} [rounded {1.5e-06 1.48985e-05}]
+
+test wake-ramp-missing {a run without its ramp line fails} -body {
+    model::wake [join [lsearch -all -inline -not -glob [split [case model_wake.log] \n] {ramp *}] \n]
+} -returnCodes error -result {wake.log holds no 'ramp' line}
+
 test wake-order {release and wake are not swapped} {
     set wake [model::wake [string map {release=8.934E-07 release=2.0E-06} [case model_wake.log]]]
     rounded [list [dict get $wake release] [dict get $wake wake]]

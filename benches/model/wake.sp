@@ -112,6 +112,21 @@ tran 0.1u $&stop 0 0.2u
 let iref = 1e9
 meas tran iref avg i(vsense) from=$&late to=$&stop
 echo "reference start=forced current=$&iref"
+
+* en tied to the supply ramp; the model's timers start where the ramp
+* passes its lowest supply, 0.95 V, so both times are taken from there.
+alterparam iforce=0
+reset
+alter @ven[pwl] = [ 0 0 20u $&supply ]
+tran 0.1u 300u 0 0.2u
+let t_floor = 20u*0.95/supply
+let t_hold  = 1e9
+let t_ready = 1e9
+meas tran t_hold  when v(hold)=$&half fall=1 from=1u
+meas tran t_ready when v(ready)=$&half rise=1 from=1u
+let release = t_hold - t_floor
+let wake    = t_ready - t_floor
+echo "ramp release=$&release wake=$&wake vdd=$&supply"
 .endc
 
 .end
