@@ -1163,6 +1163,7 @@ proc model::main {} {
     puts [format "supply  standby %.4g nA with the string and decoder %.4g nA  running %.4g uA with the leaf %.4g nA" \
         [expr {1e9 * [dict get $wake standby]}] [expr {1e9 * [dict get $fitted ladder leakage]}] \
         [expr {1e6 * [dict get $wake running]}] [expr {1e9 * [dict get $wake leaf]}]]
+    puts "ready_current_na = [figures::format_value [expr {1e9 * [dict get $wake leaf]}]]"
     foreach line [compare $fitted $log(ip) $log(model)] {
         puts $line
     }

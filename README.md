@@ -1,23 +1,29 @@
 # KISTRA
 
-KISTRA is a 1 V threshold comparator IP on SKY130 for the photodetector channel of a wearable near-infrared brain oximeter. It compares its input with one of 16 taps of a 48-segment resistor string across the supply, chosen by a 4-bit code, so the threshold runs from VDD/48 to VDD/3. Its input stage is a DTMOS pair of pfet_01v8 devices, each with its well tied to its own gate, which keeps the input range open from 0 V to VDD − 0.55 V at 0.95 V on slow, cold transistors. A beta-multiplier reference biases the core, a cross-coupled stage sets the hysteresis and a push-pull stage drives the output. The IP runs from 0.95 to 1.1 V over 0 to 70 C.
+KISTRA is a 1 V threshold comparator IP on SKY130 for the photodetector channel of a wearable near-infrared brain oximeter. It compares its input with one of 16 taps of a 48-segment resistor string across the supply, chosen by a 4-bit code, so the threshold runs from VDD/48 to VDD/3. Its input stage is a DTMOS pair of pfet_01v8 devices, each with its well tied to its own gate, which keeps the input range open from 0 V to VDD − 0.55 V at 0.95 V on slow, cold transistors. A current reference biases the core, a cross-coupled stage sets the hysteresis and a push-pull stage drives the output. An enable pin cuts every supply path, and a ready detector holds the output low until the IP can decide, so the output never reads high at power-up or on waking. The IP runs from 0.95 to 1.1 V over 0 to 70 C.
 
 ## 1 Block diagram
 
-The diagram shows the five analog blocks and the decoder.
+The diagram shows the five analog blocks, the enable switch with the ready detector, and the decoder.
 
 ```
-             vdd ─┬───────────────┬─────────────────────────────────────┐
-                  │               │                                     │
-            ┌─────┴─────┐   ┌─────┴───────┐  vbp   ┌────────────────────┴──────────────┐
-  code[3:0]─┤ decoder   │   │ bias        ├───────►│ core                              │
-            │ sky130_hd │   │ beta mult.  │        │ tail, DTMOS pair, shifted loads   │
-            └─────┬─────┘   └─────────────┘        │ hysteresis stage, push-pull ──────┼──► out
-                  │ sel[15:0]                      │                                   │
-            ┌─────┴──────────────┐  vref (inn)     │                                   │
-            │ ladder 48 x R      ├────────────────►│ inn                               │
-            │ taps 1..16, lvt sw │                 │ inp ◄─────────────────────────────┼─── vin
-            └────────────────────┘                 └───────────────────────────────────┘
+              vdd ─┬──────────────────┬───────────────────────────────────────┐
+                   │                  │                                       │
+             ┌─────┴─────┐    ┌───────┴───────────┐  vdda   ┌─────────────┐   │
+   en ───────┤           │    │ ready             ├────────►│ reference   │   │
+             │           │    │ enable switch     │◄────────┤ vbp, vbn    │   │
+             │           │    │ current detector  │ vbn     └──────┬──────┘   │
+             │           │    │ delay, out gate   ├──► ready       │ vbp      │
+             │           │    └───┬───────┬───────┘                │          │
+             │           │   hold │       │ gate    ┌──────────────┴──────────┴─┐
+  code[3:0] ─┤ decoder   │        └───────┼────────►│ core (vdda)               │
+             │ sky130_hd │                └────────►│ DTMOS pair, shifted loads │
+             └─────┬─────┘                          │ latch with reset ─────────┼──► out
+                   │ sel[15:0]                      │                           │
+             ┌─────┴──────────────┐  vref (inn)     │                           │
+      en ───►│ ladder 48 x R      ├────────────────►│ inn                       │
+             │ foot switch, taps  │                 │ inp ◄─────────────────────┼─── vin
+             └────────────────────┘                 └───────────────────────────┘
 ```
 
 The drawn core (`kistra_core`: the preamp on the left, the hysteresis stage on the right and the output stage beside its top) is shown below, drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/kistra_core.gds doc/figures/layout.png` after `make layout`. It measures 139.5 by 83.0 um and passes Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/kistra_core.toml`.
@@ -32,7 +38,9 @@ The ports of the top cell `kistra` are listed below.
 | vss       | supply    | ground |
 | vin       | input     | signal, 0 V to VDD − 0.55 V |
 | code[3:0] | input     | threshold tap `code + 1`, CMOS levels from vdd |
-| out       | output    | high when vin is above the selected tap |
+| en        | input     | high enables, CMOS levels from vdd; low cuts every supply path |
+| out       | output    | high when vin is above the selected tap; low while en is low or ready is low |
+| ready     | output    | high once the IP can decide, low while en is low |
 
 ## 2 Results
 
