@@ -14,8 +14,8 @@ set column_height 12
 # ---------------------------------------------------------------------------
 
 set resistor_w    0.69
-set resistor_l    218
-set resistor_why  "104 kOhm for 0.2 uA in all, W 0.69 for matching"
+set resistor_l    436
+set resistor_why  "208 kOhm for 0.1 uA in all, W 0.69 for matching"
 
 set switch_w      2
 set switch_l      0.5
