@@ -15,7 +15,14 @@ reviewer who had no part in it, which gave findings 24 to 26, and the drawn
 core by another, reading its scripts, configurations, extraction and runs,
 which gave findings 27 to 32. The model, logic and flow benches were read by
 a third, who reran their decks, the model and the timing on copies, which
-gave the findings from 33 on. Each row below gives the failing case, its
+gave findings 33 to 41. The landed IP was then read and run again as a
+designer and an integrator would, which gave findings 42 to 52, and the plan
+beyond the specification gave findings 53 to 57. Findings 42 to 46, 48, 51,
+53 and 54 were entered with the enable pin, the ready detector and the new
+reference, and the others belong to the drawn IP and the flash converter,
+which come later. The enable and ready change was reviewed by one reviewer
+with no part in it, which gave findings 58 to 60, and the new reference by
+another, which gave the findings from 61 on. Each row below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named here is a bench of ``signoff/kistra.toml`` unless it says
 otherwise, and its state is the one in section 2.
@@ -436,6 +443,122 @@ otherwise, and its state is the one in section 2.
        The own row ``model_defaults`` holds every default of the model to
        the typical fit of the same run within 0.1 %.
      - ``model`` at tt (``model_defaults``) and the three corners.
+   * - 42
+     - Code 8, ``vin`` at 0.05 V through 100 kOhm, the supply ramped from
+       0 V in 1 ms: ``out`` followed the supply from about 0.4 V until the
+       reference ran, up to 1.06 times the supply at tt, so a gate on the
+       same supply read a false high at every power-up.
+     - high
+     - The pin ``en`` and the leaf ``kistra_ready``. While the IP is not
+       ready the latch is held low by a reset device on ``hp`` and ``out``
+       is pulled low by two nfet_01v8_lvt gated by logic that works from
+       0.4 V, and the reference and core stay unpowered until the enable
+       switch conducts.
+     - Own row ``powerup_output`` at every corner, on ramps of 10 us and
+       1 ms and on ``en`` rising (``powerup``).
+   * - 43
+     - ``supply`` read 3.36 uA at ff_hot and 3.07 uA at ff, 0.95 V, 70 C,
+       against the specification's opening promise of under 3 uA, because
+       the beta multiplier's current spread by about 2 from ss_cold.
+     - medium
+     - The reference sets its current by the threshold of an
+       nfet_01v8_lvt over about 2.4 MOhm of res_high_po, which falls on
+       fast, hot parts where the PTAT current rose, and the string is
+       10 MOhm.
+     - Own row ``supply_corners`` at tt, ss_cold and ff_hot (``supply``).
+   * - 44
+     - The latch fault failed ``hysteresis`` alone, so no run showed a
+       figure of the model moving, and its header claimed that the fitted
+       hysteresis triples.
+     - medium
+     - A second [[fault]] entry runs the same patch against the own row
+       ``model_hysteresis_limits``, the model's fitted hysteresis at the
+       code 8 tap held to 4 to 20 mV (39.2 mV at tt under the fault), and
+       the header claims only what its runs show.
+     - The fault ``latch_ratio_model`` in CI.
+   * - 45
+     - A 5 % supply step left a lasting shift of about 2 % in the reference
+       current, which no row judges.
+     - low
+     - None required by a row. The new reference leaves 0.67 % at tt and
+       about 2.1 % at ss_cold and ff_hot, where most of it is the one-unit
+       copies' own drain sensitivity. The figure stays printed.
+     - ``line_shift_pct`` in ``startup``.
+   * - 46
+     - The model decided below 0 V, where the pin table stops, and was
+       unknown above VDD, where the transistors decide.
+     - medium
+     - The model decides for ``vin`` from 0 V to VDD + 0.3 V and is
+       unknown outside, and the model bench's whole-IP run decides at both
+       bounds on the transistors (code 0 at 0 V, code 15 at VDD + 0.3 V).
+     - ``logic`` (decisions at each bound, unknown just outside in Icarus)
+       and ``model`` at every corner.
+   * - 48
+     - The pending row ``netlist_label`` said that signoff words every row
+       "on the schematic", but the model, logic and flow rows read plain
+       "met".
+     - low
+     - The row now speaks of every transistor row.
+     - None beyond reading.
+   * - 51
+     - Schematic runs of the drawn leaves carry no wire loads, so
+       ``--schematic`` runs read the delay about 17 % fast.
+     - low
+     - Every figure of the datasheet and the README results comes from the
+       extracted core, and the design notes mark the figures that rest on
+       a schematic core. The first cut of the ready leaf was tuned with the
+       schematic core, and all of its rows were then run on the extracted
+       one.
+     - Every row of ``signoff/kistra.toml`` on the extracted core.
+   * - 53
+     - ``en`` rising at ss_cold with ``vin`` below the tap: the latch woke
+       high, and a ready taken from the reference alone released ``out``
+       before the core, at half current, had decided; a detector comparing
+       a copy of the reference with a fraction of itself holds its ratio at
+       any current.
+     - high
+     - The detector's threshold is a stack of sixteen pfet_01v8_lvt of
+       0.42/20 from ``vdd``, whose current does not come from the
+       reference, against a copy of the reference's unit diode, with
+       current hysteresis from a switched half unit and a second check that
+       the supply is high enough. ``hold`` releases the latch when both
+       pass, and ``ready`` rises after a delay set by a copy of ``vbp``
+       charging 0.8 pF, so that it scales with the core's own speed.
+     - Own rows ``wake_time``, ``wake_mismatch`` (30 samples at ss_cold),
+       ``ready_error`` and ``powerup_output``, and the fault
+       ``ready_skews_swapped``.
+   * - 54
+     - With ``en`` low, gates pulled to their rails leave about 40 nA at
+       ff_hot through the leakage of off pfet_01v8_lvt devices.
+     - high
+     - An enable switch of pfet_01v8_hvt (640/0.15 in 64 fingers, 0.4 mV of
+       drop at ss_cold) feeds the reference and the core, a foot switch of
+       nfet_01v8_lvt 4/0.5 cuts the string, ``vdda`` is discharged and
+       ``vbn`` and ``vbp`` are clamped while ``en`` is low.
+     - Own row ``standby_current`` at every corner (``standby``).
+   * - 58
+     - ``en`` low for 1 to 2 us while the reference ran: the discharge of
+       ``vdda`` dragged ``vbp`` to −0.36 V through the decoupling
+       capacitor, and the next wake took 64 to 66 us at ss_cold.
+     - high
+     - ``vbp`` is clamped to vss while ``en`` is low, so that a quick
+       re-enable starts the reference from zero.
+     - ``wake`` times a second wake after 1.5 us low at every corner and
+       in 30 samples at ss_cold, and takes the slower.
+   * - 59
+     - In the same runs the detector's node stayed low while ``en`` was
+       low, so ``hold`` released the latch 0.17 us after ``en`` returned,
+       with no reference current.
+     - medium
+     - A pfet_01v8_lvt sets the detector's node high while ``en`` is low.
+     - ``wake`` (second wake).
+   * - 60
+     - The ready leaf's current target of 50 nA had no row and no
+       recorded figure.
+     - low
+     - The model bench prints the leaf's running current from its wake
+       block run.
+     - Own row ``ready_current`` at every corner (``model``).
 
 2 State of the runs
 ===================
