@@ -8,24 +8,24 @@ module kistra #(
     // Defaults are the tt fit of signoff sim signoff/kistra.toml model --corner tt.
 
     // Offset and hysteresis against the tap voltage, a quadratic in it
-    parameter real OFFSET_V          =  0.6428e-6,
-    parameter real OFFSET_SLOPE      =  1.642e-5,
-    parameter real OFFSET_CURVE      = -6.328e-5,
-    parameter real HYSTERESIS_V      =  11.95e-3,
-    parameter real HYSTERESIS_SLOPE  = -5.480e-5,
-    parameter real HYSTERESIS_CURVE  =  4.670e-4,
+    parameter real OFFSET_V          =  1.413e-6,
+    parameter real OFFSET_SLOPE      = -25.34e-6,
+    parameter real OFFSET_CURVE      =  72.64e-6,
+    parameter real HYSTERESIS_V      =  11.97e-3,
+    parameter real HYSTERESIS_SLOPE  =  30.01e-6,
+    parameter real HYSTERESIS_CURVE  =  278.1e-6,
 
     // Delay against overdrive, t = minimum + scale * (10 mV / overdrive)^exponent
-    parameter real RISE_MINIMUM_S    =  0.7813e-6,
-    parameter real RISE_SCALE_S      =  1.571e-6,
-    parameter real RISE_EXPONENT     =  0.8659,
-    parameter real FALL_MINIMUM_S    =  0.6832e-6,
-    parameter real FALL_SCALE_S      =  1.683e-6,
-    parameter real FALL_EXPONENT     =  0.8349,
+    parameter real RISE_MINIMUM_S    =  758.5e-9,
+    parameter real RISE_SCALE_S      =  1.513e-6,
+    parameter real RISE_EXPONENT     =  0.8677,
+    parameter real FALL_MINIMUM_S    =  667.1e-9,
+    parameter real FALL_SCALE_S      =  1.615e-6,
+    parameter real FALL_EXPONENT     =  0.8380,
 
     // Delay stretch against the depth of the state before, from 30 mV to
     // the far depth
-    parameter real RISE_FAR_SHARE    =  0.2072,
+    parameter real RISE_FAR_SHARE    =  0.2060,
     parameter real RISE_FAR_DEPTH_V  =  0.1815,
     parameter real FALL_FAR_SHARE    =  0.2748,
     parameter real FALL_FAR_DEPTH_V  =  0.2565,
@@ -48,21 +48,21 @@ module kistra #(
     parameter real VDD_MINIMUM_V     =  0.95,
     parameter real VDD_MAXIMUM_V     =  1.1,
     parameter real HELD_SUPPLY_V     =  0.4,
-    parameter real RELEASE_S         =  0.8934e-6,
-    parameter real WAKE_S            =  14.90e-6,
-    parameter real CORE_CURRENT_A    =  2.044e-6,
-    parameter real STANDBY_CURRENT_A =  0.1167e-9,
+    parameter real RELEASE_S         =  1.404e-6,
+    parameter real WAKE_S            =  8.919e-6,
+    parameter real CORE_CURRENT_A    =  2.089e-6,
+    parameter real STANDBY_CURRENT_A =  118.8e-12,
 
     // Ladder, one segment from the string current and the closed tap switch
     // as its mean over the 16 codes, both from signoff sim signoff/kistra.toml
     // model --corner tt. The switch rises from 2.3 to 12 kOhm with the tap
     // voltage, which the constant term leaves out, since at the input's few
     // pA it moves a trip point by less than 0.1 uV.
-    parameter real SEGMENT_OHM       =  103.2e3,
-    parameter real SWITCH_OHM        =  5.412e3,
+    parameter real SEGMENT_OHM       =  205.9e3,
+    parameter real SWITCH_OHM        =  5.378e3,
 
     // Input current into the tap side of the pair
-    parameter real INPUT_CURRENT_A   = -5.552e-12,
+    parameter real INPUT_CURRENT_A   = -5.803e-12,
 
     // Evaluation step of the decision
     parameter real STEP_NS           =  10.0

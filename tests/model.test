@@ -56,8 +56,14 @@ proc swap {text keyword first second} {
 # Defaults
 # ---------------------------------------------------------------------------
 
+# The defaults are read from a source written here, so that a refit of the
+# model does not move the known answers.
 proc model_source {} {
-    return [file join $::here .. model kistra.sv]
+    return [makeFile [join {
+        "    parameter real HYSTERESIS_V      =  11.95e-3,"
+        "    parameter real RELEASE_S         =  0.8934e-6,"
+        "    parameter real WAKE_S            =  14.90e-6,"
+    } \n] defaults.sv]
 }
 
 test defaults-current {defaults within 0.1 % of the fit are not stale} {
@@ -74,7 +80,7 @@ test defaults-stale-wake {a wake default twice the fit is stale} {
 
 test defaults-missing {a fitted parameter with no default fails} -body {
     model::stale_defaults [model_source] [dict create NO_SUCH_PARAMETER 1.0]
-} -returnCodes error -result {kistra.sv: no default for NO_SUCH_PARAMETER}
+} -returnCodes error -result {defaults.sv: no default for NO_SUCH_PARAMETER}
 
 # ---------------------------------------------------------------------------
 # Least squares
