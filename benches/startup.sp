@@ -17,9 +17,11 @@ vdd     vdd     0       pwl(0 0 {tramp} {vdd} {tstep} {vdd} {tstep+1u} {1.05*vdd
 vload   vload   0       pwl(0 0 {tramp} {vdd} {tstep} {vdd} {tstep+1u} {1.05*vdd})
 
 * i(vsense) is the whole current that kistra_bias returns through its vss
-* pin, both branches of the beta multiplier and the start-up. The vdd pin is
-* not used, because during the step it also carries the charge that the vbp
-* decoupling passes on to the core's gates and the wire.
+* pin: the resistor branch, the sense and vbn branches and the start-up. The
+* vdd pin is not used, because during the step it also carries the charge
+* that the vbp decoupling passes on to the core's gates and the wire. The
+* sense branch runs with little Vsd at ss_cold, so this sum moves more with
+* the supply than the resistor current alone does.
 vsense  biasgnd 0       0
 
 * inp 30 mV below inn holds out low

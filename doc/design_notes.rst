@@ -10,8 +10,10 @@ string across the supply and drives a CMOS output that is high when ``vin``
 is above the tap. Every block is at transistor level. The core (preamp,
 hysteresis stage and output stage) is drawn in Magic and simulated from its
 extracted netlist in every sign-off run (section 1.6). The reference, the
-ladder and the decoder are simulated from their schematics, with estimated
-wire loads at the top level.
+ladder, the decoder and the ready leaf ``kistra_ready`` are simulated from
+their schematics, with estimated wire loads at the top level. The pin ``en``
+cuts every supply path, and ``ready`` tells when the IP can decide
+(section 1.7).
 
 1.1 Reference
 -------------
@@ -143,6 +145,14 @@ column, with nothing over a channel, and grounded tracks lie between
 ``fold_p`` and ``fold_n`` and between the ``hp`` and ``hn`` buses (section 5,
 note 27).
 
+The latch reset MRP and its off twin MRN (nfet_01v8, W = 0.5, L = 0.5) sit
+above the latch ring between the ``hp`` and ``hn`` feeds, each the other's
+mirror about a p-tap strip under the ``hold`` feed, with drains on stubs of
+equal length to their own side. ``hold`` rises on met4 to the core's top
+edge like ``inp``, ``inn`` and ``out``. The pair adds 0.53 fF to ``hp`` and
+0.36 fF to ``hn``, and leaves the two nodes 0.84 fF apart (48.74 and
+49.58 fF) in ``signoff extract signoff/kistra_core.toml kistra_core``.
+
 The output stage has its two NMOS units (W = 0.5, L = 8) in one column as
 D MNU MNO D inside a p-tap ring, and its PMOS mirror as D MPD MPO MPO MPD D
 in units of W = 0.5, L = 1.
@@ -150,6 +160,43 @@ in units of W = 0.5, L = 1.
 The schematics carry the same units as the layout (section 5, note 29), and
 the pair halves are single devices of W = 40 um in the schematic and eight
 fingers in the layout, which LVS merges.
+
+1.7 Enable and ready
+--------------------
+
+The leaf ``kistra_ready`` holds the enable switch, the ready detector and
+the output gate. The enable switch is a pfet_01v8_hvt of 640/0.15 in 64
+fingers from ``vdd`` to ``vdda``, which feeds the reference and the core.
+Its drop at their current is 0.09 mV at tt and 0.39 mV at ss_cold, and the
+reference and its copies share the switched rail, so the drop does not
+enter the mirror ratios. The string's own foot switch, an nfet_01v8_lvt of
+4/0.5 in ``kistra_ladder``, cuts its current with the same ``en``. While
+``en`` is low, ``vdda`` is discharged, ``vbn`` and ``vbp`` are clamped to
+``vss`` so that a quick re-enable starts the reference from zero, and the
+detector's node is set high.
+
+The detector's node ``sense`` is pulled up from ``vdd`` by sixteen
+pfet_01v8_lvt of 0.42/20 in series with their gates on ``vss``, whose
+current (3.5 nA at ss_cold, 8.3 nA at tt, 17.5 nA at ff_hot) does not come
+from the reference, and pulled down by a copy of the reference's unit diode
+on ``vbn``. It falls once the reference current passes that threshold, and
+a half unit switched in once it has fallen gives the detector a current
+hysteresis of one third. A second check, a standard-Vt pfet of 0.42/0.5
+against a long copy of ``vbn``, passes only above about 0.6 V of supply,
+where the core can decide. ``hold`` is high while ``en`` is low or either
+check fails, and holds the latch's ``hp`` node at ``vss`` through MRP in
+the core, so that the latch rests in its low state.
+
+When ``hold`` falls, a copy of ``vbp`` charges a 0.8 pF MIM capacitor through
+a clip that keeps the reference's start-up kick from cutting the delay
+short. Two skewed inverters read the ramp. The first opens the output gate
+(two nfet_01v8_lvt of 1/0.5 on ``out``, one gated by ``hold``), and the
+second, about 4 us later at every corner, raises ``ready``, so ``out`` is a
+settled decision whenever ``ready`` is high. Every logic device is
+pfet_01v8_lvt of 0.42/2 or nfet_01v8_lvt of 0.42/1, so the gates work from
+0.4 V of supply and leak little, and 50 fF MIM capacitors from ``vdd`` hold
+``sense``, ``hold`` and the gate high during a fast supply ramp at
+ss_cold, before the lvt stack can.
 
 2 Departures from the plan
 ==========================
@@ -692,3 +739,77 @@ the project.
     the pair's common source, and the supply and hysteresis spreads left no
     room, the row stands in the pending list at 5.10 us.
 
+35. The kit's pfet_01v8_lvt bins stop at L = 20 um, so a detector stack of
+    0.42/40 devices found no model. The stack is sixteen devices of 0.42/20
+    in series.
+36. The reference's start-up kick drives ``vbp`` about 0.15 V past its final
+    value for about 1 us, which charged the first cut's delay capacitor in
+    0.43 us, so ``ready`` rose before the core had decided and
+    ``ready_error`` read 1 at tt. An RC filter of 0.42/20 on the copy's gate
+    stalled at ss_cold, where that device is subthreshold, and the ramp
+    reached 0.18 V in 100 us. A clip in series with the copy's drain limits
+    the charge current to 1.7 to 5.4 times the copy's own.
+37. ``out`` and ``ready`` first crossed half the supply 1 ns apart. Two
+    skewed inverters on the ramp now open the output gate about 4 us before
+    ``ready`` rises.
+38. ``vdda`` stayed at 0.2 to 0.3 V with ``en`` low after a supply ramp,
+    because the enable switch is half on during the ramp. A discharge device
+    now holds it at ``vss`` while ``en`` is low.
+39. At ff_hot on the 1 ms ramp the reference runs from 0.36 V, so the
+    detector passed at 0.4 V, where the core cannot decide, and ``out``
+    reached 88.8 % of the supply. The supply check became a third input of
+    ``hold``.
+40. At ss_cold on the 10 us ramp the stack and the lvt logic were too slow
+    below 0.6 V, so ``sense`` started low and the logic read the reference
+    as running, and ``out`` reached 29.7 % of the supply. 50 fF from ``vdd``
+    onto ``sense``, ``hold`` and the gate node hold them high.
+41. The first supply check's copy of ``vbn`` (W = 1, L = 4) carried 43 nA at
+    ff_hot through the narrow-width effect, and the detector drew 60 nA. A
+    copy of 0.42/8 brings it to about 27 nA.
+42. The review of the enable change (KISTRA design review, finding 58)
+    found that ``en`` low for 1 to 2 us let the discharge of ``vdda`` drag
+    ``vbp`` to −0.36 V through the decoupling capacitor, so the reference
+    restarted half on and the next wake took 64 to 66 us at ss_cold. With
+    ``vbp`` clamped to ``vss`` and ``sense`` set high while ``en`` is low,
+    the second wake of ``wake`` takes 13.2 us at ss_cold, as the first.
+43. A beta multiplier spreads as n Ut ln K / R, so its current rose from
+    0.81 of typical at ss_cold to 1.31 at ff_hot, and the supply reached
+    3.36 uA at ff_hot while the slowest sample at ss_cold took 5.10 us. A
+    resistor whose temperature coefficient offsets Ut does not help at
+    these corners, since the kit's res_iso_pw, whose coefficient would,
+    spreads by ±27 % against ±14 % for res_high_po, and the corners pair
+    cold with high resistance. The reference now sets its current by the
+    threshold of an nfet_01v8_lvt over about 2.4 MOhm, which rises on slow,
+    cold parts and falls on fast, hot ones. A first sense device of W/L 16
+    starved ff_hot, where the far step took 5.25 us. W/L 4 in two units
+    of 4/2 holds the unit current at 47.5, 47.2 and 45.8 nA at tt,
+    ss_cold and ff_hot.
+44. With one unit in the ``vbn`` diode, ``vbn`` is about 0.31 V at ff_hot
+    and the old start-up sink (W = 0.42, L = 4) could not hold the start
+    node low, so the reference jumped 67 % after the supply step. The sink
+    is now W = 2, L = 1. A standard-Vt pull-up of L = 8 coupled the step
+    into ``vbn`` and left 4.5 nA running at ff_hot, and an hvt one of L = 8
+    took 161 us to start at ss_cold, so the pull-up is hvt at L = 4.
+45. With 3.2 pF on ``vbp`` the one-unit copies jumped 3 % on the supply
+    step, since the 20 fF of wire on ``vbp`` let it lag the step by 0.5 mV,
+    and the step ripple read 1.16 % at tt. Fewer follower drains on
+    ``vbp`` and 6.3 pF bring it to 0.62 to 0.73 %.
+46. The threshold reference's current at ff, 1.1 V, 70 C with high
+    resistors is about 0.72 of its ff_hot current, as for any current of
+    the form V/R, since the two differ only in the resistors. There the
+    far fall at 0 V takes 6.25 us against 5 us, where the beta multiplier
+    took 4.41 us with the same benches (section 3.7).
+47. A fault with the detector's copy taken from ``vbp`` in place of
+    ``vbn`` was caught by no row, because the supply check copies ``vbn``
+    as well and holds the latch until the reference runs. A copy for the
+    delay taken from ``vbn`` was not caught either, since the output gate
+    opens before ``ready`` and the core has decided by then. The planted
+    fault of the ready leaf swaps the two inverters' skews instead, which
+    lets ``ready`` rise before ``out`` is released.
+48. The model bench's first wake deck ran 150 us after ``en`` and missed a
+    slow wake, and read the leaf's running current mid-wake (13.3 nA in
+    place of 3.5 nA). It now runs 1 ms after ``en`` and fails if ``ready``
+    rises after the current window opens. The model's timers started where
+    a supply ramp passes 0.95 V, which made it ready 4 us before the
+    transistors at ff_hot on a 20 us ramp, so the wake deck also times a
+    ramp with ``en`` tied high, and the model takes the later of the two.

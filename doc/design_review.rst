@@ -559,6 +559,53 @@ otherwise, and its state is the one in section 2.
      - The model bench prints the leaf's running current from its wake
        block run.
      - Own row ``ready_current`` at every corner (``model``).
+   * - 61
+     - The threshold-over-resistor current carries the spread of both, which
+       has moved from the sign-off corners to the crossings of transistors
+       against passives: 87.0 nA at ff, 1.1 V, 70 C with high resistors and
+       195.6 nA at ss, 1.1 V, 0 C with low ones, against 135.6 nA at tt.
+       The whole IP draws 2.945 uA at the second, and the far fall takes
+       6.25 us at the first.
+     - medium
+     - Not mended. Any current of the form V/R keeps the ratio of about 1.38
+       between ff_hot and the same corner with high resistors. A blend with
+       a PTAT share was tried (section 5 of the KISTRA design notes, notes
+       46 and 49). The crossing stands in the pending list with its figure.
+     - ``make crossings`` (ff with high passives), and the pending row
+       ``crossing_ff_hot_passives_high``.
+   * - 62
+     - The start-up senses ``vbn`` alone, so a reference forced into a state
+       with ``vbn`` high and ``vbp`` at the supply stays off at ss_cold
+       (1.5 pA after 200 us).
+     - low
+     - None. No sequence reached the state: supply dips to 0, 0.2, 0.4 and
+       0.6 V for 2 and 20 us at ss_cold, ramps of 10 us and 1 ms, a ramp
+       held at 0.6 V, and ``en`` low for 0.3 to 10 us all recovered, and
+       ``en`` low clamps ``vbn`` and ``vbp`` to ``vss``.
+     - ``startup`` and ``wake`` at every corner, and the reviewer's scratch
+       runs named here, which are not kept in the project.
+   * - 63
+     - ``startup`` takes in the sense branch, which runs with 96 mV of Vsd at
+       ss_cold, and its comments described the beta multiplier, so its line
+       shift (2.19 % at ss_cold) describes that branch more than the
+       resistor current (0.34 %).
+     - low
+     - The comments say what the bench sums. The figures read pessimistic,
+       so no row rests on a low reading.
+     - ``startup`` at every corner.
+   * - 64
+     - With the 10 MOhm string the plan's threshold-error budget no longer
+       closes at the 10 nA input-current limit (23 mV from tap 16 alone).
+     - low
+     - None in the circuit. At ss, 0.95 V, 70 C with high resistors the tap
+       sits 0.12 to 0.16 mV above ideal on every code and the worst trip
+       error is 5.44 mV, since the input current is a few pA.
+     - ``transfer`` and ``iin``.
+   * - 65
+     - The model's defaults came from the old reference and string.
+     - medium
+     - The defaults are the tt fit of the new design.
+     - ``model`` at tt (``model_defaults``).
 
 2 State of the runs
 ===================
