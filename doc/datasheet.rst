@@ -70,8 +70,17 @@ vdd        supply     0.95 to 1.1 V
 vss        supply     ground
 vin        input      signal, 0 V to VDD − 0.55 V
 code[3:0]  input      threshold tap ``code + 1``, CMOS levels from ``vdd``
-out        output     high when ``vin`` is above the selected tap
+en         input      high enables, CMOS levels from ``vdd``; low cuts the
+                      reference, the core and the string off the supply
+out        output     high when ``vin`` is above the selected tap; low
+                      while ``en`` or ``ready`` is low
+ready      output     high once the IP can decide; low while ``en`` is low
 =========  =========  ====================================================
+
+The signal ``vin`` is characterised from 0 V to VDD + 0.3 V, and the model
+decides within those bounds and is unknown outside them. Within them,
+``vin`` may lie outside the input range and still decides by its side of
+the tap.
 
 4 Electrical characteristics
 ============================
@@ -396,8 +405,8 @@ common-centroid with dummies and tap rings. The figure is drawn by
 =======
 
 ``model/kistra.sv`` is a real-number SystemVerilog model of the whole IP,
-with ``vdd`` and ``vin`` as reals, ``code[3:0]`` and ``out`` as logic, and
-the supply current as the real output ``idd``. It instantiates the decoder's
+with ``vdd`` and ``vin`` as reals, ``code[3:0]``, ``en``, ``out`` and
+``ready`` as logic, and the supply current as the real output ``idd``. It instantiates the decoder's
 RTL to pick its tap, so the logic bench tests the decoder inside it. The
 tap k = code + 1 sits at
 
@@ -414,16 +423,20 @@ its overdrive, sums to one, with the delay
 for each edge, where d is the depth of the state being left, the farthest
 that ``vin`` went beyond the other trip point while in it. A near step, from
 30 mV beyond the other trip point, takes the first factor alone, and a step
-from the end of the input range takes up to 1 + s times as long. The output
-is unknown outside the supply range of 0.95 to 1.1 V, during the
-reference's start-up time after the supply enters it, when the code selects
-no single tap, when the tap lies outside the input range, and when ``vin``
-lies below the lower edge of the input range (or 0 V) or above VDD. Between
-those bounds ``vin`` may lie outside the input range and still decides by
-its side of the tap, as the transistors do. After an unknown output the
-model stays unknown while ``vin`` lies inside the hysteresis band, and its
-first decision falls due one near delay after ``vin`` leaves it. Outside
-the supply range ``idd`` counts the string alone.
+from the end of the input range takes up to 1 + s times as long.
+
+While ``en`` is low, ``out`` and ``ready`` are low and ``idd`` is the standby
+current. From a supply of 0.4 V up to 1.1 V, ``out`` and ``ready`` are low
+until the IP is awake. The latch is released T_release and ``ready`` rises
+T_wake after ``en`` rises or the supply enters 0.95 to 1.1 V, whichever
+comes later, and the latch decides from its low state. Once awake, ``out``
+is unknown when the code selects no single tap, when the tap lies outside
+the input range, and when ``vin`` lies below 0 V or above VDD + 0.3 V, where
+no transistor run has characterised it. After an unknown output the model
+stays unknown while ``vin`` lies inside the hysteresis band, and its first
+decision falls due one near delay after ``vin`` leaves it. Below 0.4 V, above
+1.1 V or with ``en`` unknown, ``out`` and ``ready`` are unknown. Outside the
+supply range ``idd`` counts the string alone.
 
 The ``model`` bench fits every parameter at each corner from runs of the
 core with the reference, of the ladder with the decoder, and of the
@@ -500,12 +513,16 @@ signal rather than the 10 to 50 kHz carrier itself. The hysteresis of 10 to
 16 mV keeps noise and interference smaller than that from toggling the
 output near the threshold.
 
-8.2 Supply, code and start-up
------------------------------
+8.2 Supply, enable, code and start-up
+-------------------------------------
 
-The supply must lie between 0.95 and 1.1 V. After power-up the reference
-settles within 12.1 us at every corner, and the output is valid from then
-on. The model marks the output unknown until then. The code is static CMOS
+The supply must lie between 0.95 and 1.1 V. ``out`` is held low from a
+supply of 0.4 V up until ``ready`` rises, on a supply ramp with ``en`` high
+as on ``en`` rising with the supply up, and is a settled decision whenever
+``ready`` is high, so logic may read ``out`` whenever ``ready`` is high and
+need not time the wake itself. With ``en`` low the IP draws only leakage
+(section 4.2), and ``en`` may be toggled at any time; a re-enable after a
+short low starts the reference from zero as a long one does. The code is static CMOS
 from ``vdd`` and should change only between decisions. The trip points
 were measured with the code held, and a decision right after a code change
 was not characterised. Codes select taps from VDD/48 to VDD/3, so every tap
