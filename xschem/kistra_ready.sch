@@ -150,15 +150,16 @@ C {lab_pin.sym} 4940 -500 0 0 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4980 -500 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {as MXU1} 4900 -455 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -180 0 0 {name=MXD W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 -210 0 1 {name=l49 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1080 -210 0 1 {name=l49 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1080 -150 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 -180 0 0 {name=l51 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1080 -180 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {copy of the reference's unit
-diode, pulls sense low once the
-reference current passes the source} 1000 -135 0 0 0.25 0.25 {}
+diode, pulls sense low through
+MGS1 to MGS8 once the reference
+current passes the source} 1000 -135 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -180 0 0 {name=MXS W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1340 -210 0 1 {name=l53 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1340 -210 0 1 {name=l53 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1340 -150 0 1 {name=l54 sig_type=std_logic lab=extra}
 C {lab_pin.sym} 1300 -180 0 0 {name=l55 sig_type=std_logic lab=running}
 C {lab_pin.sym} 1340 -180 0 1 {name=l56 sig_type=std_logic lab=vss}
@@ -172,34 +173,60 @@ C {lab_pin.sym} 1600 -180 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {half a unit, so sense rises again
 only below two thirds of the
 current at which it fell} 1520 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -20 0 0 {name=MHP3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 600 -50 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 10 0 1 {name=l212 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 560 -20 0 0 {name=l213 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 600 -20 0 1 {name=l214 sig_type=std_logic lab=vdd}
-T {as MHP1} 640 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 700 0 0 {name=MHN3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 600 670 0 1 {name=l215 sig_type=std_logic lab=hold_series2}
-C {lab_pin.sym} 600 730 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 700 0 0 {name=l217 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 600 700 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {as MIN} 520 745 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -180 0 0 {name=MGU W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1860 -210 0 1 {name=l219 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1860 -150 0 1 {name=l220 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 1820 -180 0 0 {name=l221 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1860 -180 0 1 {name=l222 sig_type=std_logic lab=vdd}
-T {standard Vt, whose current grows
-steeply with vdd: it outruns MGD only
-above about 0.6 V at ff_hot, where
-the core can decide} 1780 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -180 0 0 {name=MGD W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 -210 0 1 {name=l223 sig_type=std_logic lab=supply_good}
-C {lab_pin.sym} 2120 -150 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 -180 0 0 {name=l225 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 -180 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {a small, long copy of vbn, so
-the check draws 3 to 10 nA} 2040 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -180 0 0 {name=MGS1 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -210 0 1 {name=l245 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2120 -150 0 1 {name=l246 sig_type=std_logic lab=check_series1}
+C {lab_pin.sym} 2080 -180 0 0 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 -180 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {eight in series from sense to the
+copies, gates at vdd: below 0.5 to
+0.7 V they pass less than the source,
+so sense stays high until the core can
+decide. Standard Vt, as the nfet
+threshold sets the core's lowest
+supply; L=20 fails the op at ss} 2040 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 -180 0 0 {name=MGS2 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 -210 0 1 {name=l249 sig_type=std_logic lab=check_series1}
+C {lab_pin.sym} 2380 -150 0 1 {name=l250 sig_type=std_logic lab=check_series2}
+C {lab_pin.sym} 2340 -180 0 0 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -180 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {as MGS1} 2300 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 -180 0 0 {name=MGS3 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 -210 0 1 {name=l253 sig_type=std_logic lab=check_series2}
+C {lab_pin.sym} 2640 -150 0 1 {name=l254 sig_type=std_logic lab=check_series3}
+C {lab_pin.sym} 2600 -180 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2640 -180 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {as MGS1} 2560 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -180 0 0 {name=MGS4 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 -210 0 1 {name=l257 sig_type=std_logic lab=check_series3}
+C {lab_pin.sym} 2900 -150 0 1 {name=l258 sig_type=std_logic lab=check_series4}
+C {lab_pin.sym} 2860 -180 0 0 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2900 -180 0 1 {name=l260 sig_type=std_logic lab=vss}
+T {as MGS1} 2820 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 -180 0 0 {name=MGS5 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 -210 0 1 {name=l269 sig_type=std_logic lab=check_series4}
+C {lab_pin.sym} 3680 -150 0 1 {name=l270 sig_type=std_logic lab=check_series5}
+C {lab_pin.sym} 3640 -180 0 0 {name=l271 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3680 -180 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {as MGS1} 3600 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 -180 0 0 {name=MGS6 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3940 -210 0 1 {name=l273 sig_type=std_logic lab=check_series5}
+C {lab_pin.sym} 3940 -150 0 1 {name=l274 sig_type=std_logic lab=check_series6}
+C {lab_pin.sym} 3900 -180 0 0 {name=l275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3940 -180 0 1 {name=l276 sig_type=std_logic lab=vss}
+T {as MGS1} 3860 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 -180 0 0 {name=MGS7 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4200 -210 0 1 {name=l277 sig_type=std_logic lab=check_series6}
+C {lab_pin.sym} 4200 -150 0 1 {name=l278 sig_type=std_logic lab=check_series7}
+C {lab_pin.sym} 4160 -180 0 0 {name=l279 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4200 -180 0 1 {name=l280 sig_type=std_logic lab=vss}
+T {as MGS1} 4120 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4440 -180 0 0 {name=MGS8 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4460 -210 0 1 {name=l281 sig_type=std_logic lab=check_series7}
+C {lab_pin.sym} 4460 -150 0 1 {name=l282 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 4420 -180 0 0 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 -180 0 1 {name=l284 sig_type=std_logic lab=vss}
+T {as MGS1} 4380 -135 0 0 0.25 0.25 {}
 T {Delay} 5400 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -500 0 0 {name=MDC W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5480 -530 0 1 {name=l61 sig_type=std_logic lab=vdda}
@@ -260,9 +287,8 @@ C {lab_pin.sym} 340 190 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 250 0 1 {name=l80 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 300 220 0 0 {name=l81 sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 220 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {hold is high while en is low,
-the detector is not running or
-the supply is too low} 260 265 0 0 0.25 0.25 {}
+T {hold is high while en is low
+or the detector is not running} 260 265 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 220 0 0 {name=MHP2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 190 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 250 0 1 {name=l84 sig_type=std_logic lab=hold}
@@ -277,7 +303,7 @@ C {lab_pin.sym} 340 540 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {as MIN} 260 585 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 540 0 0 {name=MHN2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 510 0 1 {name=l91 sig_type=std_logic lab=hold_series}
-C {lab_pin.sym} 600 570 0 1 {name=l92 sig_type=std_logic lab=hold_series2}
+C {lab_pin.sym} 600 570 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 540 0 0 {name=l93 sig_type=std_logic lab=running}
 C {lab_pin.sym} 600 540 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {as MIN} 520 585 0 0 0.25 0.25 {}
