@@ -18,16 +18,26 @@ cuts every supply path, and ``ready`` tells when the IP can decide
 1.1 Reference
 -------------
 
-The reference is a beta multiplier with a 1:4 nfet_01v8_lvt core, eight
-res_high_po segments of 0.35 by 46 um as degeneration, and a pfet_01v8_lvt
-mirror of three W = 4, L = 2 units a branch. It sets about 44 nA in each
-unit mirror at tt. The preamp tail is built of the same unit, and every
-other current source of the core is a copy from the same ``vbp``. A weak
-pfet_01v8 pull-up and an nfet_01v8_lvt mirror of ``vbn`` form the start-up,
-which pulls ``vbp`` down until the core conducts.
-A MIM capacitor of 40 by 40 um (3.2 pF) from ``vbp`` to ``vdd`` holds the
-Vsg of every mirror through a supply step, so that the core's current sources
-do not jump with ``vdd`` (section 5, note 28).
+The reference adds two currents into one pfet_01v8_lvt diode of three
+W = 4, L = 2 units on ``vbp``. The first is set by the threshold of a sense
+nfet_01v8_lvt (two units of 4/2) across 44 res_high_po segments of 0.35 by
+92 um (about 4.1 MOhm), held there by a follower. It falls on fast, hot
+parts and rises on slow, cold ones. The second is the PTAT current of a
+small beta multiplier with a 1:8 nfet_01v8_lvt core over 68 segments (about
+6.3 MOhm), copied into the same diode by nfet_01v8_lvt mirrors. The blend
+keeps the unit current at 46.6 nA at tt, 39.7 nA at ss_cold and 56.6 nA at
+ff_hot, so the whole IP draws under 3 uA at every corner and the delay
+stays under 5 us where the threshold current alone is least (section 5,
+notes 43 and 46 to 49). A unit mirror of ``vbp`` feeds an nfet_01v8_lvt
+diode of W = 4, L = 4, whose gate ``vbn`` the ready detector copies. The
+preamp tail is built of the same unit, and every other current source of
+the core is a copy from the same ``vbp``. A weak pfet_01v8_hvt pull-up and
+an nfet_01v8_lvt mirror of ``vbn`` form the start-up, which pulls ``vbp``
+and the multiplier's mirror down until both conduct, and a pull-up from
+``vbp`` keeps the multiplier from resting off while the threshold loop
+runs. A MIM capacitor of 56 by 56 um (6.3 pF) from ``vbp`` to the block's
+supply, and one of 1.25 pF on the multiplier's mirror gate, hold the Vsg of
+every mirror through a supply step (section 5, note 45).
 
 1.2 Preamp
 ----------
@@ -813,3 +823,18 @@ the project.
     a supply ramp passes 0.95 V, which made it ready 4 us before the
     transistors at ff_hot on a 20 us ramp, so the wake deck also times a
     ramp with ``en`` tied high, and the model takes the later of the two.
+49. The threshold reference was blended with a PTAT share from a beta
+    multiplier of K = 8, in eight attempts. As first drawn from a probe
+    deck, the multiplier grew only from its 1.6 nA pull-up and took
+    108.8 us to start at ss_cold, and its mirror gate lagged the supply
+    step by 5.5 mV, so the step ripple read 2.4 to 2.7 %. A start-up sink on
+    the multiplier's mirror and 1.25 pF on its gate brought the start-up to
+    49 us and the ripple to 1.1 to 1.5 %. Mirror devices of L = 4 made
+    ss_cold worse, and the diode on the ratio side latched at 5.9 uA, since
+    that loop has only an unstable operating point. Smaller W = 2 devices,
+    shared-drain fingers on the ratio side and the copies, and two fingers on
+    the mirror brought the ripple to 0.75, 0.99 and 0.59 % at tt, ss_cold
+    and ff_hot. The far fall at ff, 1.1 V, 70 C with high resistors then
+    takes 4.84 us, against 6.25 us with the threshold current alone, but
+    5.67 us in the slowest of 30 samples there, and the PTAT share's
+    mismatch moves the slowest sample at ss_cold from 3.88 to 4.65 us.
