@@ -8,26 +8,26 @@ module kistra #(
     // Defaults are the tt fit of signoff sim signoff/kistra.toml model --corner tt.
 
     // Offset and hysteresis against the tap voltage, a quadratic in it
-    parameter real OFFSET_V          =  1.413e-6,
-    parameter real OFFSET_SLOPE      = -25.34e-6,
-    parameter real OFFSET_CURVE      =  72.64e-6,
-    parameter real HYSTERESIS_V      =  11.97e-3,
-    parameter real HYSTERESIS_SLOPE  =  30.01e-6,
-    parameter real HYSTERESIS_CURVE  =  278.1e-6,
+    parameter real OFFSET_V          = -1.561e-6,
+    parameter real OFFSET_SLOPE      =  17.59e-6,
+    parameter real OFFSET_CURVE      = -38.08e-6,
+    parameter real HYSTERESIS_V      =  11.95e-3,
+    parameter real HYSTERESIS_SLOPE  = -90.08e-6,
+    parameter real HYSTERESIS_CURVE  =  595.2e-6,
 
     // Delay against overdrive, t = minimum + scale * (10 mV / overdrive)^exponent
-    parameter real RISE_MINIMUM_S    =  758.5e-9,
-    parameter real RISE_SCALE_S      =  1.513e-6,
-    parameter real RISE_EXPONENT     =  0.8677,
-    parameter real FALL_MINIMUM_S    =  667.1e-9,
-    parameter real FALL_SCALE_S      =  1.615e-6,
-    parameter real FALL_EXPONENT     =  0.8380,
+    parameter real RISE_MINIMUM_S    =  781.8e-9,
+    parameter real RISE_SCALE_S      =  1.577e-6,
+    parameter real RISE_EXPONENT     =  0.8651,
+    parameter real FALL_MINIMUM_S    =  683.3e-9,
+    parameter real FALL_SCALE_S      =  1.689e-6,
+    parameter real FALL_EXPONENT     =  0.8338,
 
     // Delay stretch against the depth of the state before, from 30 mV to
     // the far depth
-    parameter real RISE_FAR_SHARE    =  0.2060,
+    parameter real RISE_FAR_SHARE    =  0.2070,
     parameter real RISE_FAR_DEPTH_V  =  0.1815,
-    parameter real FALL_FAR_SHARE    =  0.2748,
+    parameter real FALL_FAR_SHARE    =  0.2750,
     parameter real FALL_FAR_DEPTH_V  =  0.2565,
 
     // Input range, lower edge and distance of the upper edge below VDD
@@ -48,10 +48,10 @@ module kistra #(
     parameter real VDD_MINIMUM_V     =  0.95,
     parameter real VDD_MAXIMUM_V     =  1.1,
     parameter real HELD_SUPPLY_V     =  0.4,
-    parameter real RELEASE_S         =  1.404e-6,
-    parameter real WAKE_S            =  8.919e-6,
-    parameter real CORE_CURRENT_A    =  2.089e-6,
-    parameter real STANDBY_CURRENT_A =  118.8e-12,
+    parameter real RELEASE_S         =  2.749e-6,
+    parameter real WAKE_S            =  9.422e-6,
+    parameter real CORE_CURRENT_A    =  2.017e-6,
+    parameter real STANDBY_CURRENT_A =  124.7e-12,
 
     // Ladder, one segment from the string current and the closed tap switch
     // as its mean over the 16 codes, both from signoff sim signoff/kistra.toml
@@ -62,7 +62,7 @@ module kistra #(
     parameter real SWITCH_OHM        =  5.378e3,
 
     // Input current into the tap side of the pair
-    parameter real INPUT_CURRENT_A   = -5.803e-12,
+    parameter real INPUT_CURRENT_A   = -5.536e-12,
 
     // Evaluation step of the decision
     parameter real STEP_NS           =  10.0
