@@ -191,11 +191,14 @@ current (3.5 nA at ss_cold, 8.3 nA at tt, 17.5 nA at ff_hot) does not come
 from the reference, and pulled down by a copy of the reference's unit diode
 on ``vbn``. It falls once the reference current passes that threshold, and
 a half unit switched in once it has fallen gives the detector a current
-hysteresis of one third. A second check, a standard-Vt pfet of 0.42/0.5
-against a long copy of ``vbn``, passes only above about 0.6 V of supply,
-where the core can decide. ``hold`` is high while ``en`` is low or either
-check fails, and holds the latch's ``hp`` node at ``vss`` through MRP in
-the core, so that the latch rests in its low state.
+hysteresis of one third. The copy reaches ``sense`` through eight
+nfet_01v8 of 0.42/10 in series with their gates on ``vdd``. Below 0.5 to
+0.7 V of supply that stack passes less than the pull-up, so ``sense`` stays
+high until the supply can carry a decision, and since the core's lowest
+supply is set by the threshold of its standard-Vt latch devices, the stack
+tracks it over the corners. ``hold`` is high while ``en`` is low or
+``sense`` is high, and holds the latch's ``hp`` node at ``vss`` through MRP
+in the core, so that the latch rests in its low state.
 
 When ``hold`` falls, a copy of ``vbp`` charges a 0.8 pF MIM capacitor through
 a clip that keeps the reference's start-up kick from cutting the delay
@@ -221,18 +224,36 @@ why.
   copied with a ratio that moved with the state, and the pfet_01v8_lvt latch
   lost most of its ratio on fast PMOS at 70 C (section 5, notes 13 and 14).
   The change was reviewed as findings 24 on in the KISTRA design review.
-- The supply current at tt is 2.26 uA against the planned 1.16 uA. Section 4
-  gives what it buys. The stretch row of 1.5 uA is missed and listed as
-  pending.
-- The ladder is 5 MOhm (0.2 uA) instead of 2.5 MOhm, which pays for part of
-  the core's current and keeps mean + 3 sigma of the supply current under
-  3 uA (section 4).
-- The hysteresis centre is about 11.6 mV at tt, above the planned 9 mV, so
+- The reference sets its current from the threshold of an nfet_01v8_lvt
+  over a resistor, blended with a PTAT share from a small beta multiplier,
+  where the plan has a beta multiplier alone. The beta multiplier's current
+  spread by about 2 between ss_cold and ff_hot, which put the supply over
+  3 uA at ff_hot while the delay was set at ss_cold (section 1.1, and
+  section 5, notes 43 and 49). The change was reviewed as findings 61 on in
+  the KISTRA design review.
+- The supply current at tt is @TT_SUPPLY@ against the planned 1.16 uA.
+  Section 4 gives what it buys. The stretch row of 1.5 uA is missed and
+  listed as pending.
+- The ladder is 10 MOhm (0.1 uA) instead of 2.5 MOhm, which pays for part
+  of the core's current and keeps the supply current under 3 uA at ff_hot
+  (section 4).
+- The hysteresis centre is about 11.9 mV at tt, above the planned 9 mV, so
   that 3 sigma of mismatch stays above 4 mV at ss_cold, where the hysteresis
   is lowest.
 - The reference mirror and the tail are built from W = 4, L = 2 units, and
-  ``vbp`` is decoupled to ``vdd`` by 3.2 pF (section 5, notes 19, 24
-  and 28).
+  ``vbp`` is decoupled to the switched supply by 6.3 pF (section 5, notes
+  19, 24, 28 and 45).
+- One pfet_01v8_hvt header of 640/0.15 cuts the reference and the core
+  together, where the plan sketches a switch of 4/0.15 in each path. At the
+  2 uA of the core a switch of 4/0.15 would drop about 80 mV at ss_cold,
+  and one header feeding both keeps the mirror ratios free of its drop
+  (section 1.7).
+- The ready detector's threshold is the current of a stack of sixteen long
+  pfet_01v8_lvt, and the detector also waits for a supply at which the
+  core's latch can decide, which the plan does not name (section 5,
+  notes 39 and 50). At tt the latch is released 2.75 us after ``en``
+  rises and ``ready`` rises 9.42 us after it, in the model bench's fit
+  (``signoff sim signoff/kistra.toml model --corner tt``).
 - The output stage's NMOS copies are nfet_01v8 units like the latch units
   whose current they copy, where the plan names nfet_01v8_lvt.
 - The input range reaches above VDD on fast, hot transistors, so the input
@@ -838,3 +859,18 @@ the project.
     takes 4.84 us, against 6.25 us with the threshold current alone, but
     5.67 us in the slowest of 30 samples there, and the PTAT share's
     mismatch moves the slowest sample at ss_cold from 3.88 to 4.65 us.
+50. The crossings run of the first ready leaf read ``out`` at 92.9 % of
+    the supply on the slow ramp at fs, 0.95 V, 70 C. Its supply check, a
+    standard-Vt pfet against a copy of ``vbn``, passed on the fast PMOS of
+    that crossing before the core's standard-Vt nfet latch could decide,
+    so the released latch followed the supply. The check is now eight
+    nfet_01v8 of 0.42/10 in series between the detector's copy and
+    ``sense``, with their gates on ``vdd``, so that it follows the device
+    that sets the core's lowest supply, and it no longer draws a current
+    of its own. Devices of L = 20 in that stack left ngspice without an
+    operating point at ss. A crossings run of the leaf, on the threshold
+    reference before the blend of note 49, then read at most 3.9 % at
+    every crossing and 1.89 % at fs, 0.95 V, 70 C. The planted fault of the
+    leaf, whose inverters' skews are swapped, was run again on this leaf
+    and caught at tt, ss_cold and ff_hot. The two faults of note 47 were not
+    run again.

@@ -462,9 +462,10 @@ otherwise, and its state is the one in section 2.
        the beta multiplier's current spread by about 2 from ss_cold.
      - medium
      - The reference sets its current by the threshold of an
-       nfet_01v8_lvt over about 2.4 MOhm of res_high_po, which falls on
-       fast, hot parts where the PTAT current rose, and the string is
-       10 MOhm.
+       nfet_01v8_lvt over about 4.1 MOhm of res_high_po, which falls on
+       fast, hot parts where the PTAT current rose, blended with the PTAT
+       current of a beta multiplier of K = 8 over about 6.3 MOhm, and the
+       string is 10 MOhm.
      - Own row ``supply_corners`` at tt, ss_cold and ff_hot (``supply``).
    * - 44
      - The latch fault failed ``hysteresis`` alone, so no run showed a
@@ -520,9 +521,11 @@ otherwise, and its state is the one in section 2.
      - The detector's threshold is a stack of sixteen pfet_01v8_lvt of
        0.42/20 from ``vdd``, whose current does not come from the
        reference, against a copy of the reference's unit diode, with
-       current hysteresis from a switched half unit and a second check that
-       the supply is high enough. ``hold`` releases the latch when both
-       pass, and ``ready`` rises after a delay set by a copy of ``vbp``
+       current hysteresis from a switched half unit. The copy reaches the
+       detector's node through eight nfet_01v8 in series with their gates
+       on ``vdd``, which pass only at a supply where the core's latch can
+       decide. ``hold`` releases the latch when the node falls, and
+       ``ready`` rises after a delay set by a copy of ``vbp``
        charging 0.8 pF, so that it scales with the core's own speed.
      - Own rows ``wake_time``, ``wake_mismatch`` (30 samples at ss_cold),
        ``ready_error`` and ``powerup_output``, and the fault
