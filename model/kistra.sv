@@ -48,8 +48,8 @@ module kistra #(
     parameter real VDD_MINIMUM_V     =  0.95,
     parameter real VDD_MAXIMUM_V     =  1.1,
     parameter real HELD_SUPPLY_V     =  0.4,
-    parameter real RELEASE_S         =  2.749e-6,
-    parameter real WAKE_S            =  9.422e-6,
+    parameter real RELEASE_S         =  2.715e-6,
+    parameter real WAKE_S            = 13.70e-6,
     parameter real CORE_CURRENT_A    =  2.017e-6,
     parameter real STANDBY_CURRENT_A =  124.7e-12,
 

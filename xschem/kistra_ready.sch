@@ -244,12 +244,14 @@ C {lab_pin.sym} 5480 -180 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {resets ramp while hold is high,
 so it is held at vss with en low;
 a few mV against MDC's current} 5400 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5780 -180 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5780 -180 0 0 {name=CD model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5780 -210 0 1 {name=l69 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 5780 -150 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {0.8 pF, about 10 us to half the
-supply at ss_cold; bottom plate
-(c1) on vss} 5720 -135 0 0 0.25 0.25 {}
+T {1.15 pF, so that ready also waits
+for the string, which settles from
+vdd after en rises (about 7 us with
+high passives); bottom plate (c1)
+on vss} 5720 -135 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5720 -500 0 0 {name=MDL W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5740 -530 0 1 {name=l201 sig_type=std_logic lab=charge}
 C {lab_pin.sym} 5740 -470 0 1 {name=l202 sig_type=std_logic lab=ramp}
