@@ -200,12 +200,14 @@ tracks it over the corners. ``hold`` is high while ``en`` is low or
 ``sense`` is high, and holds the latch's ``hp`` node at ``vss`` through MRP
 in the core, so that the latch rests in its low state.
 
-When ``hold`` falls, a copy of ``vbp`` charges a 0.8 pF MIM capacitor through
+When ``hold`` falls, a copy of ``vbp`` charges a 1.15 pF MIM capacitor through
 a clip that keeps the reference's start-up kick from cutting the delay
 short. Two skewed inverters read the ramp. The first opens the output gate
 (two nfet_01v8_lvt of 1/0.5 on ``out``, one gated by ``hold``), and the
-second, about 4 us later at every corner, raises ``ready``, so ``out`` is a
-settled decision whenever ``ready`` is high. Every logic device is
+second raises ``ready`` 4.3 to 5.1 us after ``out`` has decided at the three
+corners (``wake``), so ``out`` is a settled decision whenever ``ready`` is
+high. The delay also covers the string, whose taps rest at ``vdd`` while
+``en`` is low and settle from there after it rises (note 51). Every logic device is
 pfet_01v8_lvt of 0.42/2 or nfet_01v8_lvt of 0.42/1, so the gates work from
 0.4 V of supply and leak little, and 50 fF MIM capacitors from ``vdd`` hold
 ``sense``, ``hold`` and the gate high during a fast supply ramp at
@@ -419,36 +421,63 @@ in the 40 us after the edge stays under 1 % peak to peak.
 -------------
 
 ``make crossings`` runs ``startup``, ``decide``, ``hyst``, ``delay``,
-``icmr`` (at the 0.95 V crossings) and ``iin`` (at the 70 C crossings) at the
-crossings of the specification's ranges, with the specification's limits as
-rows, on the extracted core. It ended SIGNOFF PASS. The table gives the
-worst figure of each bench at each crossing.
+``icmr`` (at the 0.95 V crossings), ``iin`` (at the 70 C crossings),
+``supply``, ``standby``, ``wake`` and ``powerup`` at the crossings of the
+specification's ranges, with the specification's limits and the project's
+enable and supply rows as rows, on the extracted core and with the delay
+bench's 50 ns step. The first run on the frozen design was cut short by a
+restart of the machine, and the second read ``ready_error`` 1 at ff, 1.1 V,
+70 C with high passives, which note 51 mended. The run of the mended design
+ended SIGNOFF FAIL on ``delay_mismatch`` alone, which stands in the pending
+list. The first table gives the worst figure of each decision bench at each
+crossing.
 
 =======================  =====  =======  ========  ========  =========  ======
 Crossing                 Dec.   Hyst.    Delay     Headroom  Low edge   Iin
                                 (mV)     (us)      (V)       (V)        (nA)
 =======================  =====  =======  ========  ========  =========  ======
-ss, 0.95 V, 70 C         0      10.67    3.29      0.07      −0.22      0.20
-ss, 1.1 V, 0 C           0      10.38    3.38
-ff, 0.95 V, 0 C          0      12.44    3.42      0.08      −0.31
-ff, 0.95 V, 70 C         0      14.10    3.86      −0.12     −0.12      0.04
-sf, 0.95 V, 70 C         0      11.62    3.37      0.05      −0.23      0.22
-sf, 1.1 V, 0 C           0      10.93    3.42
-fs, 0.95 V, 70 C         0      12.50    3.82      −0.08     −0.12      0.04
-fs, 1.1 V, 0 C           0      12.18    3.33
-ss, res and cap low      0      9.89     3.31      0.24      −0.39
-ff, res and cap high     0      14.53    4.26                           0.04
+ss, 0.95 V, 70 C         0      10.61    3.93      0.07      −0.21      0.18
+ss, 1.1 V, 0 C           0      10.44    3.45
+ff, 0.95 V, 0 C          0      12.45    3.59      0.08      −0.31
+ff, 0.95 V, 70 C         0      14.02    4.49      −0.12     −0.11      0.04
+sf, 0.95 V, 70 C         0      11.38    4.32      0.05      −0.21      0.17
+sf, 1.1 V, 0 C           0      10.91    3.73
+fs, 0.95 V, 70 C         0      12.47    3.79      −0.08     −0.12      0.04
+fs, 1.1 V, 0 C           0      12.23    3.16
+ss, res and cap low      0      9.90     3.33      0.24      −0.39
+ff, res and cap high     0      14.42    4.84                           0.04
 =======================  =====  =======  ========  ========  =========  ======
 
 The hysteresis column gives the least of the three common modes, and the
-largest (16.14 mV) at ff with high passives. The delay is the worst of the
-near and far steps. At ff, 1.1 V, 70 C with high passives, the slowest
-nominal crossing, the run also takes 30 mismatch samples of ``delay``, whose
-slowest step is 4.82 us. The reference settled within 7.4 to 9.7 us and
-moved 0.52 to 0.74 % after the step at every crossing. Every block works at every
-crossing and meets its rows, so no crossing was added to
-``signoff/kistra.toml``. Before the core was drawn the same run gave a
-delay of at most 3.88 us and an input current of at most 3.30 nA.
+largest (16.35 mV) is at ff with high passives. The delay is the worst of
+the near and far steps. At ff, 1.1 V, 70 C with high passives, the slowest
+nominal crossing, the run also takes 30 mismatch samples of ``delay``,
+whose slowest step is 5.665 us, and 10 of the 30 samples exceed 5 us. That
+row is listed as pending (section 5, notes 46 and 49). The next table gives
+the supply, enable and reference figures at each crossing.
+
+=======================  ========  ========  ========  =========  =========  ========
+Crossing                 Supply    Standby   Wake      Power-up   Start-up   Step
+                         (uA)      (nA)      (us)      (%)        (us)       (%)
+=======================  ========  ========  ========  =========  =========  ========
+ss, 0.95 V, 70 C         2.04      0.19      11.92     3.35       22.3       0.76
+ss, 1.1 V, 0 C           2.18      0.13      9.90      5.01       20.4       0.82
+ff, 0.95 V, 0 C          2.11      0.12      10.09     2.62       25.8       0.70
+ff, 0.95 V, 70 C         2.33      1.17      6.72      5.69       20.8       0.66
+sf, 0.95 V, 70 C         1.74      0.39      10.29     0.86       25.4       0.84
+sf, 1.1 V, 0 C           1.88      0.14      8.69      0.79       23.0       0.89
+fs, 0.95 V, 70 C         2.93      1.92      9.11      3.38       31.8       0.56
+fs, 1.1 V, 0 C           2.75      0.16      6.69      5.84       17.3       0.67
+ss, res and cap low      2.27      0.11      20.09     3.50       37.5       0.80
+ff, res and cap high     2.28      1.30      8.62      2.20       23.8       0.79
+=======================  ========  ========  ========  =========  =========  ========
+
+The supply current comes closest to its 3 uA at fs, 0.95 V, 70 C.
+``ready_error`` reads 0 at every crossing, and every row but
+``delay_mismatch`` is met at every crossing, so no crossing was added to
+``signoff/kistra.toml``. The reference settles within 17.3 to 37.5 us at
+the crossings, against 7.4 to 9.7 us in the former crossings run of the
+beta multiplier alone, before the enable leaf and the blend.
 
 3.8 Extracted core
 ------------------
@@ -874,3 +903,18 @@ the project.
     leaf, whose inverters' skews are swapped, was run again on this leaf
     and caught at tt, ss_cold and ff_hot. The two faults of note 47 were not
     run again.
+51. The first crossings run on the frozen design read ``ready_error`` 1 at
+    ff, 1.1 V, 70 C with high passives, where ``ready`` rose 7.2 us after
+    ``en`` and ``out`` 8.7 us after it. The core was not the slow part.
+    While ``en`` is low the string's foot switch is open and every tap
+    rests at ``vdd``, so after ``en`` rises the tap falls through about
+    1.8 MOhm of string onto the capacitance of the pair's ``inn`` input,
+    and with high passives it passed ``vin`` only 6.0 us after ``en``. The
+    ramp of 0.8 pF also took a share of the reference's start-up kick
+    through its clip, which brought ``ready`` forward. The delay capacitor
+    is now 24 by 24 um (1.15 pF), and ``ready`` rises 13.0 us after ``en``
+    at that crossing, 4.4 us after ``out`` (``signoff sim
+    characterise/crossings.toml wake --corner ff_hot_passives_high``). A
+    capacitor of 26 by 26 um gave 15.7 us. The string starts from ``vdd``
+    on purpose, since a tap that settles from above keeps ``out`` low, the
+    safe state, until it has settled.

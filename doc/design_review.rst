@@ -526,7 +526,8 @@ otherwise, and its state is the one in section 2.
        on ``vdd``, which pass only at a supply where the core's latch can
        decide. ``hold`` releases the latch when the node falls, and
        ``ready`` rises after a delay set by a copy of ``vbp``
-       charging 0.8 pF, so that it scales with the core's own speed.
+       charging 1.15 pF, so that it scales with the core's own speed and
+       covers the string's settling after ``en`` rises.
      - Own rows ``wake_time``, ``wake_mismatch`` (30 samples at ss_cold),
        ``ready_error`` and ``powerup_output``, and the fault
        ``ready_skews_swapped``.
@@ -570,12 +571,17 @@ otherwise, and its state is the one in section 2.
        The whole IP draws 2.945 uA at the second, and the far fall takes
        6.25 us at the first.
      - medium
-     - Not mended. Any current of the form V/R keeps the ratio of about 1.38
-       between ff_hot and the same corner with high resistors. A blend with
-       a PTAT share was tried (section 5 of the KISTRA design notes, notes
-       46 and 49). The crossing stands in the pending list with its figure.
-     - ``make crossings`` (ff with high passives), and the pending row
-       ``crossing_ff_hot_passives_high``.
+     - Partly mended. Any current of the form V/R keeps the ratio of about
+       1.38 between ff_hot and the same corner with high resistors. The
+       blend with a PTAT share (section 5 of the KISTRA design notes, notes
+       46 and 49) brings the far fall there to 4.84 us, and the supply at
+       ss, 0.95 V, 0 C with low passives to 2.27 uA. The finding's second
+       case, ss at 1.1 V with low resistors, is not a crossing of ``make
+       crossings`` and was not run again. The slowest of 30 mismatch
+       samples at ff with high passives takes 5.665 us, which stands in the
+       pending list.
+     - ``make crossings`` (section 3.7 of the KISTRA design notes), and the
+       pending row ``crossings:spec:delay_mismatch``.
    * - 62
      - The start-up senses ``vbn`` alone, so a reference forced into a state
        with ``vbn`` high and ``vbp`` at the supply stays off at ss_cold
