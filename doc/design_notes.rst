@@ -918,3 +918,17 @@ the project.
     capacitor of 26 by 26 um gave 15.7 us. The string starts from ``vdd``
     on purpose, since a tap that settles from above keeps ``out`` low, the
     safe state, until it has settled.
+52. The sign-off run of the frozen design met every row, but its fault
+    ``latch_ratio_model``, the latch slip aimed at
+    ``model_hysteresis_limits``, was not caught. Under the slip the core's
+    static trip points at 0 V common mode lie at +24.99 and −27.07 mV at
+    ff_hot, so the fall trip of code 0, whose tap is 22.9 mV, lies below
+    0 V. The model is unknown there by design (KISTRA design review,
+    finding 46), so its search at code 0 could not set the low state and
+    the model bench stopped, which signoff counts as a crash and not as a
+    catch. At tt the same run read a fitted hysteresis of 32.89 mV and 22
+    defaults that differ from the fit. The entry stays in, listed as a miss
+    in the pending list, and a second entry, ``latch_ratio_model_defaults``,
+    aims the same patch at ``model_defaults``, which runs at tt alone. The
+    patch's header now gives the figures of that run in place of the
+    39.2 mV of an earlier fit.

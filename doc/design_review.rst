@@ -474,9 +474,14 @@ otherwise, and its state is the one in section 2.
      - medium
      - A second [[fault]] entry runs the same patch against the own row
        ``model_hysteresis_limits``, the model's fitted hysteresis at the
-       code 8 tap held to 4 to 20 mV (39.2 mV at tt under the fault), and
-       the header claims only what its runs show.
-     - The fault ``latch_ratio_model`` in CI.
+       code 8 tap held to 4 to 20 mV (32.89 mV at tt under the fault). On
+       the blended reference the model bench stops at ff_hot under the
+       fault, so that entry is a listed miss, and a third entry aims the
+       patch at ``model_defaults`` (22 defaults off the fit at tt). The
+       header claims only what the fault runs show (section 5 of the KISTRA
+       design notes, note 52).
+     - The faults ``latch_ratio_model`` (listed as a miss) and
+       ``latch_ratio_model_defaults`` in CI.
    * - 45
      - A 5 % supply step left a lasting shift of about 2 % in the reference
        current, which no row judges.
