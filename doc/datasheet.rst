@@ -13,50 +13,71 @@ supply, chosen by a 4-bit code, and drives a CMOS output that is high when
 to VDD/3 in steps of VDD/48 (20.8 mV at 1.0 V). The input stage is a DTMOS
 pair of pfet_01v8 devices, each with its well tied to its own gate, which
 keeps the input range open from below 0 V to VDD − 0.55 V at 0.95 V on slow,
-cold transistors. A beta-multiplier reference biases the core, a
+cold transistors. A current reference, which blends a threshold-over-resistor
+current with the PTAT current of a small beta multiplier, biases the core, a
 cross-coupled stage sets the hysteresis and a push-pull stage drives the
-output. The IP draws 2.26 uA at 1.0 V and 27 C.
+output. An enable pin cuts every supply path, and a ready detector holds the
+output low until the IP can decide, so the output never reads high at
+power-up or on waking. The IP draws 2.14 uA at 1.0 V and 27 C and at
+most 2.97 uA at every corner.
 
 1.1 Features
 ------------
 
 - Supply from 0.95 to 1.1 V, 0 to 70 C.
-- Threshold VDD (code + 1) / 48, 16 codes, trip points within 6.0 mV of the
+- Threshold VDD (code + 1) / 48, 16 codes, trip points within 6.1 mV of the
   ideal tap at typical.
-- Hysteresis of 9.8 to 15.8 mV over the corners.
+- Hysteresis of 9.9 to 15.9 mV over the corners.
 - Input range from 0 V to VDD − 0.55 V at every corner.
-- Propagation delay of at most 4.36 us at 10 mV beyond the trip point,
+- Propagation delay of at most 4.04 us at 10 mV beyond the trip point,
   over the corners with nominal devices.
-- Input current under 0.2 nA at 70 C (extracted core).
-- Supply current 2.26 uA at 1.0 V and 27 C.
+- Input current under 0.2 nA at 70 C on the extracted core, and under
+  2.5 nA on the schematic.
+- Supply current 2.14 uA at 1.0 V and 27 C, and at most 2.97 uA at every
+  corner.
+- Enable pin with a standby current of at most 1.3 nA, and a ready output
+  that rises at most 28.7 us after the enable.
+- Output held low at power-up and on waking until the IP can decide.
 - Real-number SystemVerilog model for Icarus Verilog and Verilator, fitted
   at each corner from the block simulations.
 
 2 Block diagram
 ===============
 
-The diagram shows the five analog blocks and the decoder.
+The diagram shows the five analog blocks, the enable switch with the ready
+detector, and the decoder.
 
 ::
 
-               vdd ─┬───────────────┬─────────────────────────────────────┐
-                    │               │                                     │
-              ┌─────┴─────┐   ┌─────┴───────┐  vbp   ┌────────────────────┴──────────────┐
-    code[3:0]─┤ decoder   │   │ bias        ├───────►│ core                              │
-              │ sky130_hd │   │ beta mult.  │        │ tail, DTMOS pair, shifted loads   │
-              └─────┬─────┘   └─────────────┘        │ hysteresis stage, push-pull ──────┼──► out
-                    │ sel[15:0]                      │                                   │
-              ┌─────┴──────────────┐  vref (inn)     │                                   │
-              │ ladder 48 x R      ├────────────────►│ inn                               │
-              │ taps 1..16, lvt sw │                 │ inp ◄─────────────────────────────┼─── vin
-              └────────────────────┘                 └───────────────────────────────────┘
+               vdd ─┬──────────────────┬───────────────────────────────────┐
+                    │                  │                                   │
+                    │          ┌───────┴───────────┐  vdda  ┌────────────┐ │
+    en ─────────────┼─────────►│ ready             ├───────►│ reference  │ │
+                    │          │ enable switch     │◄───────┤ vbp, vbn   │ │
+                    │          │ current detector  │ vbn    └─────┬──────┘ │
+                    │          │ delay, out gate   ├──► ready     │ vbp    │
+                    │          └───┬───────┬───────┘              │        │
+              ┌─────┴─────┐   hold │       │ gate    ┌────────────┴────────┴─┐
+    code[3:0]─┤ decoder   │        └───────┼────────►│ core (vdda)           │
+              │ sky130_hd │                └────────►│ DTMOS pair, loads     │
+              └─────┬─────┘                          │ latch with reset ─────┼──► out
+                    │ sel[15:0]                      │                       │
+              ┌─────┴──────────────┐  vref (inn)     │                       │
+       en ───►│ ladder 48 x R      ├────────────────►│ inn                   │
+              │ foot switch, taps  │                 │ inp ◄─────────────────┼─── vin
+              └────────────────────┘                 └───────────────────────┘
 
 The decoder is combinational. It raises one of 16 select lines, which closes
 one nfet_01v8_lvt switch between its tap of the res_high_po string and the
-pair's ``inn`` input. The reference sets about 44 nA in each unit mirror at
-typical, and every current of the core is a copy from its ``vbp``. The core
-is drawn and extracted. The reference, the ladder and the decoder are
-simulated from their schematics, with estimated wire loads.
+pair's ``inn`` input. The reference sets about 47 nA in each unit mirror at
+typical, and every current of the core is a copy from its ``vbp``. The
+enable switch feeds the reference and the core from ``vdda``, and a foot
+switch cuts the string. The ready detector compares a copy of the
+reference's current with a threshold of its own, waits for a supply at
+which the latch can decide, holds the latch in its low state until then,
+and raises ``ready`` after a delay that scales with the core's speed. The
+core is drawn and extracted. The reference, the ladder, the ready leaf and
+the decoder are simulated from their schematics, with estimated wire loads.
 
 3 Pins
 ======
@@ -70,11 +91,11 @@ vdd        supply     0.95 to 1.1 V
 vss        supply     ground
 vin        input      signal, 0 V to VDD − 0.55 V
 code[3:0]  input      threshold tap ``code + 1``, CMOS levels from ``vdd``
-en         input      high enables, CMOS levels from ``vdd``; low cuts the
+en         input      high enables, CMOS levels from ``vdd``, and low cuts the
                       reference, the core and the string off the supply
-out        output     high when ``vin`` is above the selected tap; low
+out        output     high when ``vin`` is above the selected tap, and low
                       while ``en`` or ``ready`` is low
-ready      output     high once the IP can decide; low while ``en`` is low
+ready      output     high once the IP can decide, and low while ``en`` is low
 =========  =========  ====================================================
 
 The signal ``vin`` is characterised from 0 V to VDD + 0.3 V, and the model
@@ -101,8 +122,8 @@ ff_hot     ff       1.1       70           low
 
 Min and max are the lowest and highest figure over the three corners, and
 typ is the figure at tt. The source column marks each figure as coming from
-the extracted core (the drawn core's extraction, with the reference, ladder
-and decoder as schematics), the schematic, or the model. The run column names
+the extracted core (the drawn core's extraction, with the reference, ladder,
+ready leaf and decoder as schematics), the schematic, or the model. The run column names
 the bench of ``signoff/kistra.toml`` that made it, run through ``signoff``
 at this revision, with 30 fixed-seed mismatch samples where the row says so.
 Every trip point behind a figure is static, read on ramps slow enough that
@@ -129,35 +150,89 @@ The table gives the characteristics of the IP.
      - Run
    * - Supply current
      - code 8
-     -
-     - 2.26
-     -
+     - 1.71
+     - 2.14
+     - 2.97
      - at most 3
      - uA
      - extracted
      - ``supply``
    * - Supply current, mean + 3 sigma
-     - code 8, 30 samples
+     - code 8, 30 samples at tt
      -
-     - 2.66
+     - 2.68
      -
      - at most 3
      - uA
      - extracted
      - ``supply``
-   * - Supply current over the corners
-     - reference, core and string
-     - 1.63
-     - 2.24
-     - 3.33
+   * - Standby current
+     - ``en`` low
+     - 0.11
+     - 0.13
+     - 1.30
+     - at most 10
+     - nA
+     - extracted
+     - ``standby``
+   * - Wake time
+     - ``en`` to ``out``, 30 mV above the code 8 tap
+     - 4.97
+     - 8.96
+     - 23.6
+     - at most 50
+     - us
+     - extracted
+     - ``wake``
+   * - Wake time of each part
+     - 30 samples at ss_cold
      -
-     - uA
-     - model
+     -
+     - 25.9
+     - at most 50
+     - us
+     - extracted
+     - ``wake``
+   * - Ready time
+     - ``en`` to ``ready``
+     - 9.26
+     - 13.8
+     - 28.7
+     -
+     - us
+     - extracted
+     - ``wake``
+   * - Wrong ``out`` once ``ready`` is high
+     - first and second wake
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - ``wake``
+   * - ``out`` at power-up, share of VDD
+     - ``vin`` below the tap, ramps of 10 us and 1 ms, ``en`` rising
+     - 1.60
+     - 5.06
+     - 5.83
+     - at most 10
+     - %
+     - extracted
+     - ``powerup``
+   * - Ready leaf running current
+     - switch, detector, delay and gate
+     - 3.53
+     - 8.63
+     - 47.7
+     - at most 50
+     - nA
+     - extracted
      - ``model``
    * - Trip point less ideal tap
      - all 16 codes, both edges
      -
-     - 6.0
+     - 6.08
      -
      - at most 30
      - mV
@@ -165,54 +240,54 @@ The table gives the characteristics of the IP.
      - ``transfer``
    * - Trip point less ideal tap over the corners
      - all 16 codes, both edges
-     - 4.91
+     - 4.92
      - 6.0
-     - 7.83
+     - 7.90
      -
      - mV
      - model
      - ``make records``
    * - Hysteresis
      - 0 V, mid range and top of range
-     - 9.81
+     - 9.86
      - 12.0
-     - 15.75
+     - 15.86
      - 4 to 20
      - mV
      - extracted
      - ``hyst``
    * - Hysteresis of each part
      - 30 samples at each corner
-     - 7.92
+     - 6.42
      -
-     - 16.69
+     - 17.43
      - 4 to 20
      - mV
      - extracted
      - ``offset``
    * - Hysteresis, mean ± 3 sigma
      - 30 samples at each corner
-     - 6.62
+     - 5.47
      -
-     - 17.51
+     - 19.59
      - 4 to 20
      - mV
      - extracted
      - ``offset``
    * - Offset, ± 3 sigma
-     - 30 samples
-     - −8.59
+     - 30 samples at tt
+     - −12.28
      -
-     - 7.50
+     - 13.79
      - within ±15
      - mV
      - extracted
      - ``offset``
    * - Input range, lower edge
      - 0.95 V
-     - −0.37
+     - −0.38
      - −0.28
-     - −0.13
+     - −0.12
      - at most 0
      - V
      - extracted
@@ -228,9 +303,9 @@ The table gives the characteristics of the IP.
      - ``icmr``
    * - Propagation delay
      - 10 mV beyond each static trip point
-     - 3.45
-     - 3.64
-     - 4.36
+     - 3.65
+     - 3.65
+     - 4.04
      - at most 5
      - us
      - extracted
@@ -239,16 +314,16 @@ The table gives the characteristics of the IP.
      - 10 mV, 30 samples, ss_cold
      -
      -
-     - 5.10
+     - 4.65
      - at most 5
      - us
      - extracted
      - ``delay``
    * - Input current, each input
      - 70 C, 0 V to VDD − 0.55 V
-     - 0.045
-     - 0.081
-     - 0.18
+     - 0.042
+     - 0.073
+     - 0.16
      - at most 10
      - nA
      - extracted
@@ -257,25 +332,25 @@ The table gives the characteristics of the IP.
      - ss_cold at 70 C
      -
      -
-     - 2.83
+     - 2.49
      - at most 10
      - nA
      - schematic
      - ``iin``
    * - Reference settling after power-up
      -
-     - 5.9
-     - 8.3
-     - 12.1
+     - 15.0
+     - 21.6
+     - 46.8
      - at most 50
      - us
      - extracted
      - ``startup``
    * - Reference, peak to peak after a 5 % supply step
      -
-     - 0.60
-     - 0.60
-     - 0.69
+     - 0.59
+     - 0.75
+     - 0.98
      - at most 1
      - %
      - extracted
@@ -294,16 +369,29 @@ The lower edge of the input range lies below 0 V at every corner, and on
 fast, hot transistors the upper edge lies 0.12 V above VDD, which is why the
 VDD less upper edge reads negative there. The delay is the slower of a near
 step, from 30 mV beyond the other trip point, and a far step, from the end
-of the input range. Every part of the 30 samples stays under 5 us at tt and
-ff_hot (4.20 and 3.98 us in ``signoff sim`` of ``delay`` at those corners), but at ss_cold the slowest sample takes 5.10 us
-(section 9). The extracted input current rests on a kit model that gives the
-junction along a gate edge no current, so the schematic's 2.83 nA is the
-bound to trust. The supply current at ff_hot is the model's sum of the
-reference and core (3.08 uA) and the string (0.25 uA), from the block runs
-of the ``model`` bench. The specification states the supply current at
-1.0 V and 27 C only. The 300-sample offset of ``make offset-300`` on the
-extracted core reads −12.03 to 10.96 mV at 3 sigma, within the 15 mV limit
-of the specification.
+of the input range. The sign-off run takes the 30 mismatch samples of the
+delay at ss_cold alone, where the slowest sample takes 4.65 us. The
+extracted input current rests on a kit model that gives the junction along
+a gate edge no current, so the schematic's figure is the bound to trust.
+
+The supply current at each corner is that of the whole IP's transistors at
+code 8 (``supply``), and it is highest at ff_hot, 2.97 uA against the 3 uA
+of the specification's opening line. The specification states the limit
+at 1.0 V and 27 C only, and the project holds it at every corner. With
+``en`` low the IP draws the leakage of the cut paths, at most 1.30 nA at
+ff_hot. The wake time runs from the midpoint of ``en`` to ``out`` crossing
+half the supply with ``vin`` 30 mV above the code 8 tap, and ``ready``
+rises 4.3 to 5.1 us after it, so ``out`` has decided whenever ``ready`` is
+high. The power-up row is the largest ``out`` seen with ``vin`` at 0.05 V,
+below the code 8 tap, from a supply of 0.4 V on ramps of 10 us and 1 ms
+from 0 V and on ``en`` rising, to the end of the first decision. The ready
+leaf's running current is the model bench's, from a run of the leaf, the
+reference and the extracted core, less what the enable switch passes on.
+
+The 300-sample offset of ``make offset-300`` on the extracted core read
+−12.03 to 10.96 mV at 3 sigma on the revision before the enable leaf and
+the blended reference, and has not been run since. The 30 samples of this
+revision read −12.28 to 13.79 mV, within the 15 mV limit.
 
 4.3 Decoder
 -----------
@@ -357,23 +445,24 @@ overdrive are too long for CI, so they are drawn from the model only.
 .. figure:: figures/trip_point_error.png
 
    Trip point less ideal tap against code. The whole IP's transistors at tt
-   (``transfer``) sit 5.97 to 6.00 mV either side of each tap, and the model
-   lies on them within 0.02 mV. The model gives 4.9 mV at ss_cold and 7.4
-   to 7.8 mV at ff_hot.
+   (``transfer``) sit 5.87 to 6.08 mV either side of each tap, and the model
+   lies on them within 0.11 mV. The model gives 4.92 to 4.96 mV at ss_cold
+   and 7.29 to 7.90 mV at ff_hot.
 
 .. figure:: figures/hysteresis_common_mode.png
 
    Hysteresis against common mode, from the core's trip points in the
    ``model`` bench at five common modes a corner, and the model's quadratic.
-   At ff_hot the hysteresis reaches 15.75 mV at 0 V and settles near 14.8 mV
+   At ff_hot the hysteresis reaches 15.86 mV at 0 V and settles near 14.7 mV
    from 0.14 V up.
 
 .. figure:: figures/delay_overdrive.png
 
    Delay against overdrive, from the core's near steps of 5, 10, 20 and
    50 mV at the code 8 tap in the ``model`` bench, and the model's near law.
-   At 5 mV the rise takes 4.08 us at tt and 5.00 us at ss_cold. Steps from
-   the end of the input range take 21 to 32 % longer (section 7).
+   At 5 mV the rise takes 4.09 us at tt and 4.62 us at ss_cold. Steps from
+   the end of the input range take 20 to 41 % longer at 10 and 20 mV
+   (section 7).
 
 .. figure:: figures/input_current.png
 
@@ -388,8 +477,8 @@ overdrive are too long for CI, so they are drawn from the model only.
 The core (preamp, hysteresis stage and output stage) is drawn by short
 Magic Tcl scripts that place the kit's device generators at explicit
 coordinates. It measures 139.5 by 83.0 um (11578 um²), passes Magic's and
-KLayout's DRC and netgen's LVS in ``signoff run signoff/kistra_core.toml``,
-and its extraction carries 684.4 fF of wiring capacitance. The pair is drawn
+KLayout's DRC and netgen's LVS (92 devices and 7 ports) in ``signoff run
+signoff/kistra_core.toml``, and its extraction carries 687.4 fF of wiring capacitance. The pair is drawn
 as D MIP1 MIN1 MIN2 MIP2 D in six n-wells, each input half's n-tap ring on
 its own gates, and the end dummies in wells of their own with every terminal
 at ``vdd``. The loads, mirrors, fold and latch are interdigitated or
@@ -453,25 +542,27 @@ the main parameters at each corner.
 =====================================  ==========  ==========  ==========
 Figure or parameter                    ss_cold     tt          ff_hot
 =====================================  ==========  ==========  ==========
-Trip point against the whole IP (mV)   0.012       0.015       0.203
-Hysteresis at the code 8 tap against   0.005       0.003       0.049
+Trip point against the whole IP (mV)   0.104       0.105       0.378
+Hysteresis at the code 8 tap against   0.0004      0.003       0.068
 the core (mV)
-Delay against the core, near 10 mV     2.79        2.53        2.18
+Delay against the core, near 10 mV     2.38        2.41        2.90
 and far 20 mV, worse (%)
-Hysteresis at 0 V (mV)                 9.82        11.95       15.71
-Offset at 0 V (mV)                     0.001       0.000       −0.071
-Rise delay, t_min (us)                 0.914       0.781       0.610
-Rise delay, t_scale (us)               1.999       1.568       1.255
-Rise delay, n                          0.867       0.866       0.814
-Rise delay, s                          0.212       0.207       0.224
+Hysteresis at 0 V (mV)                 9.86        11.95       15.80
+Offset at 0 V (mV)                     −0.002      −0.002      −0.086
+Rise delay, t_min (us)                 0.869       0.782       0.634
+Rise delay, t_scale (us)               1.793       1.577       1.381
+Rise delay, n                          0.884       0.865       0.802
+Rise delay, s                          0.214       0.207       0.222
 Rise delay, d_far (mV)                 173         182         199
-Fall delay, s                          0.274       0.275       0.321
+Fall delay, s                          0.274       0.275       0.325
 Fall delay, d_far (mV)                 217         257         336
-Reference and core current (uA)        1.454       2.035       3.075
-Segment R_seg (kOhm)                   114.2       103.2       91.5
-Switch R_sw (kOhm)                     8.26        4.83        3.39
-Input current I_in (pA)                −7.19       −5.55       −2.78
-Start-up (us)                          12.1        8.3         5.9
+Reference and core current (uA)        1.601       2.017       2.814
+Standby current (nA)                   0.105       0.125       1.25
+Latch release after ``en`` (us)        9.64        2.71        1.36
+Ready after ``en`` (us)                28.73       13.70       9.27
+Segment R_seg (kOhm)                   227.8       205.9       182.6
+Switch R_sw (kOhm)                     8.55        5.38        4.19
+Input current I_in (pA)                −7.82       −5.54       −2.07
 =====================================  ==========  ==========  ==========
 
 The specification holds the trip point to 3 mV of the extracted transistors
@@ -479,13 +570,14 @@ at codes 0, 8 and 15 at typical, both directions. The project's own rows
 hold the hysteresis at the code 8 tap to 0.2 mV, the delay to 10 % and the
 model's defaults to the typical fit within 0.1 %, and the bench fails when
 its search of the model's trip points lies more than 0.1 mV from the static
-ones. The largest trip point error, 0.20 mV at ff_hot, is at code 0, whose
-tap (23 mV at 1.1 V) lies where the core's hysteresis falls from 15.75 mV at
-0 V to 14.9 mV at 0.14 V, a bend that the quadratic follows only roughly.
+ones. The largest trip point error, 0.38 mV at ff_hot, is at code 0, whose
+tap (23 mV at 1.1 V) lies where the core's hysteresis falls from 15.86 mV at
+0 V to 14.73 mV at 0.14 V, a bend that the quadratic follows only roughly.
 The depth term grows only up to the depth of the far step that fixed it, so
 a step from deeper still, such as the fall at code 0 from the top of the
 range, may read a few percent fast. The switch resistance rises with the
-tap voltage (from 2.3 to 12 kOhm at tt), which the constant term leaves out.
+tap voltage (from 3.3 to 11.9 kOhm at tt in ``model``), which the constant
+term leaves out.
 At an input current of a few pA this moves a trip point by less than
 0.1 uV. The model takes one input current, the mean of the two states at the
 code 8 tap, while the ``iin`` bench reports the larger state.
@@ -502,13 +594,14 @@ the light returning from the tissue. KISTRA watches that output against a
 threshold set by the code, and its output flags when the signal crosses it.
 Sixteen of these comparators, one per code, form a 4-bit flash converter for
 one channel. Because every KISTRA draws its own reference and string current,
-sixteen of them take about 36 uA at typical.
+sixteen of them take about 34 uA at typical, and about 2 nA with ``en``
+low.
 
 The input should come from a source of 100 kOhm or less, as in every bench.
-The input current is under 0.2 nA at 70 C on the extracted core (2.83 nA on
+The input current is under 0.2 nA at 70 C on the extracted core (2.49 nA on
 the schematic), so a source of 100 kOhm shifts a trip point by under 0.3 mV.
-The delay grows as the overdrive falls (section 5), from about 1.5 us at
-50 mV to 5 us at 5 mV at ss_cold, so the comparator suits a demodulated
+The delay grows as the overdrive falls (section 5), from about 1.4 us at
+50 mV to 4.6 us at 5 mV at ss_cold, so the comparator suits a demodulated
 signal rather than the 10 to 50 kHz carrier itself. The hysteresis of 10 to
 16 mV keeps noise and interference smaller than that from toggling the
 output near the threshold.
@@ -520,8 +613,9 @@ The supply must lie between 0.95 and 1.1 V. ``out`` is held low from a
 supply of 0.4 V up until ``ready`` rises, on a supply ramp with ``en`` high
 as on ``en`` rising with the supply up, and is a settled decision whenever
 ``ready`` is high, so logic may read ``out`` whenever ``ready`` is high and
-need not time the wake itself. With ``en`` low the IP draws only leakage
-(section 4.2), and ``en`` may be toggled at any time; a re-enable after a
+need not time the wake itself. ``ready`` rises at most 28.7 us after ``en``
+at the three corners (section 4.2). With ``en`` low the IP draws only leakage
+(section 4.2), and ``en`` may be toggled at any time. A re-enable after a
 short low starts the reference from zero as a long one does. The code is static CMOS
 from ``vdd`` and should change only between decisions. The trip points
 were measured with the code held, and a decision right after a code change
@@ -543,19 +637,15 @@ the model reads as 0 there.
 The items below stand in the project's pending list and are printed by
 every sign-off run.
 
-- The delay of each of 30 mismatch samples at ss_cold must stay under 5 us
-  (a row of the project's own). The slowest sample takes 5.10 us, on the far
-  fall at 0 V. Four changes were tried (shorter latch units of L = 6 and
-  L = 7, nine fold copies a side, and shift devices of L = 4). Each traded
-  the delay against the hysteresis spread or the supply current, whose rows
-  it then broke or nearly broke.
 - The stretch row of the specification asks 1.5 uA of supply current at
-  typical. The IP draws 2.26 uA.
-- ``signoff`` words every row of ``signoff/kistra.toml`` as met "on the
-  schematic", although its run folders simulate the extracted core. The
-  source column of this datasheet gives the netlist of each figure.
-
-The crossings of the ranges (``make crossings``, ss at 70 C, ff at 0 C and
-0.95 V, and the passives against the transistors) were last run before the
-delay bench's time step was held to 50 ns, and have not been run since, so
-their delay figures read low by up to 12 %.
+  typical. The IP draws 2.14 uA.
+- At ff, 1.1 V, 70 C with high resistors and capacitors, a crossing of the
+  ranges outside the sign-off corners, the slowest of 30 mismatch samples
+  takes 5.665 us against the project's own 5 us, and 10 of the 30 exceed
+  5 us (``make crossings``). Any reference current of the form V/R falls
+  there to about 0.72 of its ff_hot figure. The nominal part at that
+  crossing takes 4.84 us.
+- ``signoff`` words every transistor row of ``signoff/kistra.toml`` as met
+  "on the schematic", although its run folders simulate the extracted
+  core. The source column of this datasheet gives the netlist of each
+  figure.

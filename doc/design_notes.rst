@@ -233,7 +233,8 @@ why.
   3 uA at ff_hot while the delay was set at ss_cold (section 1.1, and
   section 5, notes 43 and 49). The change was reviewed as findings 61 on in
   the KISTRA design review.
-- The supply current at tt is @TT_SUPPLY@ against the planned 1.16 uA.
+- The supply current at tt is 2.14 uA (``supply`` in the sign-off run)
+  against the planned 1.16 uA.
   Section 4 gives what it buys. The stretch row of 1.5 uA is missed and
   listed as pending.
 - The ladder is 10 MOhm (0.1 uA) instead of 2.5 MOhm, which pays for part
@@ -367,29 +368,30 @@ the offset and of the hysteresis over the samples.
 Corner     Offset sigma     Offset 3 sigma   Hysteresis       Hysteresis
            (mV)             (mV)             range (mV)       3 sigma (mV)
 =========  ===============  ===============  ===============  ===============
-tt         2.68             −8.59 to 7.50    9.95 to 13.74    8.59 to 14.57
-ss_cold    2.62             −8.40 to 7.30    7.92 to 11.46    6.62 to 12.29
-ff_hot     2.74             −8.74 to 7.69    12.77 to 16.69   11.42 to 17.51
+tt         4.35             −12.28 to 13.79  8.25 to 14.60    7.28 to 16.68
+ss_cold    4.22             −11.91 to 13.42  6.42 to 12.34    5.47 to 14.27
+ff_hot     4.43             −12.56 to 14.01  10.91 to 17.43   9.93 to 19.59
 =========  ===============  ===============  ===============  ===============
 
-``make offset-300`` runs 300 samples at tt on the extracted core outside CI.
-It gave an offset sigma of 3.83 mV, 3 sigma −12.03 to 10.96 mV about a mean
-of −0.53 mV, and a hysteresis of 6.90 to 15.83 mV over the samples, 7.97 to
-15.90 mV at 3 sigma. The 30 samples of the sign-off run read a sigma of
-2.68 mV, a low draw of the same spread. The offset holds the
-specification's 15 mV with 3 mV to spare, but passes the plan's 12 mV
-target for 3 sigma with the systematic offset by 0.03 mV (KISTRA design
-review, finding 4).
+The offset's sigma reads 4.35 mV at tt, against 2.68 mV in the sign-off run
+of the revision before the enable leaf and the blended reference. No run
+has split the rise between the design change and the draw of the seeds.
+``make offset-300`` ran 300 samples at tt on the extracted core of that
+earlier revision, outside CI, and gave an offset sigma of 3.83 mV, 3 sigma
+−12.03 to 10.96 mV about a mean of −0.53 mV, and a hysteresis of 6.90 to
+15.83 mV over the samples. It has not been run on this revision. The
+offset holds the specification's 15 mV with about 1 mV to spare at the
+upper edge in these 30 samples, and misses the plan's 12 mV target for 3
+sigma with the systematic offset (KISTRA design review, finding 4).
 
 The sign-off run also takes 30 samples of the ``delay`` bench at ss_cold and
 of the ``supply`` bench at tt, for the own rows ``delay_mismatch`` and
-``supply_spread``. On the extracted core the slowest sample took 4.983 us
-with the delay bench's former 0.5 us step (the slowest step of each sample
-had a mean of 4.33 us and a sigma of 0.29 us), and takes 5.10 us with the
-present 50 ns step (note 34), and the supply current spreads with a sigma of 0.15 uA about
-2.21 uA, so mean + 3 sigma is 2.66 uA. Both spread mostly with
-the reference and its copies, since every current of the core is copied from
-``vbp``.
+``supply_spread``. On the extracted core the slowest sample takes 4.647 us
+with the 50 ns step, and the slowest step of each sample has a mean of
+4.08 us and a sigma of 0.28 us. The supply current spreads with a sigma of
+0.17 uA about 2.17 uA, so mean + 3 sigma is 2.68 uA. Both spread mostly
+with the reference and its copies, since every current of the core is
+copied from ``vbp``.
 
 The hysteresis of a part rests on its own latch. A mismatch that scales one
 side's current, in the pair, the loads, their copies or the fold, moves both
@@ -401,14 +403,16 @@ the pair, the loads against their copies, and the fold.
 
 The sign-off run's ``startup`` bench loads the reference with the extracted
 core and reads its own current at its ground pin. The table gives its
-figures.
+figures. The reference settles within 46.8 us at ss_cold, 3.2 us inside
+the 50 us limit, since the blend's multiplier starts from its weak
+pull-up (section 5, note 49).
 
 =========  ==============  ===============  =================  ==============
 Corner     Current (nA)    Settling (us)    Step p-p (%)       Line shift (%)
 =========  ==============  ===============  =================  ==============
-tt         264.4           8.33             0.60               1.83
-ss_cold    209.1           12.13            0.69               2.11
-ff_hot     359.8           5.88             0.69               2.08
+tt         242.9           21.6             0.75               1.79
+ss_cold    210.2           46.8             0.98               2.39
+ff_hot     305.6           15.0             0.59               2.78
 =========  ==============  ===============  =================  ==============
 
 The line shift is the lasting change of the current after a 5 % supply step,
@@ -483,12 +487,12 @@ beta multiplier alone, before the enable leaf and the blend.
 ------------------
 
 ``signoff run signoff/kistra_core.toml`` ended SIGNOFF PASS. Magic's full
-rules and KLayout's kit deck found no violation, netgen matched 90 devices
-and 6 ports, and the extraction, capacitance only, carries 684.4 fF of
-wiring, 269 fF of it between ``vdd`` and ``vss``. The core measures 139.5 by
-83.0 um (11578 um²). Its row, ``input_range`` at 0.95 V, reads 0.09 V (tt),
-0.24 V (ss_cold) and −0.12 V (ff_hot) against 0.55 V. The table gives the
-wiring capacitance of each inner node and port of the core, summed over
+rules and KLayout's kit deck found no violation, netgen matched 92 devices
+and 7 ports, and the extraction, capacitance only, carries 687.4 fF of
+wiring, 269.0 fF of it between ``vdd`` and ``vss``. The core measures 139.5
+by 83.0 um (11578 um²). Its row, ``input_range`` at 0.95 V, reads 0.09 V
+(tt), 0.24 V (ss_cold) and −0.12 V (ff_hot) against 0.55 V. The table gives
+the wiring capacitance of each inner node and port of the core, summed over
 every other net, from that extraction.
 
 =================  ==========  =================  ==========
@@ -497,97 +501,105 @@ Node               (fF)        Node               (fF)
 outn               59.7        fold_n             37.8
 outp               56.2        drain_n            37.7
 vbp                53.9        drain_p            37.7
-hn                 49.2        fold_p             37.2
+hn                 49.6        fold_p             37.2
 tail               48.7        inp                30.3
-hp                 48.2        inn                28.9
+hp                 48.7        inn                28.9
 up                 3.6         out                3.4
+hold               3.1
 =================  ==========  =================  ==========
 
-Of the 49 fF on ``hn``, 9.0 fF couple to ``hp`` and 32.4 fF go to ground,
-and ``fold_p`` and ``fold_n`` couple by 4.1 fF. ``vbp`` carries 28.0 fF to
-``vdd`` and 11.4 fF to ground (section 5, notes 27 and 28, and KISTRA design
+Of the 49.6 fF on ``hn``, 8.9 fF couple to ``hp`` and 32.4 fF go to
+ground, and ``fold_p`` and ``fold_n`` couple by 4.1 fF. ``hold`` couples
+0.62 fF to ``hp`` and 0.53 fF to ``hn``. ``vbp`` carries 28.0 fF to ``vdd``
+and 11.4 fF to ground (section 5, notes 27 and 28, and KISTRA design
 review, finding 28).
 
-The next table gives each row's worst figure on the schematic and on the
-extracted core. The schematic figures come from ``signoff sim
-signoff/kistra.toml BENCH --schematic`` of each bench at this revision, with
-the schematics' drawn units and no wire loads inside the core, and the
-extracted ones from the sign-off run. Both simulate the reference, the
-ladder and the decoder from their schematics.
+The next table gives each row's worst figure on the extracted core in the
+sign-off run of this revision, and on the schematic and the extracted core
+of the revision before the enable leaf and the blended reference. The
+schematic figures came from ``signoff sim signoff/kistra.toml BENCH
+--schematic`` of each bench at that revision, with the schematics' drawn
+units and no wire loads inside the core, and were not made again on this
+revision except for the input current, which ``signoff sim`` of ``iin`` at
+ss_cold with ``--schematic`` reads as 2.49 nA. Every run simulates the
+reference, the ladder and the decoder from their schematics.
 
-=====================================  ===============  ===============
-Row                                    Schematic        Extracted
-=====================================  ===============  ===============
-supply_current (tt)                    2.258 uA         2.260 uA
-transfer_typical (tt)                  5.96 mV          6.00 mV
-ip_decisions                           0                0
-input_range (ss_cold)                  0.23 V           0.24 V
-low_edge (ff_hot)                      −0.14 V          −0.13 V
-delay (ss_cold)                        3.75 us          4.36 us
-delay_mismatch (ss_cold)               4.24 us          5.101 us
-hysteresis                             9.59 to 15.41    9.81 to 15.75
-input_current (ss_cold, 70 C)          2.83 nA          0.18 nA
-offset (tt, 3 sigma)                   −9.63 to 9.76    −8.59 to 7.50
-hysteresis_mismatch                    7.68 to 17.59    7.92 to 16.69
-hysteresis_spread                      6.14 to 18.77    6.62 to 17.51
-supply_spread (tt)                     2.77 uA          2.66 uA
-startup (ss_cold)                      12.0 us          12.1 us
-bias_stability                         0.69 %           0.69 %
-=====================================  ===============  ===============
+=====================================  ===============  ===============  ===============
+Row                                    Schematic,       Extracted,       Extracted,
+                                       earlier          earlier          this revision
+=====================================  ===============  ===============  ===============
+supply_current (tt)                    2.258 uA         2.260 uA         2.141 uA
+transfer_typical (tt)                  5.96 mV          6.00 mV          6.08 mV
+ip_decisions                           0                0                0
+input_range (ss_cold)                  0.23 V           0.24 V           0.24 V
+low_edge (ff_hot)                      −0.14 V          −0.13 V          −0.12 V
+delay (ss_cold)                        3.75 us          4.36 us          4.04 us
+delay_mismatch (ss_cold)               4.24 us          5.101 us         4.647 us
+hysteresis                             9.59 to 15.41    9.81 to 15.75    9.86 to 15.86
+input_current (ss_cold, 70 C)          2.83 nA          0.18 nA          0.16 nA
+offset (tt, 3 sigma)                   −9.63 to 9.76    −8.59 to 7.50    −12.28 to 13.79
+hysteresis_mismatch                    7.68 to 17.59    7.92 to 16.69    6.42 to 17.43
+hysteresis_spread                      6.14 to 18.77    6.62 to 17.51    5.47 to 19.59
+supply_spread (tt)                     2.77 uA          2.66 uA          2.68 uA
+startup (ss_cold)                      12.0 us          12.1 us          46.8 us
+bias_stability                         0.69 %           0.69 %           0.98 %
+=====================================  ===============  ===============  ===============
 
 The delay rises by the wiring of ``hp``, ``hn`` and the fold nodes. The
-input current falls sixteenfold, and the fall lies in the model more than
-in the layout. Each pair half is drawn as eight fingers whose inner sources
-face a gate on both long sides, so the extraction gives each finger's
-source about 0.33 um of sidewall beyond its gate edge, where the
-schematic's single device counts its whole far side as sidewall. The kit's
-pfet_01v8 model gives the sidewall along a gate edge capacitance but no
-saturation current (it sets no jswgs), so the 40 um of gate edge that each
-drawn half has carries no junction current in simulation. A DC run of one
-half at ss, 0.95 V, 70 C with Vsg of 0.25 V, not kept in the project, gave
-1.32 nA of well current with the schematic's junction and 0.09 nA with the
-extracted fingers. The schematic's 2.83 nA, which counts the whole
-perimeter as sidewall, is the bound to trust, and it also holds the 10 nA
-limit. The offset and hysteresis rows move with
-the draws of the 30 samples (section 5, note 30). The schematic's delay
+input current falls sixteenfold from the schematic to the extraction, and
+the fall lies in the model more than in the layout. Each pair half is drawn
+as eight fingers whose inner sources face a gate on both long sides, so the
+extraction gives each finger's source about 0.33 um of sidewall beyond its
+gate edge, where the schematic's single device counts its whole far side as
+sidewall. The kit's pfet_01v8 model gives the sidewall along a gate edge
+capacitance but no saturation current (it sets no jswgs), so the 40 um of
+gate edge that each drawn half has carries no junction current in
+simulation. A DC run of one half at ss, 0.95 V, 70 C with Vsg of 0.25 V,
+not kept in the project, gave 1.32 nA of well current with the schematic's
+junction and 0.09 nA with the extracted fingers. The schematic's figure,
+which counts the whole perimeter as sidewall, is the bound to trust, and
+it also holds the 10 nA limit. The offset and hysteresis rows move with the
+draws of the 30 samples (section 5, note 30). The earlier schematic's delay
 figures were made with the delay bench's former 0.5 us step, which reads a
-delay up to 12 % early, and were not made again, while the extracted ones
-come from ``signoff sim signoff/kistra.toml delay --corner ss_cold`` with
-the present 50 ns step (note 34). The delay under mismatch misses its own
-row by 0.10 us and stands in the pending list (KISTRA design review,
-finding 27).
+delay up to 12 % early. The earlier extracted delay under mismatch missed
+its own row by 0.10 us (KISTRA design review, finding 27). The threshold
+reference brought it to 3.88 us, and its blend with the PTAT share to
+4.647 us (section 5, notes 43 and 49), which meets the 5 us row but not the
+aim of 4.5 us. The start-up and the step ripple rose with the blended
+reference (section 5, note 49).
 
 4 Supply current
 ================
 
-The sign-off run reads 2.26 uA at tt, 1.0 V, code 8, on the extracted core,
-and 2.42 uA before the core was drawn, when the schematic had single devices
-where the layout has narrower units (section 5, note 29). An exploratory
-operating point of the reference and the core at tt from before the core was
-drawn, with the input 30 mV above the threshold, which is not kept in the
-project, split the 2.42 uA as the table gives. The ladder and the decoder
-take the rest.
+The sign-off run reads 2.14 uA at tt, 1.0 V, code 8, on the extracted core
+(``supply``), 1.71 uA at ss_cold and 2.97 uA at ff_hot. The ``model`` bench
+at tt splits off the string, 0.101 uA, and the ready leaf's own running
+current, 8.6 nA, and the ``startup`` bench reads 242.9 nA in the reference's
+own branches. An exploratory operating point of the reference and the core
+at tt from before the core was drawn and before the blended reference, with
+the input 30 mV above the threshold, which is not kept in the project,
+split the core's current as the table gives. It was not made again on this
+revision.
 
 ==========================  ===========
 Branch                      Current
 ==========================  ===========
-Reference                   264 nA
 Preamp tail                 267 nA
 Shift bias                  35 nA
 Load copies into the fold   360 nA
 Latch                       1161 nA
 Output pull-up branch       106 nA
-Ladder and decoder          about 230 nA
 ==========================  ===========
 
 The current buys speed. On the extracted core the delay 10 mV beyond the
-static trip points is 4.36 us at ss_cold with the step from the end of the
-input range, and 3.47 us from 30 mV beyond the other trip point, against
-the 5 us limit, where the first cut took 5.12 us on the near step. The latch's off node must
-climb about 0.6 V on the excess current before the latch regenerates, so its
-speed scales with the latch current over its node capacitance, and the latch
-devices cannot shrink without raising the hysteresis spread under mismatch.
-The drawn wiring costs about 0.36 us of it at ss_cold (section 3.8).
+static trip points is 4.04 us at ss_cold, the slower of the near step and
+the step from the end of the input range, against the 5 us limit, where the
+first cut took 5.12 us on the near step. The latch's off node must climb
+about 0.6 V on the excess current before the latch regenerates, so its
+speed scales with the latch current over its node capacitance, and the
+latch devices cannot shrink without raising the hysteresis spread under
+mismatch. The drawn wiring costs about 0.36 us of it at ss_cold
+(section 3.8).
 
 5 Design failures
 =================

@@ -254,9 +254,9 @@ otherwise, and its state is the one in section 2.
        corner hold the model's hysteresis at the code 8 tap and its delay
        at 10 mV, which the fit leaves out, against the core's, so that CI
        makes the parameters at each corner.
-     - ``model`` at tt, ss_cold and ff_hot: trip points within 0.015,
-       0.012 and 0.203 mV of the whole IP, hysteresis within 0.003, 0.005
-       and 0.049 mV, delay within 2.53, 2.79 and 2.18 %
+     - ``model`` at tt, ss_cold and ff_hot: trip points within 0.105,
+       0.104 and 0.378 mV of the whole IP, hysteresis within 0.003, 0.0004
+       and 0.068 mV, delay within 2.41, 2.38 and 2.90 %
        (``model_agreement``, ``model_hysteresis``, ``model_delay``).
    * - 24
      - The delay from an input held at an end of the input range, 0 V under
@@ -302,11 +302,13 @@ otherwise, and its state is the one in section 2.
        At 50 ns the slowest sample takes 5.10 us, so the row is missed and
        stands in the pending list. Shift devices of L = 4 for a larger shift
        current met it at 4.99 us but took the hysteresis past 20 mV at 3
-       sigma at ff_hot, and were taken back (note 34).
-     - The own row ``delay_mismatch`` (30 samples at ss_cold) in CI, missed
-       and pending, and the same row at the ff, 1.1 V, 70 C crossing with
-       high passives in ``make crossings``, last run with the 0.5 us step
-       and not run again.
+       sigma at ff_hot, and were taken back (note 34). The threshold
+       reference and its PTAT blend meet the row at 4.647 us
+       (notes 43 and 49), short of the 4.5 us aim.
+     - The own row ``delay_mismatch`` (30 samples at ss_cold) in CI, met,
+       and the same row at the ff, 1.1 V, 70 C crossing with high passives
+       in ``make crossings`` with the 50 ns step, missed at 5.665 us and
+       pending (finding 61).
    * - 28
      - The core's own routing ran the ``hp`` and ``hn`` tracks side by side
        and the ``outp`` and ``outn`` tracks likewise, adding about 11 fF to
@@ -626,16 +628,20 @@ otherwise, and its state is the one in section 2.
 
 The sign-off run ``signoff run signoff/kistra.toml`` simulates every bench
 named above at tt, ss_cold and ff_hot, with the core as its extracted layout
-and the reference, ladder and decoder as schematics, and with 30 fixed-seed
-mismatch samples for ``offset`` at the three corners, for ``delay`` at
-ss_cold and for ``supply`` at tt. It runs the ``model`` bench at the three
-corners, and the ``logic`` bench and the ``flow`` once. Every row of the
-specification is met, and so are the project's own rows except
-``delay_mismatch``, whose slowest sample takes 5.10 us against 5 us and
-stands in the pending list (finding 27). The stretch row for a 1.5 uA
-supply current is missed at 2.26 uA. Its three faults are caught.
-``signoff run signoff/kistra_core.toml`` ends SIGNOFF PASS with DRC, LVS,
-the extraction, the input-range row and its layout fault. ``make crossings``
-ended SIGNOFF PASS at the ten crossings of the ranges on the extracted core,
-before the delay bench's time step was held to 50 ns, and has not been run
-since.
+and the reference, ready leaf, ladder and decoder as schematics, and with
+30 fixed-seed mismatch samples for ``offset`` at the three corners, for
+``delay`` and ``wake`` at ss_cold and for ``supply`` at tt. It runs the
+``model`` bench at the three corners, and the ``logic`` bench and the
+``flow`` once. Every row of the specification is met, and so is every own
+row, ``delay_mismatch`` at 4.647 us and ``supply_corners`` at 2.97 uA at
+ff_hot among them. The stretch row for a 1.5 uA supply current is missed at
+2.14 uA. Five of its six faults are caught. The sixth,
+``latch_ratio_model``, stops the model bench at ff_hot, which signoff counts
+as a crash, so it stands in the pending list and the run ends SIGNOFF OPEN
+(section 5 of the KISTRA design notes, note 52). ``signoff run
+signoff/kistra_core.toml`` ends SIGNOFF PASS with DRC, LVS, the extraction,
+the input-range row and its layout fault. ``make crossings`` ran at the ten
+crossings of the ranges on the extracted core with the 50 ns step, and
+every row but ``delay_mismatch`` at ff, 1.1 V, 70 C with high passives
+(5.665 us in the slowest of 30 samples) is met there. That row stands in
+the pending list (finding 61).

@@ -52,7 +52,7 @@ def records(path, keyword, strict=False):
         line = line.strip()
         tokens = line.split()
         if not tokens or tokens[0] != keyword:
-            if strict and line and not FINISH.match(line) and tokens[0] not in ('trip', 'static', 'delay'):
+            if strict and line and not FINISH.match(line) and tokens[0] not in ('wake', 'trip', 'static', 'delay', 'bound'):
                 raise LogError('%s line %d: unparsed line %r' % (path, number, line))
             continue
         record = {'line': number}

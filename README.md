@@ -7,23 +7,23 @@ KISTRA is a 1 V threshold comparator IP on SKY130 for the photodetector channel 
 The diagram shows the five analog blocks, the enable switch with the ready detector, and the decoder.
 
 ```
-              vdd ─┬──────────────────┬───────────────────────────────────────┐
-                   │                  │                                       │
-             ┌─────┴─────┐    ┌───────┴───────────┐  vdda   ┌─────────────┐   │
-   en ───────┤           │    │ ready             ├────────►│ reference   │   │
-             │           │    │ enable switch     │◄────────┤ vbp, vbn    │   │
-             │           │    │ current detector  │ vbn     └──────┬──────┘   │
-             │           │    │ delay, out gate   ├──► ready       │ vbp      │
-             │           │    └───┬───────┬───────┘                │          │
-             │           │   hold │       │ gate    ┌──────────────┴──────────┴─┐
-  code[3:0] ─┤ decoder   │        └───────┼────────►│ core (vdda)               │
-             │ sky130_hd │                └────────►│ DTMOS pair, shifted loads │
-             └─────┬─────┘                          │ latch with reset ─────────┼──► out
-                   │ sel[15:0]                      │                           │
-             ┌─────┴──────────────┐  vref (inn)     │                           │
-      en ───►│ ladder 48 x R      ├────────────────►│ inn                       │
-             │ foot switch, taps  │                 │ inp ◄─────────────────────┼─── vin
-             └────────────────────┘                 └───────────────────────────┘
+              vdd ─┬──────────────────┬───────────────────────────────────┐
+                   │                  │                                   │
+                   │          ┌───────┴───────────┐  vdda  ┌────────────┐ │
+   en ─────────────┼─────────►│ ready             ├───────►│ reference  │ │
+                   │          │ enable switch     │◄───────┤ vbp, vbn   │ │
+                   │          │ current detector  │ vbn    └─────┬──────┘ │
+                   │          │ delay, out gate   ├──► ready     │ vbp    │
+                   │          └───┬───────┬───────┘              │        │
+             ┌─────┴─────┐   hold │       │ gate    ┌────────────┴────────┴─┐
+   code[3:0]─┤ decoder   │        └───────┼────────►│ core (vdda)           │
+             │ sky130_hd │                └────────►│ DTMOS pair, loads     │
+             └─────┬─────┘                          │ latch with reset ─────┼──► out
+                   │ sel[15:0]                      │                       │
+             ┌─────┴──────────────┐  vref (inn)     │                       │
+      en ───►│ ladder 48 x R      ├────────────────►│ inn                   │
+             │ foot switch, taps  │                 │ inp ◄─────────────────┼─── vin
+             └────────────────────┘                 └───────────────────────┘
 ```
 
 The drawn core (`kistra_core`: the preamp on the left, the hysteresis stage on the right and the output stage beside its top) is shown below, drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/kistra_core.gds doc/figures/layout.png` after `make layout`. It measures 139.5 by 83.0 um and passes Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/kistra_core.toml`.
@@ -38,8 +38,8 @@ The ports of the top cell `kistra` are listed below.
 | vss       | supply    | ground |
 | vin       | input     | signal, 0 V to VDD − 0.55 V |
 | code[3:0] | input     | threshold tap `code + 1`, CMOS levels from vdd |
-| en        | input     | high enables, CMOS levels from vdd; low cuts every supply path |
-| out       | output    | high when vin is above the selected tap; low while en is low or ready is low |
+| en        | input     | high enables, CMOS levels from vdd, and low cuts every supply path |
+| out       | output    | high when vin is above the selected tap, and low while en or ready is low |
 | ready     | output    | high once the IP can decide, low while en is low |
 
 ## 2 Results
@@ -48,28 +48,42 @@ The table gives each row of the specification with its worst figure over the cor
 
 | Row | Limit | Figure | Where | Netlist |
 |-----|-------|--------|-------|---------|
-| Supply current, code 8, 1.0 V, 27 C | at most 3 uA | 2.26 uA | tt | extracted |
-| Supply current (stretch) | at most 1.5 uA | 2.26 uA, missed | tt | extracted |
-| Trip point from ideal tap, all codes | at most 30 mV | 6.0 mV | tt | extracted |
+| Supply current, code 8, 1.0 V, 27 C | at most 3 uA | 2.14 uA | tt | extracted |
+| Supply current (stretch) | at most 1.5 uA | 2.14 uA, missed | tt | extracted |
+| Trip point from ideal tap, all codes | at most 30 mV | 6.08 mV | tt | extracted |
 | Wrong decisions at codes 0, 8, 15, 30 mV beyond the tap | 0 | 0 | every corner, 0.95 and 1.1 V | extracted |
 | VDD less the top of the input range | at most 0.55 V | 0.24 V | ss_cold, 0.95 V | extracted |
 | VDD less the top of the input range (stretch) | at most 0.45 V | 0.24 V | ss_cold, 0.95 V | extracted |
-| Propagation delay, 10 mV beyond the static trip points | at most 5 us | 4.36 us | ss_cold | extracted |
-| Hysteresis | 4 to 20 mV | 9.81 to 15.75 mV | ss_cold to ff_hot | extracted |
-| Input current per input, 70 C | at most 10 nA | 0.18 nA (2.83 nA on the schematic) | ss_cold at 70 C | extracted, schematic |
-| Offset, 3 sigma of 30 samples | within ±15 mV | −8.59 to 7.50 mV | tt | extracted |
-| Reference settling after power-up | at most 50 us | 12.1 us | ss_cold | extracted |
-| Reference peak to peak after a 5 % supply step | at most 1 % | 0.69 % | ss_cold | extracted |
-| Model trip point against the transistors, codes 0, 8, 15 | at most 3 mV | 0.015 mV | tt | model against extracted |
+| Propagation delay, 10 mV beyond the static trip points | at most 5 us | 4.04 us | ss_cold | extracted |
+| Hysteresis | 4 to 20 mV | 9.86 to 15.86 mV | ss_cold to ff_hot | extracted |
+| Input current per input, 70 C | at most 10 nA | 0.16 nA (2.49 nA on the schematic) | ss_cold at 70 C | extracted, schematic |
+| Offset, 3 sigma of 30 samples | within ±15 mV | −12.28 to 13.79 mV | tt | extracted |
+| Reference settling after power-up | at most 50 us | 46.8 us | ss_cold | extracted |
+| Reference peak to peak after a 5 % supply step | at most 1 % | 0.98 % | ss_cold | extracted |
+| Model trip point against the transistors, codes 0, 8, 15 | at most 3 mV | 0.105 mV | tt | model against extracted |
 | Decoder self-checking bench, Icarus and Verilator | 0 failures | 0 | | model and RTL |
 | Decoder power-up test, Icarus | 0 unknown outputs | 0 | | model and RTL |
 | Decoder flow, routing and DRC violations | 0 | 0 | | stock OpenROAD flow |
 | Decoder flow, worst setup slack | at least 0 ns | 5.372 ns | kit's ss, −40 C, 1.28 V Liberty | stock OpenROAD flow |
 | Decoder flow, worst hold slack | at least 0 ns | 0.778 ns | kit's ff, −40 C, 1.95 V Liberty | stock OpenROAD flow |
 
-The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.13 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 7.92 and 16.69 mV, and the mean ± 3 sigma within 6.62 to 17.51 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.66 uA (extracted). Over 30 samples at ss_cold the slowest delay is 5.10 us, which misses the project's own 5 us row for every part and stands in the pending list (KISTRA design review, finding 27). The model's hysteresis and delay agree with the core's within 0.049 mV and 2.8 % at every corner, at a common mode and at overdrives that its fit leaves out, near steps and steps from the end of the input range alike. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
+The project's own rows for the enable pin, the ready output and the supply at every corner are given in the next table, from the same run.
 
-The curves below are drawn by `make figures` (KISTRA datasheet, section 5). The trip points sit about 6 mV either side of each ideal tap at tt, and the model lies on them within 0.02 mV.
+| Row | Limit | Figure | Where | Netlist |
+|-----|-------|--------|-------|---------|
+| Supply current, code 8, each corner | at most 3 uA | 1.71, 2.14, 2.97 uA | ss_cold, tt, ff_hot | extracted |
+| Supply current with en low | at most 10 nA | 0.11, 0.13, 1.30 nA | ss_cold, tt, ff_hot | extracted |
+| en to the first decision, 30 mV above the code 8 tap | at most 50 us | 23.6, 8.96, 4.97 us | ss_cold, tt, ff_hot | extracted |
+| en to the first decision, 30 samples | at most 50 us | 25.9 us | ss_cold | extracted |
+| en to ready | | 28.7, 13.8, 9.26 us | ss_cold, tt, ff_hot | extracted |
+| Wrong out once ready is high | 0 | 0 | every corner | extracted |
+| out at power-up and on en rising, vin below the tap | at most 10 % of VDD | 5.83 % | ff_hot | extracted |
+| Ready leaf running current | at most 50 nA | 47.7 nA | ff_hot | extracted |
+| Propagation delay, 30 samples | at most 5 us | 4.65 us | ss_cold | extracted |
+
+The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.12 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 6.42 and 17.43 mV, and the mean ± 3 sigma within 5.47 to 19.59 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.68 uA (extracted). Over 30 samples at ss_cold the slowest delay is 4.65 us, which meets the project's own 5 us row but not its aim of 4.5 us. With vin at 0.05 V, below the code 8 tap, out stays under 6 % of the supply on supply ramps of 10 us and 1 ms from 0 V and on en rising, and out has decided 4.3 to 5.1 us before ready rises. The model's hysteresis and delay agree with the core's within 0.068 mV and 2.9 % at every corner, at a common mode and at overdrives that its fit leaves out, near steps and steps from the end of the input range alike. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
+
+The curves below are drawn by `make figures` (KISTRA datasheet, section 5). The trip points sit 5.87 to 6.08 mV either side of each ideal tap at tt, and the model lies on them within 0.11 mV.
 
 ![Trip point error](doc/figures/trip_point_error.png)
 
