@@ -30,7 +30,9 @@ most 2.97 uA at every corner.
 - Hysteresis of 9.9 to 15.9 mV over the corners.
 - Input range from 0 V to VDD − 0.55 V at every corner.
 - Propagation delay of at most 4.04 us at 10 mV beyond the trip point,
-  over the corners with nominal devices.
+  over the corners with nominal devices, with the core's ``inn`` driven
+  through 100 kOhm. In the IP, a step from 0 V at code 15 is slower and
+  fails 4.04 us.
 - Input current under 0.2 nA at 70 C on the extracted core, and under
   2.5 nA on the schematic.
 - Supply current 2.14 uA at 1.0 V and 27 C, and at most 2.97 uA at every
@@ -302,7 +304,7 @@ The table gives the characteristics of the IP.
      - extracted
      - ``icmr``
    * - Propagation delay
-     - 10 mV beyond each static trip point
+     - 10 mV beyond each static trip point, core, ``inn`` through 100 kOhm
      - 3.65
      - 3.65
      - 4.04
@@ -311,7 +313,7 @@ The table gives the characteristics of the IP.
      - extracted
      - ``delay``
    * - Propagation delay of each part
-     - 10 mV, 30 samples, ss_cold
+     - 10 mV, 30 samples, ss_cold, core, ``inn`` through 100 kOhm
      -
      -
      - 4.65
@@ -369,10 +371,16 @@ The lower edge of the input range lies below 0 V at every corner, and on
 fast, hot transistors the upper edge lies 0.12 V above VDD, which is why the
 VDD less upper edge reads negative there. The delay is the slower of a near
 step, from 30 mV beyond the other trip point, and a far step, from the end
-of the input range. The sign-off run takes the 30 mismatch samples of the
-delay at ss_cold alone, where the slowest sample takes 4.65 us. The
-extracted input current rests on a kit model that gives the junction along
-a gate edge no current, so the schematic's figure is the bound to trust.
+of the input range. The specification's delay runs from ``vin`` crossing
+the static trip point, and the bench reads it from the midpoint of the 1 us
+edge, which comes earlier. In the IP, where ``inn`` is the string's tap, a
+step from 0 V at code 15 couples into the tap through the ``inn`` wells,
+and fails 4.04 us with nominal devices and the 5 us of the project's own
+row in some of 30 samples at ss_cold. The sign-off run takes the 30
+mismatch samples of the delay at ss_cold alone, where the slowest sample
+takes 4.65 us. The extracted input current rests on a kit model that gives
+the junction along a gate edge no current, so the schematic's figure is the
+bound to trust.
 
 The supply current at each corner is that of the whole IP's transistors at
 code 8 (``supply``), and it is highest at ff_hot, 2.97 uA against the 3 uA
@@ -645,6 +653,10 @@ every sign-off run.
   5 us (``make crossings``). Any reference current of the form V/R falls
   there to about 0.72 of its ff_hot figure. The nominal part at that
   crossing takes 4.84 us.
+- In the IP at code 15, a step of ``vin`` from 0 V couples into the
+  string's tap through the ``inn`` wells, and some of 30 mismatch samples
+  at ss_cold take over the project's own 5 us (section 4.2). No bench of
+  the project measures the delay of the whole IP.
 - ``signoff`` words every transistor row of ``signoff/kistra.toml`` as met
   "on the schematic", although its run folders simulate the extracted
   core. The source column of this datasheet gives the netlist of each

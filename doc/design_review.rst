@@ -22,7 +22,8 @@ beyond the specification gave findings 53 to 57. Findings 42 to 46, 48, 51,
 reference, and the others belong to the drawn IP and the flash converter,
 which come later. The enable and ready change was reviewed by one reviewer
 with no part in it, which gave findings 58 to 60, and the new reference by
-another, which gave the findings from 61 on. Each row below gives the failing case, its
+another, which gave findings 61 to 65. A run of the whole IP at code 15
+gave finding 66. Each row below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A run named here is a bench of ``signoff/kistra.toml`` unless it says
 otherwise, and its state is the one in section 2.
@@ -622,6 +623,12 @@ otherwise, and its state is the one in section 2.
      - medium
      - The defaults are the tt fit of the new design.
      - ``model`` at tt (``model_defaults``).
+   * - 66
+     - The delay bench drives ``inn`` through 100 kOhm. In the IP at code 15
+       a step kicks the tap through the ``inn`` wells.
+     - medium
+     - None. The delay figures are narrowed to the core.
+     - Pending row ``delay_whole_ip``.
 
 2 State of the runs
 ===================

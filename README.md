@@ -54,7 +54,7 @@ The table gives each row of the specification with its worst figure over the cor
 | Wrong decisions at codes 0, 8, 15, 30 mV beyond the tap | 0 | 0 | every corner, 0.95 and 1.1 V | extracted |
 | VDD less the top of the input range | at most 0.55 V | 0.24 V | ss_cold, 0.95 V | extracted |
 | VDD less the top of the input range (stretch) | at most 0.45 V | 0.24 V | ss_cold, 0.95 V | extracted |
-| Propagation delay, 10 mV beyond the static trip points | at most 5 us | 4.04 us | ss_cold | extracted |
+| Propagation delay, 10 mV beyond the static trip points, core with `inn` through 100 kOhm | at most 5 us | 4.04 us | ss_cold | extracted |
 | Hysteresis | 4 to 20 mV | 9.86 to 15.86 mV | ss_cold to ff_hot | extracted |
 | Input current per input, 70 C | at most 10 nA | 0.16 nA (2.49 nA on the schematic) | ss_cold at 70 C | extracted, schematic |
 | Offset, 3 sigma of 30 samples | within ±15 mV | −12.28 to 13.79 mV | tt | extracted |
@@ -79,9 +79,9 @@ The project's own rows for the enable pin, the ready output and the supply at ev
 | Wrong out once ready is high | 0 | 0 | every corner | extracted |
 | out at power-up and on en rising, vin below the tap | at most 10 % of VDD | 5.83 % | ff_hot | extracted |
 | Ready leaf running current | at most 50 nA | 47.7 nA | ff_hot | extracted |
-| Propagation delay, 30 samples | at most 5 us | 4.65 us | ss_cold | extracted |
+| Propagation delay, 30 samples, core with `inn` through 100 kOhm | at most 5 us | 4.65 us | ss_cold | extracted |
 
-The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.12 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 6.42 and 17.43 mV, and the mean ± 3 sigma within 5.47 to 19.59 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.68 uA (extracted). Over 30 samples at ss_cold the slowest delay is 4.65 us, which meets the project's own 5 us row but not its aim of 4.5 us. With vin at 0.05 V, below the code 8 tap, out stays under 6 % of the supply on supply ramps of 10 us and 1 ms from 0 V and on en rising, and out has decided 4.3 to 5.1 us before ready rises. The model's hysteresis and delay agree with the core's within 0.068 mV and 2.9 % at every corner, at a common mode and at overdrives that its fit leaves out, near steps and steps from the end of the input range alike. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
+The delay bench steps 10 mV beyond each static trip point twice, once from 30 mV beyond the other trip point and once from the end of the input range, and the figure is the slower. The project's own rows run in the same configuration. The lower edge of the input range lies at or below −0.12 V at 0.95 V on every corner. Over 30 fixed-seed samples at each corner every sample's hysteresis lies between 6.42 and 17.43 mV, and the mean ± 3 sigma within 5.47 to 19.59 mV, and over 30 samples at tt the supply current's mean + 3 sigma is 2.68 uA (extracted). Over 30 samples at ss_cold the slowest delay of the core, with `inn` driven through 100 kOhm, is 4.65 us, which meets the project's own 5 us row but not its aim of 4.5 us. The specification's delay runs from `vin` crossing the static trip point, and the bench reads it from the midpoint of the 1 us edge, which comes earlier. In the IP, where `inn` is the string's tap, a step from 0 V at code 15 couples into the tap through the `inn` wells, and fails 4.04 us with nominal devices and the 5 us of the project's own row in some of 30 samples at ss_cold. With vin at 0.05 V, below the code 8 tap, out stays under 6 % of the supply on supply ramps of 10 us and 1 ms from 0 V and on en rising, and out has decided 4.3 to 5.1 us before ready rises. The model's hysteresis and delay agree with the core's within 0.068 mV and 2.9 % at every corner, at a common mode and at overdrives that its fit leaves out, near steps and steps from the end of the input range alike. The flow times the kit's sky130_fd_sc_hd Liberty, which starts at 1.28 V, so its slack is at the kit's corners, and operation at 0.95 V is shown by the transistor benches, which simulate the synthesised decoder from the IP's own supply.
 
 The curves below are drawn by `make figures` (KISTRA datasheet, section 5). The trip points sit 5.87 to 6.08 mV either side of each ideal tap at tt, and the model lies on them within 0.11 mV.
 
